@@ -1,0 +1,276 @@
+# measure.tcl: the three measurements of brisqm (gain fit, nonlinearity, doubler ratio)
+# as procs on numbers, and a reader of ngspice wrdata files.
+#
+# The procs take lists of numbers and return numbers; none of them opens a file, so the
+# tests under tests/ feed them synthetic products with a known k. read_wrdata is the only
+# file reader; it stops with an error on a missing, empty, truncated or garbled file,
+# and the benches' post scripts exit non-zero on any error (see post_main).
+
+namespace eval measure {}
+
+# ---------------------------------------------------------------- file reading
+
+# read_wrdata: columns of an ngspice `wrdata` file holding `nvec` vectors.
+# wrdata writes each vector as a pair of columns (scale, value), so a row has 2*nvec
+# numbers. Returns a list of nvec+1 lists: the scale, then each vector's values.
+# xend, when given, is the last scale value the run must have reached (a file cut
+# at a line boundary is otherwise complete-looking); xtol is its tolerance.
+proc measure::read_wrdata {path nvec {xend ""} {xtol 1e-12}} {
+    if {![file exists $path]} {
+        error "read_wrdata: no such file: $path"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    if {[string trim $text] eq ""} {
+        error "read_wrdata: empty file: $path"
+    }
+    if {[string index $text end] ne "\n"} {
+        error "read_wrdata: truncated file (last line has no end): $path"
+    }
+    set ncol [expr {2 * $nvec}]
+    # col0 is the scale; colN the Nth vector.
+    for {set v 0} {$v <= $nvec} {incr v} { set col$v {} }
+    set lineno 0
+    foreach line [split [string trimright $text "\n"] "\n"] {
+        incr lineno
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            error "read_wrdata: blank line $lineno in $path"
+        }
+        if {[llength $fields] != $ncol} {
+            error "read_wrdata: line $lineno of $path has [llength $fields] fields, expected $ncol"
+        }
+        foreach f $fields {
+            if {![string is double -strict $f] || [string match -nocase *nan* $f] \
+                    || [string match -nocase *inf* $f]} {
+                error "read_wrdata: line $lineno of $path: not a number: '$f'"
+            }
+        }
+        set x [lindex $fields 0]
+        lappend col0 $x
+        for {set v 0} {$v < $nvec} {incr v} {
+            if {[lindex $fields [expr {2 * $v}]] != $x} {
+                error "read_wrdata: line $lineno of $path: vectors do not share one scale"
+            }
+            lappend col[expr {$v + 1}] [lindex $fields [expr {2 * $v + 1}]]
+        }
+    }
+    set cols {}
+    for {set v 0} {$v <= $nvec} {incr v} { lappend cols [set col$v] }
+    if {$lineno < 2} {
+        error "read_wrdata: only $lineno row in $path"
+    }
+    if {$xend ne ""} {
+        set xlast [lindex $cols 0 end]
+        if {abs($xlast - $xend) > $xtol} {
+            error "read_wrdata: truncated run in $path: scale ends at $xlast, expected $xend"
+        }
+    }
+    return $cols
+}
+
+# ---------------------------------------------------------------- small helpers
+
+proc measure::_check_lengths {name args} {
+    set n [llength [lindex $args 0]]
+    foreach l $args {
+        if {[llength $l] != $n} {
+            error "$name: lists of unequal length"
+        }
+    }
+    if {$n < 2} {
+        error "$name: needs at least 2 points"
+    }
+    return $n
+}
+
+# line_fit: least-squares slope and intercept of y = a*x + b.
+proc measure::line_fit {x y} {
+    set n [_check_lengths line_fit $x $y]
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach xi $x yi $y {
+        set sx [expr {$sx + $xi}]
+        set sy [expr {$sy + $yi}]
+        set sxx [expr {$sxx + $xi * $xi}]
+        set sxy [expr {$sxy + $xi * $yi}]
+    }
+    set det [expr {$n * $sxx - $sx * $sx}]
+    if {$det == 0} {
+        error "line_fit: all x equal"
+    }
+    set a [expr {($n * $sxy - $sx * $sy) / $det}]
+    set b [expr {($sy - $a * $sx) / $n}]
+    return [list $a $b]
+}
+
+# ---------------------------------------------------------------- the gain fit
+
+# gain_fit: least-squares k and offset c of vo = k*vx*vy + c over a sweep grid
+# (all curves concatenated). vo is the output referred to VREF, in volts.
+proc measure::gain_fit {vx vy vo} {
+    _check_lengths gain_fit $vx $vy $vo
+    set p {}
+    foreach a $vx b $vy { lappend p [expr {$a * $b}] }
+    return [line_fit $p $vo]
+}
+
+# ---------------------------------------------------------------- the nonlinearity
+
+# full_scale: the corner's own full-scale output, |k| times 250 mV times 250 mV.
+proc measure::full_scale {k} {
+    return [expr {abs($k) * 0.25 * 0.25}]
+}
+
+# nonlin_pct: worst residual of one curve (vo against vx) from its own least-squares
+# line, as a percentage of the full scale fs (volts).
+proc measure::nonlin_pct {vx vo fs} {
+    if {$fs <= 0} {
+        error "nonlin_pct: full scale must be positive"
+    }
+    lassign [line_fit $vx $vo] a b
+    set worst 0.0
+    foreach x $vx y $vo {
+        set r [expr {abs($y - ($a * $x + $b))}]
+        if {$r > $worst} { set worst $r }
+    }
+    return [expr {100.0 * $worst / $fs}]
+}
+
+# nonlin_curves: the worst nonlin_pct over several curves, each a pair {vx vo}.
+proc measure::nonlin_curves {curves fs} {
+    set worst ""
+    foreach c $curves {
+        lassign $c vx vo
+        set v [nonlin_pct $vx $vo $fs]
+        if {$worst eq "" || $v > $worst} { set worst $v }
+    }
+    if {$worst eq ""} {
+        error "nonlin_curves: no curve"
+    }
+    return $worst
+}
+
+# ---------------------------------------------------------------- the doubler
+
+# _phasor: complex Fourier coefficient (re, im) at frequency f of y(t) over [t0, t1],
+# 2/T * integral of y*exp(-j*2*pi*f*t), by the trapezoid rule on the given samples
+# (ngspice's time steps need not be even). The window must hold whole periods.
+proc measure::_phasor {t y f t0 t1} {
+    set pi 3.14159265358979323846
+    set w [expr {2.0 * $pi * $f}]
+    set re 0.0; set im 0.0
+    set tp ""; set yp ""
+    foreach ti $t yi $y {
+        if {$ti < $t0 || $ti > $t1} continue
+        if {$tp ne ""} {
+            set dt [expr {$ti - $tp}]
+            set re [expr {$re + 0.5 * $dt * ($yp * cos($w * $tp) + $yi * cos($w * $ti))}]
+            set im [expr {$im - 0.5 * $dt * ($yp * sin($w * $tp) + $yi * sin($w * $ti))}]
+        }
+        set tp $ti; set yp $yi
+    }
+    set T [expr {$t1 - $t0}]
+    return [list [expr {2.0 * $re / $T}] [expr {2.0 * $im / $T}]]
+}
+
+# doubler: with vx = vy = A sin(2 pi f t) and vo = k vx vy referred to VREF, the output's
+# 2f term is -(k A^2/2) cos(2 w t). Over exactly two periods from t0, returns
+#   h2_ratio_db = 20 log10(|Vo(2f)| / |Vx(f)|)   (-6.02 dB at k = 4, A = 0.25 V)
+#   k_doubler   = Re(2 Vo(2f) / Vx(f)^2)          (signed k from the 2f cosine term)
+# The samples must cover [t0, t0 + 2/f] (design review R4).
+proc measure::doubler {t vx vo f t0} {
+    _check_lengths doubler $t $vx $vo
+    set t1 [expr {$t0 + 2.0 / $f}]
+    if {[lindex $t 0] > $t0 + 1e-15 || [lindex $t end] < $t1 - 1e-15} {
+        error "doubler: samples span [lindex $t 0]..[lindex $t end], need $t0..$t1"
+    }
+    # Cut the window exactly at t0 and t1 by interpolating the two ends.
+    set tw {}; set xw {}; set ow {}
+    foreach tt [list $t0 $t1] tag {start end} {
+        set ${tag}x [_interp $t $vx $tt]
+        set ${tag}o [_interp $t $vo $tt]
+    }
+    lappend tw $t0; lappend xw $startx; lappend ow $starto
+    foreach ti $t xi $vx oi $vo {
+        if {$ti > $t0 && $ti < $t1} {
+            lappend tw $ti; lappend xw $xi; lappend ow $oi
+        }
+    }
+    lappend tw $t1; lappend xw $endx; lappend ow $endo
+    if {[llength $tw] < 40} {
+        error "doubler: only [llength $tw] samples in two periods"
+    }
+    lassign [_phasor $tw $xw $f $t0 $t1] xr xi
+    lassign [_phasor $tw $ow [expr {2.0 * $f}] $t0 $t1] or oi
+    set xmag [expr {hypot($xr, $xi)}]
+    set omag [expr {hypot($or, $oi)}]
+    if {$xmag == 0} {
+        error "doubler: no input at f"
+    }
+    if {$omag == 0} {
+        return [list -inf 0.0]
+    }
+    set h2 [expr {20.0 * log10($omag / $xmag)}]
+    # X^2 = (xr^2 - xi^2) + j 2 xr xi; 2 V/X^2, real part.
+    set x2r [expr {$xr * $xr - $xi * $xi}]
+    set x2i [expr {2.0 * $xr * $xi}]
+    set den [expr {$x2r * $x2r + $x2i * $x2i}]
+    set k [expr {2.0 * ($or * $x2r + $oi * $x2i) / $den}]
+    return [list $h2 $k]
+}
+
+# _interp: y at x by straight lines between samples (x rising).
+proc measure::_interp {xs ys x} {
+    set xp ""; set yp ""
+    foreach xi $xs yi $ys {
+        if {$xi >= $x} {
+            if {$xp eq "" || $xi == $xp} { return $yi }
+            return [expr {$yp + ($yi - $yp) * ($x - $xp) / ($xi - $xp)}]
+        }
+        set xp $xi; set yp $yi
+    }
+    error "_interp: $x beyond the samples"
+}
+
+# ---------------------------------------------------------------- worst of corners
+
+# worst: the worst of several corners' figures for a row bounded by max (the largest)
+# or by min (the smallest). Used for the README's table of results.
+proc measure::worst {values sense} {
+    if {[llength $values] == 0} {
+        error "worst: no values"
+    }
+    set w [lindex $values 0]
+    foreach v $values {
+        if {![string is double -strict $v]} {
+            error "worst: not a number: '$v'"
+        }
+        switch -- $sense {
+            max { if {$v > $w} { set w $v } }
+            min { if {$v < $w} { set w $v } }
+            default { error "worst: sense must be max or min, not '$sense'" }
+        }
+    }
+    return $w
+}
+
+# ---------------------------------------------------------------- post scripts
+
+# post_main: runs body; any error is printed and the script exits 1, so that a missing,
+# truncated or garbled waveform is never a pass, a zero or a silent skip.
+proc measure::post_main {body} {
+    if {[catch {uplevel 1 $body} msg]} {
+        puts stderr "measure: $msg"
+        puts "measure_error = 1"
+        exit 1
+    }
+}
+
+# figure: prints one figure as "name = number", the form signoff reads.
+proc measure::figure {name value} {
+    if {![string is double -strict $value]} {
+        error "figure $name: not a number: '$value'"
+    }
+    puts [format "%s = %.6g" $name $value]
+}

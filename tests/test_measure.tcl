@@ -1,0 +1,199 @@
+# test_measure.tcl: the measurements of scripts/measure.tcl against synthetic products with a
+# known k (4, 8 and -4), tight enough to catch a factor of 2 or a swapped sign; unequal
+# results in both orders; and waveform files that are missing, truncated or garbled, which
+# must fail. Prints a line per case, then "N passed, N failed"; exits 1 on any failure.
+#
+# Run: tclsh tests/test_measure.tcl   (from the project's root; `make test` does this)
+
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+set n_pass 0
+set n_fail 0
+
+proc check {name ok {detail ""}} {
+    global n_pass n_fail
+    if {$ok} {
+        incr n_pass
+        puts "PASS $name"
+    } else {
+        incr n_fail
+        puts "FAIL $name $detail"
+    }
+}
+
+proc near {a b tol} {
+    return [expr {abs($a - $b) <= $tol}]
+}
+
+# A sweep grid as the dc bench makes it: vx over +-250 mV in 5 mV steps at vy = +-250 mV.
+proc grid {} {
+    set vx {}; set vy {}
+    foreach y {0.25 -0.25} {
+        for {set i -50} {$i <= 50} {incr i} {
+            lappend vx [expr {$i * 0.005}]
+            lappend vy $y
+        }
+    }
+    return [list $vx $vy]
+}
+
+# ---------------------------------------------------------------- gain fit
+lassign [grid] gx gy
+foreach k {4.0 8.0 -4.0} {
+    set vo {}
+    foreach x $gx y $gy { lappend vo [expr {$k * $x * $y + 0.003}] }
+    lassign [measure::gain_fit $gx $gy $vo] kf c
+    check "gain_fit k=$k" [expr {[near $kf $k 1e-6] && [near $c 0.003 1e-9]}] "(got k=$kf c=$c)"
+}
+
+# Curves in both orders give one k (a fit over the whole grid, not one curve).
+set vo {}
+foreach x $gx y $gy {
+    set kk [expr {$y > 0 ? 3.0 : 5.0}]
+    lappend vo [expr {$kk * $x * $y}]
+}
+set half [expr {[llength $gx] / 2}]
+set rx [concat [lrange $gx $half end] [lrange $gx 0 [expr {$half - 1}]]]
+set ry [concat [lrange $gy $half end] [lrange $gy 0 [expr {$half - 1}]]]
+set ro [concat [lrange $vo $half end] [lrange $vo 0 [expr {$half - 1}]]]
+set k1 [lindex [measure::gain_fit $gx $gy $vo] 0]
+set k2 [lindex [measure::gain_fit $rx $ry $ro] 0]
+check "gain_fit unequal curves, both orders" [expr {[near $k1 4.0 1e-6] && [near $k2 4.0 1e-6]}] \
+    "(got $k1 and $k2, expected 4 both)"
+
+# ---------------------------------------------------------------- nonlinearity
+# vo = k*vx*vy + a*vx^2: on the symmetric grid the line fit of a*vx^2 is its mean m, so the
+# worst residual is max|a*x^2 - m| = a*(0.0625 - m), and the nonlinearity is that over k's FS.
+foreach k {4.0 8.0 -4.0} {
+    set a 0.04
+    set xs {}; set sq {}
+    for {set i -50} {$i <= 50} {incr i} {
+        set x [expr {$i * 0.005}]
+        lappend xs $x
+        lappend sq [expr {$x * $x}]
+    }
+    set m [expr {[tcl::mathop::+ {*}$sq] / [llength $sq]}]
+    set expect [expr {100.0 * $a * (0.0625 - $m) / (abs($k) * 0.0625)}]
+    set curves {}
+    foreach y {0.25 -0.25} {
+        set vo {}
+        foreach x $xs { lappend vo [expr {$k * $x * $y + $a * $x * $x}] }
+        lappend curves [list $xs $vo]
+    }
+    set fs [measure::full_scale $k]
+    set got [measure::nonlin_curves $curves $fs]
+    check "nonlin_pct k=$k" [expr {[near $got $expect 1e-6] && $expect > 0.3}] \
+        "(got $got, expected $expect)"
+    # A pure product has no nonlinearity at all.
+    set pure {}
+    foreach y {0.25 -0.25} {
+        set vo {}
+        foreach x $xs { lappend vo [expr {$k * $x * $y}] }
+        lappend pure [list $xs $vo]
+    }
+    set got0 [measure::nonlin_curves $pure $fs]
+    check "nonlin_pct pure product k=$k" [near $got0 0.0 1e-9] "(got $got0)"
+}
+
+# Unequal curves in both orders: the worse one is reported either way.
+set xs {}
+for {set i -50} {$i <= 50} {incr i} { lappend xs [expr {$i * 0.005}] }
+set c1 {}; set c2 {}
+foreach x $xs {
+    lappend c1 [expr {4.0 * $x * 0.25 + 0.01 * $x * $x}]
+    lappend c2 [expr {-4.0 * $x * 0.25 + 0.05 * $x * $x}]
+}
+set n12 [measure::nonlin_curves [list [list $xs $c1] [list $xs $c2]] 0.25]
+set n21 [measure::nonlin_curves [list [list $xs $c2] [list $xs $c1]] 0.25]
+set n2 [measure::nonlin_pct $xs $c2 0.25]
+check "nonlin unequal curves, both orders" [expr {[near $n12 $n2 1e-12] && [near $n21 $n2 1e-12]}] \
+    "(got $n12 and $n21, expected $n2)"
+
+# ---------------------------------------------------------------- doubler
+# vx = vy = A sin(2 pi f t), vo = k vx vy + 3 mV, on uneven time steps as ngspice gives them,
+# starting 2 us after a made-up RDY; expected h2 = 20 log10(k A / 2), k_doubler = k.
+set f 100e3
+set A 0.25
+set t0 12e-6
+foreach {k h2exp} {4.0 -6.0206 8.0 0.0 -4.0 -6.0206} {
+    set t {}; set vx {}; set vo {}
+    set tt 10e-6
+    set i 0
+    while {$tt <= $t0 + 2.0 / $f + 1e-6} {
+        lappend t $tt
+        set x [expr {$A * sin(2.0 * 3.14159265358979 * $f * $tt)}]
+        lappend vx $x
+        lappend vo [expr {$k * $x * $x + 0.003}]
+        # steps of 20 ns and 35 ns in turn
+        set tt [expr {$tt + (($i % 2) ? 35e-9 : 20e-9)}]
+        incr i
+    }
+    lassign [measure::doubler $t $vx $vo $f $t0] h2 kd
+    check "doubler k=$k: h2_ratio_db" [near $h2 $h2exp 0.01] "(got $h2, expected $h2exp)"
+    check "doubler k=$k: k_doubler" [near $kd $k 0.01] "(got $kd, expected $k)"
+}
+
+# A record that ends before the two periods do must fail.
+set t {}; set vx {}; set vo {}
+for {set i 0} {$i < 500} {incr i} {
+    set tt [expr {12e-6 + $i * 20e-9}]
+    lappend t $tt; lappend vx 0.0; lappend vo 0.0
+}
+check "doubler: a record shorter than two periods fails" \
+    [catch {measure::doubler $t $vx $vo 100e3 12e-6}]
+
+# ---------------------------------------------------------------- worst of corners
+foreach {vals sense expect name} {
+    {3.9 4.4} min 3.9 "k: smaller of two corners"
+    {4.4 3.9} min 3.9 "k: smaller of two corners, other order"
+    {1.2 2.6} max 2.6 "nonlin: worse of two corners"
+    {2.6 1.2} max 2.6 "nonlin: worse of two corners, other order"
+    {-6.5 -5.6} max -5.6 "doubler h2: larger of two corners"
+    {-5.6 -6.5} max -5.6 "doubler h2: larger of two corners, other order"
+} {
+    set got [measure::worst $vals $sense]
+    check "worst $name" [expr {$got == $expect}] "(got $got)"
+}
+
+# ---------------------------------------------------------------- wrdata files
+set tmp [file join [pwd] build tests]
+file mkdir $tmp
+proc write_file {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+}
+set good ""
+for {set i 0} {$i <= 100} {incr i} {
+    set x [expr {$i * 1e-8}]
+    append good [format "%.6e %.6e %.6e %.6e\n" $x [expr {0.9 + 0.001 * $i}] $x [expr {0.001 * $i}]]
+}
+write_file $tmp/good.txt $good
+set ok [expr {![catch {measure::read_wrdata $tmp/good.txt 2 1e-6 1e-12} cols]}]
+check "wrdata: a whole file reads" [expr {$ok && [llength [lindex $cols 0]] == 101 \
+    && [near [lindex $cols 1 end] 1.0 1e-9]}] "($cols)"
+
+# Cut in the middle of a line.
+write_file $tmp/cut.txt [string range $good 0 [expr {[string length $good] / 2 + 7}]]
+check "wrdata: a file cut mid-line fails" [catch {measure::read_wrdata $tmp/cut.txt 2 1e-6}]
+# Cut at a line boundary: only the expected end shows it.
+set lines [split [string trimright $good "\n"] "\n"]
+write_file $tmp/short.txt "[join [lrange $lines 0 60] "\n"]\n"
+check "wrdata: a file cut at a line end fails" [catch {measure::read_wrdata $tmp/short.txt 2 1e-6}]
+# Garbled: a field that is no number.
+write_file $tmp/garbled.txt [string map {"5.000000e-07 9.500000e-01" "5.000000e-07 9.5x0000e-01"} $good]
+check "wrdata: a garbled number fails" [catch {measure::read_wrdata $tmp/garbled.txt 2 1e-6}]
+# nan from a failed simulation.
+write_file $tmp/nan.txt [string map {"9.500000e-01" "nan"} $good]
+check "wrdata: nan fails" [catch {measure::read_wrdata $tmp/nan.txt 2 1e-6}]
+# Missing columns (a vector not written).
+set two ""
+foreach l $lines { append two "[lrange $l 0 1]\n" }
+write_file $tmp/onevec.txt $two
+check "wrdata: a missing vector fails" [catch {measure::read_wrdata $tmp/onevec.txt 2 1e-6}]
+check "wrdata: a missing file fails" [catch {measure::read_wrdata $tmp/none.txt 2}]
+write_file $tmp/empty.txt ""
+check "wrdata: an empty file fails" [catch {measure::read_wrdata $tmp/empty.txt 2}]
+
+puts "$n_pass passed, $n_fail failed"
+exit [expr {$n_fail > 0}]
