@@ -21,3 +21,56 @@ build/xschem/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	    build/xschem/raw/$*.spice >$@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist: no .subckt $* in $@"; exit 1; }
+
+# ---------------------------------------------------------------- logic
+LOGIC_VVP := build/logic/brisqm_ctrl.vvp
+
+.PHONY: logic-sim logic-bench
+logic-sim: $(LOGIC_VVP)
+
+$(LOGIC_VVP): rtl/brisqm_ctrl.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ $<
+
+# Icarus bench of the calibration logic (design review R3, R9): prints BENCH PASS or FAIL.
+logic-bench: build/logic/brisqm_ctrl_tb.vvp
+	vvp -n $< | tee build/logic/bench.txt
+	@grep -qx 'BENCH PASS' build/logic/bench.txt
+
+build/logic/brisqm_ctrl_tb.vvp: rtl/brisqm_ctrl.sv rtl/tb/brisqm_ctrl_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ $^
+
+# ---------------------------------------------------------------- benches
+# make tt: the whole macro in ngspice at typical, as a doubler.
+# make corners: the doubler at every corner, and the mismatch bench over its seeds.
+.PHONY: tt corners
+tt: netlist logic-sim
+	$(SIGNOFF) sim $(CONFIG) doubler --corner tt
+
+corners: netlist logic-sim
+	$(SIGNOFF) sim $(CONFIG) doubler
+	$(SIGNOFF) sim $(CONFIG) offset
+
+# ---------------------------------------------------------------- tests and sign-off
+# make test: the measurements' own tests (synthetic products, bad waveforms).
+# make check: netlists, the Tcl tests, the Icarus bench, then the whole sign-off, then the
+# pending list; the last line counts the tests. Fails on a failed test or on SIGNOFF FAIL
+# or ERROR; SIGNOFF OPEN (all that fails is pending) passes.
+.PHONY: test check
+test:
+	@mkdir -p build/tests
+	tclsh tests/test_measure.tcl
+
+check: netlist logic-sim
+	@mkdir -p build/check
+	-tclsh tests/test_measure.tcl >build/check/test.txt 2>&1; cat build/check/test.txt
+	-$(MAKE) --no-print-directory logic-bench >build/check/logic.txt 2>&1; cat build/check/logic.txt
+	-$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/check/signoff.txt
+	@echo "---- signoff/pending"; cat signoff/pending
+	tclsh scripts/check_summary.tcl build/check/test.txt build/check/logic.txt build/check/signoff.txt
+
+# ---------------------------------------------------------------- not built yet
+.PHONY: cal-mc layout pex model mix-long logic
+cal-mc layout pex model mix-long logic:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1

@@ -233,6 +233,18 @@ proc measure::_interp {xs ys x} {
     error "_interp: $x beyond the samples"
 }
 
+# first_rise: the first time y rises through level (by straight lines between samples).
+proc measure::first_rise {t y level} {
+    set tp ""; set yp ""
+    foreach ti $t yi $y {
+        if {$yp ne "" && $yp < $level && $yi >= $level} {
+            return [expr {$tp + ($ti - $tp) * ($level - $yp) / ($yi - $yp)}]
+        }
+        set tp $ti; set yp $yi
+    }
+    error "first_rise: the signal never rises through $level"
+}
+
 # ---------------------------------------------------------------- worst of corners
 
 # worst: the worst of several corners' figures for a row bounded by max (the largest)
@@ -265,6 +277,14 @@ proc measure::post_main {body} {
         puts "measure_error = 1"
         exit 1
     }
+}
+
+# env: a variable that signoff sets for a post script; its absence is an error.
+proc measure::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set: run this script from signoff (post = ...)"
+    }
+    return $::env($name)
 }
 
 # figure: prints one figure as "name = number", the form signoff reads.

@@ -1,0 +1,43 @@
+* cal_macro: the macro calibrates from EN rising (EN low for 3 clocks from t = 0); its
+* final code is read from the logic's outputs after RDY. Prints code_final and rdy_us.
+* Run by scripts/cal.tcl (bench cal) beside benches/cal_ref.sp.
+.include netlist/brisqm.spice
+
+.param cvref=10p
+VDDA vdda 0 {vdd}
+VSSA vssa 0 0
+VDDD vddd 0 {vddd}
+VSSD vssd 0 0
+VIREFS irefs 0 {vdd}
+IIREF irefs iref 20u
+BXP xp 0 V = {vdd/2}
+BXN xn 0 V = {vdd/2}
+BYP yp 0 V = {vdd/2}
+BYN yn 0 V = {vdd/2}
+VCLK clk 0 PULSE(0 {vddd} 50n 1n 1n 49n 100n)
+VEN en 0 PWL(0 0 300n 0 301n {vddd})
+xdut vdda vssa vddd vssd xp xn yp yn vo vref iref en clk rdy brisqm
+CL vo vssa 2p
+RL vo vssa 100k
+CVREF vref vssa {cvref}
+
+.control
+set num_threads=1
+* one analysis only: d_cosim starts Icarus once per run, and a second analysis finds none
+tran 5n 11u 0 10n
+let vhalf = v(vddd)[0] / 2
+meas tran ten_s when v(en)={vhalf} rise=1
+meas tran trdy when v(rdy)={vhalf} rise=1
+let rdy_us = (trdy - ten_s) * 1e6
+echo "rdy_us = $&rdy_us"
+meas tran b0 find v(xdut.t0) at=10.9u
+meas tran b1 find v(xdut.t1) at=10.9u
+meas tran b2 find v(xdut.t2) at=10.9u
+meas tran b3 find v(xdut.t3) at=10.9u
+meas tran b4 find v(xdut.t4) at=10.9u
+meas tran b5 find v(xdut.t5) at=10.9u
+meas tran b6 find v(xdut.t6) at=10.9u
+let code_final = (b0 gt vhalf) + 2 * (b1 gt vhalf) + 4 * (b2 gt vhalf) + 8 * (b3 gt vhalf) + 16 * (b4 gt vhalf) + 32 * (b5 gt vhalf) + 64 * (b6 gt vhalf)
+echo "code_final = $&code_final"
+.endc
+.end

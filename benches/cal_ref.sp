@@ -1,0 +1,44 @@
+* cal_ref: brisqm_analog held in the calibration state (PD = 0, ISO = 1, inputs at the
+* common mode) with its code forced by one swept source: prints code_null, the code of the
+* smallest |V(VO) - V(VREF)| of all 128. Run by scripts/cal.tcl (bench cal).
+.include netlist/brisqm_analog.spice
+
+VDDA vdda 0 {vdd}
+VSSA vssa 0 0
+VIREFS irefs 0 {vdd}
+BXP xp 0 V = {vdd/2}
+BXN xn 0 V = {vdd/2}
+BYP yp 0 V = {vdd/2}
+BYN yn 0 V = {vdd/2}
+IIREF2 irefs iref2 20u
+VPD2 pd2 0 0
+VISO2 iso2 0 {vdd}
+VSTB2 stb2 0 0
+VCODE code 0 64
+BD0 d0 0 V = {vdd} * (floor(v(code) + 0.5) - 2 * floor((floor(v(code) + 0.5)) / 2))
+BD1 d1 0 V = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+BD2 d2 0 V = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+BD3 d3 0 V = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+BD4 d4 0 V = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+BD5 d5 0 V = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+BD6 d6 0 V = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+xref vdda vssa xp xn yp yn vo2 vref2 iref2 pd2 iso2 stb2 cmp2 d0 d1 d2 d3 d4 d5 d6
++ brisqm_analog
+CL2 vo2 vssa 2p
+RL2 vo2 vssa 100k
+
+.control
+set num_threads=1
+dc vcode 0 127 1
+let absout = abs(v(vo2) - v(vref2))
+let code_null = 0
+let k = 0
+while k < 128
+  if absout[k] <= vecmin(absout)
+    let code_null = k
+  end
+  let k = k + 1
+end
+echo "code_null = $&code_null"
+.endc
+.end

@@ -1,0 +1,57 @@
+* supply: VDDA power, calibrated and running, and power-down current (tt, ff_hot).
+* EN low for 3 clocks, high at 300 ns; RDY is due near 9.6 us; EN falls at 13 us.
+*   power_mw        VDDA * mean I(VDDA) from 11 to 13 us (at least 1.4 us after RDY;
+*                   not measured if RDY comes later than 11 us)
+*   ipd_ua          mean I(VDDA) from 18 to 20 us (5 us after EN falls, over 2 us)
+*   vref_pd_mv      V(VREF) in power-down at 20 us (design review R10)
+*   ipin_peak_ua    the largest |current| into XP across EN falling, 12.9 to 14 us (R10)
+* The bench reference (IREF) is fed from its own node, so it is not in I(VDDA).
+* Inputs: Vx = Vy = 0 at the common mode; VO loaded by 2 pF || 100 kOhm.
+.include netlist/brisqm.spice
+
+.param cvref=10p
+VDDA vdda 0 {vdd}
+VSSA vssa 0 0
+VDDD vddd 0 {vddd}
+VSSD vssd 0 0
+VIREFS irefs 0 {vdd}
+IIREF irefs iref 20u
+VXP xp 0 {vdd/2}
+VXN xn 0 {vdd/2}
+VYP yp 0 {vdd/2}
+VYN yn 0 {vdd/2}
+VCLK clk 0 PULSE(0 {vddd} 50n 1n 1n 49n 100n)
+VEN en 0 PWL(0 0 300n 0 301n {vddd} 13u {vddd} 13.001u 0)
+xdut vdda vssa vddd vssd xp xn yp yn vo vref iref en clk rdy brisqm
+CL vo vssa 2p
+RL vo vssa 100k
+CVREF vref vssa {cvref}
+
+.control
+set num_threads=1
+tran 5n 20u 0 10n
+let vhalf = v(vddd)[0] / 2
+meas tran trdy when v(rdy)={vhalf} rise=1
+let rdy_us = (trdy - 300n) * 1e6
+echo "rdy_us = $&rdy_us"
+let idd = -i(vdda)
+meas tran iavg avg idd from=11u to=13u
+meas tran ipd avg idd from=18u to=20u
+meas tran vrefpd find v(vref) at=20u
+let ixp = abs(i(vxp))
+meas tran ipk max ixp from=12.9u to=14u
+let vddv = v(vdda)[0]
+if trdy lt 11u
+  let power_mw = iavg * vddv * 1e3
+  echo "power_mw = $&power_mw"
+else
+  echo "power_mw = not_measured_rdy_late"
+end
+let ipd_ua = ipd * 1e6
+let vref_pd_mv = vrefpd * 1e3
+let ipin_peak_ua = ipk * 1e6
+echo "ipd_ua = $&ipd_ua"
+echo "vref_pd_mv = $&vref_pd_mv"
+echo "ipin_peak_ua = $&ipin_peak_ua"
+.endc
+.end

@@ -1,0 +1,39 @@
+* brisqm: the macro. brisqm_analog plus the calibration logic brisqm_ctrl, simulated by
+* Icarus Verilog inside ngspice (d_cosim), with bridges between the two.
+*
+* Transient benches only (design review R8): d_cosim is evaluated at time 0 alone in
+* .op, .dc, .ac and .noise, so those benches use brisqm_analog with ideal controls.
+*
+* The logic is compiled by `make logic-sim` into build/logic/brisqm_ctrl.vvp.
+*
+* Bridges, stated:
+* - Into the logic (CLK, EN, CMP): one threshold at VDDD/2 with no undefined band, and
+*   1 ns delay each way. An input between two thresholds reaches Icarus as an unknown
+*   level, and Icarus takes its return to 0 or 1 as an edge: a clock with an undefined
+*   band was counted twice per period (docs/design-notes.md).
+* - Out of the logic: 0 / VDDD levels, 1 ns rise and fall. An undefined output takes the
+*   safe level: PD and ISO high (power-down, gates isolated), STROBE, TRIM and RDY low.
+*
+*            VDDA VSSA VDDD VSSD XP XN YP YN VO VREF IREF EN CLK RDY
+.include netlist/brisqm_analog.spice
+
+.model brisqm_in_bridge adc_bridge (in_low={vddd/2} in_high={vddd/2}
++ rise_delay=1n fall_delay=1n)
+.model brisqm_out_safe1 dac_bridge (out_low=0 out_high={vddd} out_undef={vddd}
++ input_load=1f t_rise=1n t_fall=1n)
+.model brisqm_out_safe0 dac_bridge (out_low=0 out_high={vddd} out_undef=0
++ input_load=1f t_rise=1n t_fall=1n)
+.model brisqm_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/brisqm_ctrl.vvp"]
+
+.subckt brisqm VDDA VSSA VDDD VSSD XP XN YP YN VO VREF IREF EN CLK RDY
+xana VDDA VSSA XP XN YP YN VO VREF IREF pd iso strobe cmp t0 t1 t2 t3 t4 t5 t6
++ brisqm_analog
+* logic inputs: brisqm_ctrl ports clk, en, cmp
+ain [CLK EN cmp] [d_clk d_en d_cmp] brisqm_in_bridge
+* logic: inputs clk en cmp; outputs pd iso strobe trim[6:0] rdy, in declaration order
+actrl [d_clk d_en d_cmp] [d_pd d_iso d_strobe d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_rdy]
++ brisqm_ctrl_cosim
+aout1 [d_pd d_iso] [pd iso] brisqm_out_safe1
+aout0 [d_strobe d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_rdy] [strobe t6 t5 t4 t3 t2 t1 t0 RDY]
++ brisqm_out_safe0
+.ends brisqm

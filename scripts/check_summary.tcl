@@ -1,0 +1,31 @@
+# check_summary.tcl: the closing lines of `make check`.
+# Reads the Tcl tests' output, the Icarus bench's output and signoff's output; prints the
+# signoff verdict and "N passed, N failed" over the test cases; exits 1 when a test case
+# failed, a runner printed no count, or signoff's verdict is FAIL or ERROR (or missing).
+# OPEN (every failing item on the pending list) passes.
+proc slurp {path} {
+    if {![file exists $path]} { return "" }
+    set fh [open $path r]; set t [read $fh]; close $fh
+    return $t
+}
+lassign $argv tests logic signoff
+set passed 0; set failed 0; set bad {}
+foreach {name path} [list "Tcl tests" $tests "Icarus bench" $logic] {
+    set t [slurp $path]
+    if {![regexp -line {^(\d+) passed, (\d+) failed$} $t -> p f]} {
+        lappend bad "$name printed no count ($path)"
+        incr failed
+        continue
+    }
+    incr passed $p; incr failed $f
+    if {$f > 0} { lappend bad "$name: $f failed" }
+}
+set s [string trimright [slurp $signoff]]
+set verdict [lindex [split $s "\n"] end]
+puts "signoff verdict: $verdict"
+if {![regexp {^SIGNOFF (PASS|OPEN)} $verdict]} {
+    lappend bad "signoff: [expr {$verdict eq "" ? "no verdict" : $verdict}]"
+}
+foreach b $bad { puts "check: $b" }
+puts "$passed passed, $failed failed"
+exit [expr {[llength $bad] > 0}]

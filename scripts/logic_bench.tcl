@@ -1,0 +1,22 @@
+# logic_bench.tcl: bench logic for signoff. Compiles and runs the Icarus bench of
+# brisqm_ctrl and prints its failed and passed cases as figures (failures, passes).
+# Exits 1 when it cannot compile or run, or when the bench prints no count.
+set dir [expr {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne "" ? $env(SIGNOFF_DIR) : "build/logic"}]
+file mkdir $dir
+set vvp [file join $dir brisqm_ctrl_tb.vvp]
+if {[catch {exec iverilog -g2012 -Wall -o $vvp rtl/brisqm_ctrl.sv rtl/tb/brisqm_ctrl_tb.sv 2>@1} msg]} {
+    puts stderr "logic_bench: iverilog failed: $msg"
+    exit 1
+}
+# vvp exits 0 whatever the cases did; the count decides.
+if {[catch {exec vvp -n $vvp} out]} {
+    puts stderr "logic_bench: vvp failed: $out"
+    exit 1
+}
+puts $out
+if {![regexp -line {^(\d+) passed, (\d+) failed$} $out -> p f]} {
+    puts stderr "logic_bench: the bench printed no count"
+    exit 1
+}
+puts "failures = $f"
+puts "passes = $p"
