@@ -40,8 +40,8 @@ echo "iso_v = $&iso_v"
 echo "idd_ma = $&idd_ma"
 noise v(vo) vx dec 20 1 1meg 1
 setplot noise2
-let vn_uvrms = onoise_total * 1e6
-echo "vn_uvrms = $&vn_uvrms"
+let vn = onoise_total * 1e6
+echo "vn_uvrms = $&vn"
 print all
 .endc
 .end

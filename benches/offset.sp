@@ -10,16 +10,22 @@
 *   vos_comp_mv           input offset of one more brisqm_comp (same sizes, own mismatch),
 *                         from a slow ramp strobed at 10 MHz (0.3 mV a decision)
 *   offset_after_cal_mv   max(|vos_comp| + dac_max_step, residual)  (design review R5, R6)
+*   offset_trim_mv        V(VO) - V(VREF) at code_null in operation (ISO = 0), inputs at
+*                         VDDA/2, Vx = Vy = 0
+*   offset_cm09_mv        the same with all four inputs at 0.9 V whatever the supply (a
+*                         driver fixed at 0.9 V; second review of the plan, case 3), after
+*                         a search of all 128 codes with the inputs already there;
+*                         offset_cm09_abs_mv is its magnitude
 .include netlist/brisqm_analog.spice
 
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
 VIREFS irefs 0 {vdd}
 IIREF irefs iref 20u
-BXP xp 0 V = {vdd/2}
-BXN xn 0 V = {vdd/2}
-BYP yp 0 V = {vdd/2}
-BYN yn 0 V = {vdd/2}
+VXP xp 0 {vdd/2}
+VXN xn 0 {vdd/2}
+VYP yp 0 {vdd/2}
+VYN yn 0 {vdd/2}
 VPD pd 0 0
 VISO iso 0 {vdd}
 VSTB strobe 0 0
@@ -76,6 +82,35 @@ echo "lsb_mv = $&lsb_mv"
 echo "offset_before_cal_ua = $&offset_before_cal_ua"
 set step_mv = "$&dac_max_step_mv"
 set residual = "$&residual_mv"
+* the trimmed offset in operation, at the common mode VDDA/2 and at 0.9 V
+alter vcode dc = $&code_null
+alter viso dc = 0
+op
+let offset_trim_mv = (v(vo) - v(vref)) * 1e3
+echo "offset_trim_mv = $&offset_trim_mv"
+alter vxp dc = 0.9
+alter vxn dc = 0.9
+alter vyp dc = 0.9
+alter vyn dc = 0.9
+let vddv = v(vdda)
+alter viso dc = $&vddv
+dc vcode 0 127 1
+let absout9 = abs(v(vo) - v(vref))
+let code_cm09 = 0
+let k = 0
+while k < 128
+  if absout9[k] <= vecmin(absout9)
+    let code_cm09 = k
+  end
+  let k = k + 1
+end
+alter vcode dc = $&code_cm09
+alter viso dc = 0
+op
+let offset_cm09_mv = (v(vo) - v(vref)) * 1e3
+echo "offset_cm09_mv = $&offset_cm09_mv"
+let offset_cm09_abs_mv = abs(offset_cm09_mv)
+echo "offset_cm09_abs_mv = $&offset_cm09_abs_mv"
 * the second comparator
 tran 2n 8.4u 0 5n
 let vhalf = v(vdda)[0] / 2
