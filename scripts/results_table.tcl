@@ -1,0 +1,115 @@
+# results_table.tcl: the README's table of results, from one whole `signoff run`.
+#
+#   tclsh scripts/results_table.tcl VALUES_CSV COMMIT [README]
+#
+# Reads signoff's spec/values.csv (row, where, value, unit, netlist) and the [[spec]] rows of
+# signoff/brisqm.limits.toml and signoff/brisqm.toml (name, max, min, stretch), and writes a
+# Markdown table: per row its limit, the worst value over every corner and sample (by
+# measure::worst, against the limit's side), the corner where it was, and the tt value
+# (the worst tt sample for mismatch rows). With README, replaces the text between the
+# markers `<!-- results begin -->` and `<!-- results end -->` there; else prints the table.
+# Stops with an error on a missing file or a value that is no number.
+source [file join [file dirname [info script]] measure.tcl]
+
+proc slurp {path} {
+    if {![file exists $path]} { error "results_table: no such file: $path" }
+    set fh [open $path r]; set t [read $fh]; close $fh
+    return $t
+}
+
+# The [[spec]] rows of a TOML file: a dict name -> {max M min M stretch 0/1 unit U}.
+proc spec_rows {path} {
+    set rows [dict create]
+    set cur ""
+    foreach line [split [slurp $path] "\n"] {
+        set line [string trim $line]
+        if {[string match {\[\[*\]\]} $line]} {
+            set cur [expr {$line eq {[[spec]]} ? "new" : ""}]
+            continue
+        }
+        if {$cur eq ""} continue
+        if {[regexp {^(\w+)\s*=\s*(.*)$} $line -> k v]} {
+            set v [string trim $v {"}]
+            if {$k eq "name"} {
+                set cur $v
+                dict set rows $cur [dict create max "" min "" stretch 0 unit ""]
+            } elseif {$cur ne "new" && $k in {max min unit}} {
+                dict set rows $cur $k $v
+            } elseif {$cur ne "new" && $k eq "stretch"} {
+                dict set rows $cur stretch [expr {$v eq "true"}]
+            }
+        }
+    }
+    return $rows
+}
+
+lassign $argv csv commit readme
+if {$csv eq "" || $commit eq ""} {
+    puts stderr "usage: tclsh scripts/results_table.tcl VALUES_CSV COMMIT \[README\]"
+    exit 2
+}
+set rows [dict merge [spec_rows signoff/brisqm.limits.toml] [spec_rows signoff/brisqm.toml]]
+
+set lines [split [string trim [slurp $csv]] "\n"]
+if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+    error "results_table: $csv does not start with signoff's header"
+}
+set vals [dict create]
+foreach line [lrange $lines 1 end] {
+    lassign [split $line ","] row where value unit netlist
+    if {![string is double -strict $value]} {
+        error "results_table: $csv: '$value' of $row at $where is no number"
+    }
+    dict lappend vals $row [list $where $value $netlist]
+}
+
+set out "| row | limit | worst | where | tt | netlist |\n|---|---|---|---|---|---|\n"
+dict for {name r} $rows {
+    set unit [dict get $r unit]
+    set limit "reported,"
+    set sense max
+    if {[dict get $r max] ne ""} { set limit "≤ [dict get $r max]" }
+    if {[dict get $r min] ne ""} { set limit "≥ [dict get $r min]"; set sense min }
+    if {[dict get $r stretch] && $limit ne "reported,"} { append limit " (stretch)" }
+    if {![dict exists $vals $name]} {
+        append out "| $name | $limit $unit | not measured | | | |\n"
+        continue
+    }
+    set all {}; set tt {}
+    foreach v [dict get $vals $name] {
+        lassign $v where value netlist
+        lappend all $value
+        if {[lindex $where 0] eq "tt"} { lappend tt $value }
+    }
+    if {[dict get $r max] eq "" && [dict get $r min] eq ""} {
+        # no limit: the span
+        set worst "[measure::worst $all min] … [measure::worst $all max]"
+        set wwhere "all"
+    } else {
+        set worst [measure::worst $all $sense]
+        set wwhere ""
+        foreach v [dict get $vals $name] {
+            if {[lindex $v 1] == $worst} { set wwhere [lindex $v 0]; break }
+        }
+    }
+    set ttv [expr {[llength $tt] ? [measure::worst $tt $sense] : "—"}]
+    set nl [lsort -unique [lmap v [dict get $vals $name] {lindex $v 2}]]
+    append out "| $name | $limit $unit | $worst | $wwhere | $ttv | [join $nl ,] |\n"
+}
+append out "\nFrom `make check` (`signoff run signoff/brisqm.toml`) at commit $commit; "
+append out "written by scripts/results_table.tcl from its spec/values.csv.\n"
+
+if {$readme eq ""} {
+    puts -nonewline $out
+    exit 0
+}
+set text [slurp $readme]
+set b "<!-- results begin -->"
+set e "<!-- results end -->"
+set i [string first $b $text]
+set j [string first $e $text]
+if {$i < 0 || $j < $i} {
+    error "results_table: $readme has no results markers"
+}
+set text "[string range $text 0 [expr {$i + [string length $b] - 1}]]\n$out[string range $text $j end]"
+set fh [open $readme w]; puts -nonewline $fh $text; close $fh
