@@ -1,5 +1,6 @@
 * cal_macro: the macro calibrates from EN rising (EN low for 3 clocks from t = 0); its
-* final code is read from the logic's outputs after RDY. Prints code_final and rdy_us.
+* final code is read from the logic's outputs after RDY. Prints code_final, rdy_us and
+* rdy_final (1 if RDY is high at the end, 10.9 us).
 * Run by scripts/cal.tcl (bench cal) beside benches/cal_ref.sp.
 .include netlist/brisqm.spice
 
@@ -26,10 +27,6 @@ set num_threads=1
 * one analysis only: d_cosim starts Icarus once per run, and a second analysis finds none
 tran 5n 11u 0 10n
 let vhalf = v(vddd)[0] / 2
-meas tran ten_s when v(en)={vhalf} rise=1
-meas tran trdy when v(rdy)={vhalf} rise=1
-let rdy_us = (trdy - ten_s) * 1e6
-echo "rdy_us = $&rdy_us"
 meas tran b0 find v(xdut.t0) at=10.9u
 meas tran b1 find v(xdut.t1) at=10.9u
 meas tran b2 find v(xdut.t2) at=10.9u
@@ -39,5 +36,15 @@ meas tran b5 find v(xdut.t5) at=10.9u
 meas tran b6 find v(xdut.t6) at=10.9u
 let code_final = (b0 gt vhalf) + 2 * (b1 gt vhalf) + 4 * (b2 gt vhalf) + 8 * (b3 gt vhalf) + 16 * (b4 gt vhalf) + 32 * (b5 gt vhalf) + 64 * (b6 gt vhalf)
 echo "code_final = $&code_final"
+meas tran vrdy find v(rdy) at=10.9u
+let rdy_final = vrdy gt vhalf
+echo "rdy_final = $&rdy_final"
+* EN rising to RDY, where RDY rose (it stays low when the code ends at 0 or 127)
+if rdy_final
+  meas tran ten_s when v(en)={vhalf} rise=1
+  meas tran trdy when v(rdy)={vhalf} rise=1
+  let rdy_us = (trdy - ten_s) * 1e6
+  echo "rdy_us = $&rdy_us"
+end
 .endc
 .end

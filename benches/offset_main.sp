@@ -1,6 +1,8 @@
-* offset: offset before and after calibration, one mismatch sample per run (20 seeds at
-* tt, ss_cold and ff_hot). brisqm_analog with ideal controls (R8) in the calibration state:
-* PD = 0, ISO = 1 (squarer gates at VREF, Vx = Vy = 0 at the operating common mode).
+* offset_main: offsets before and after calibration of brisqm_analog, one mismatch sample
+* per run. Run by scripts/offset.tcl (bench offset) beside benches/offset_comp.sp, which
+* measures one more comparator's offset; that script prints offset_after_cal_mv.
+* brisqm_analog with ideal controls (R8) in the calibration state: PD = 0, ISO = 1
+* (squarer gates at the inputs' own common mode, Vx = Vy = 0).
 *   offset_before_cal_mv  V(VO) - V(VREF) at code 64
 *   offset_before_cal_ua  the same as a current at SUM, in units of the DAC's nominal LSB
 *                         current (3.33 uA / 64) through this run's own LSB voltage step
@@ -9,16 +11,13 @@
 *   dac_max_step_mv       the largest output step between adjacent codes
 *   dac_min_step_mv       the smallest (design review R1: every step 1 +- 0.1 LSB without
 *                         mismatch)
-*   vref_shift_mv         how far V(VREF) moves over the 128 codes (R1: at most 1 mV)
-*   vos_comp_mv           input offset of one more brisqm_comp (same sizes, own mismatch),
-*                         from a slow ramp strobed at 10 MHz (0.3 mV a decision)
-*   offset_after_cal_mv   max(|vos_comp| + dac_max_step, residual)  (design review R5, R6)
+*   vref_shift_mv         how far V(VREF) moves over the codes (R1: at most 1 mV)
 *   offset_trim_mv        V(VO) - V(VREF) at code_null in operation (ISO = 0), inputs at
 *                         VDDA/2, Vx = Vy = 0
 *   offset_cm09_mv        the same with all four inputs at 0.9 V whatever the supply (a
 *                         driver fixed at 0.9 V; second review of the plan, case 3), after
-*                         a search of all 128 codes with the inputs already there;
-*                         offset_cm09_abs_mv is its magnitude
+*                         a search with the inputs already there; offset_cm09_abs_mv is its
+*                         magnitude
 .include netlist/brisqm_analog.spice
 
 VDDA vdda 0 {vdd}
@@ -44,15 +43,6 @@ BD6 d6 0 V = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 
 xdut vdda vssa xp xn yp yn vo vref iref pd iso strobe cmp d0 d1 d2 d3 d4 d5 d6 brisqm_analog
 CL vo vssa 2p
 RL vo vssa 100k
-
-* The second comparator: + input ramps from -12 mV to +12 mV about vdd/2 over 8 us after a
-* 200 ns power-down that clears its latch; strobed at 10 MHz.
-VREF2 vref2 0 {vdd/2}
-VIN2 vin2 0 PWL(0 {vdd/2 - 12m} 400n {vdd/2 - 12m} 8.4u {vdd/2 + 12m})
-VPD2 pd2 0 PWL(0 {vdd} 200n {vdd} 201n 0)
-VSTB2 stb2 0 PULSE(0 {vdd} 450n 1n 1n 49n 100n)
-IIB2 vdda ib2 10u
-xcomp2 vdda vssa vin2 vref2 stb2 cmp2 ib2 pd2 brisqm_comp
 
 .control
 set num_threads=1
@@ -219,24 +209,5 @@ echo "offset_trim_mv = $&offset_trim_mv"
 echo "code_cm09 = $null_1"
 echo "offset_cm09_mv = $&offset_cm09_mv"
 echo "offset_cm09_abs_mv = $&offset_cm09_abs_mv"
-set step_mv = "$&dac_max_step_mv"
-set residual = "$&residual_mv"
-* the second comparator, at reltol = 1e-5: at the default, its ramp showed a false trip band
-* of +-0.7 mV (docs/design-notes.md, brisqm_comp)
-option reltol=1e-5
-tran 2n 8.4u 0 5n
-let vhalf = v(vdda)[0] / 2
-meas tran tflip when v(cmp2)={vhalf} rise=1
-* the decision that flipped CMP was made at the strobe edge just before it
-let tedge = floor((tflip - 450n) / 100n) * 100n + 450n
-let vos = -12m + 24m * (tedge - 400n) / 8u
-let vos_comp_mv = vos * 1e3
-echo "vos_comp_mv = $&vos_comp_mv"
-let after1 = abs(vos_comp_mv) + $step_mv
-let offset_after_cal_mv = after1
-if $residual gt after1
-  let offset_after_cal_mv = $residual
-end
-echo "offset_after_cal_mv = $&offset_after_cal_mv"
 .endc
 .end

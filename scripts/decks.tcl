@@ -1,0 +1,71 @@
+# decks.tcl: running several plain decks as one signoff command bench.
+#
+# A command bench (command = "tclsh scripts/NAME.tcl", cell = [...]) runs once per corner
+# and sample with signoff's header (models, corner, seed) in $SIGNOFF_HEADER and the cells
+# in $SIGNOFF_NETLIST. decks::run makes each bench deck from those two, the upper levels
+# under netlist/ (inlined, $ROOT replaced) and the deck's own text, runs it through ngspice
+# in $SIGNOFF_DIR, and returns the "name = number" figures it printed. Any ngspice error,
+# a co-simulator warning or a missing figure stops the bench with an error (exit 1).
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval decks {}
+
+proc decks::slurp {path} {
+    if {![file exists $path]} {
+        error "no such file: $path"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# inline: a deck's text with its `.include netlist/...` lines replaced by the files, and
+# $ROOT by the project's root, so that it runs from any folder.
+proc decks::inline {text root} {
+    set out ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^\.include\s+(netlist/\S+)\s*$} $line -> path]} {
+            append out [inline [slurp [file join $root $path]] $root] "\n"
+        } else {
+            append out [string map [list {$ROOT} $root] $line] "\n"
+        }
+    }
+    return $out
+}
+
+# run: benches/NAME.sp through ngspice in dir; returns its figures as a dict.
+proc decks::run {name root dir} {
+    set body [inline [slurp [file join $root benches $name.sp]] $root]
+    set deck [file join $dir $name.sp]
+    set fh [open $deck w]
+    puts $fh "* $name, made by scripts/decks.tcl"
+    puts $fh ".include [measure::env SIGNOFF_HEADER]"
+    puts $fh ".include [measure::env SIGNOFF_NETLIST]"
+    # the bench's own title line is a comment here
+    puts $fh $body
+    close $fh
+    set log [file join $dir $name.log]
+    if {[catch {exec ngspice -b $deck >$log 2>@1} msg]} {
+        error "$name: ngspice failed ($msg); see $log"
+    }
+    set text [slurp $log]
+    foreach pat {{(?n)^Error.*$} {(?n)^.*[Ww]arning.*co-simulator.*$} {(?n)^.*meas.* failed!.*$}} {
+        if {[regexp $pat $text bad]} {
+            error "$name: $bad; see $log"
+        }
+    }
+    set figs [dict create]
+    foreach {-> k v} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
+        dict set figs $k $v
+    }
+    return $figs
+}
+
+# need: a figure that a deck must have printed as a number.
+proc decks::need {figs name deck} {
+    if {![dict exists $figs $name] || ![string is double -strict [dict get $figs $name]]} {
+        error "$deck printed no number for $name"
+    }
+    return [dict get $figs $name]
+}

@@ -1,0 +1,29 @@
+# offset.tcl: bench offset, one mismatch sample per run (design review R5, R6).
+#
+# benches/offset_main.sp gives the offsets of brisqm_analog before and after the search
+# and the DAC's steps; benches/offset_comp.sp gives one more comparator's input offset,
+# alone, because its slow ramp at a tight tolerance took 76 s beside the whole macro.
+# Prints every figure of the two decks, then
+#   offset_after_cal_mv = max(|vos_comp| + dac_max_step, residual)
+# (the specification's definition: the comparator's offset plus the largest DAC step, or
+# the residual where the offset exceeds the trim range). Exits 1 when a run fails.
+source [file join [file dirname [info script]] decks.tcl]
+
+measure::post_main {
+    set root [pwd]
+    set dir [measure::env SIGNOFF_DIR]
+    set main [decks::run offset_main $root $dir]
+    set comp [decks::run offset_comp $root $dir]
+    foreach name {pd_v iso_v idd_ma offset_before_cal_mv offset_before_cal_ua code_null
+                  residual_mv dac_max_step_mv dac_min_step_mv lsb_mv vref_shift_mv
+                  offset_trim_mv code_cm09 offset_cm09_mv offset_cm09_abs_mv} {
+        measure::figure $name [decks::need $main $name offset_main]
+    }
+    set vos [decks::need $comp vos_comp_mv offset_comp]
+    measure::figure vos_comp_mv $vos
+    set step [decks::need $main dac_max_step_mv offset_main]
+    set resid [decks::need $main residual_mv offset_main]
+    set after [expr {abs($vos) + $step}]
+    if {$resid > $after} { set after $resid }
+    measure::figure offset_after_cal_mv $after
+}
