@@ -69,7 +69,16 @@ set vddv = "$&vddv"
 * 128-point sweep took 42 s a corner and sample, this about 4; on one tt sample the
 * prediction's largest step was 2.30 mV against 2.36 mV from the full sweep.
 set codes = ( 0 1 2 4 8 16 32 64 )
-foreach cm 0 1
+* at 1.8 V the two common modes are one: the second search is then the first's
+let same = abs(v(vdda) / 2 - 0.9) lt 1e-6
+if same
+  set cmlist = ( 0 )
+  set cmtwo = 0
+else
+  set cmlist = ( 0 1 )
+  set cmtwo = 1
+end
+foreach cm $cmlist
   if $cm = 1
     alter vxp dc = 0.9
     alter vxn dc = 0.9
@@ -187,6 +196,10 @@ foreach cm 0 1
   op
   let t = (v(vo) - v(vref)) * 1e3
   set trim_$cm = "$&t"
+end
+if $cmtwo = 0
+  set null_1 = "$null_0"
+  set trim_1 = "$trim_0"
 end
 let code_null = $null_0
 let residual_mv = $resid_0 * 1e3

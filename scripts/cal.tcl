@@ -8,10 +8,9 @@
 source [file join [file dirname [info script]] decks.tcl]
 
 measure::post_main {
-    set root [pwd]
-    set dir [measure::env SIGNOFF_DIR]
-    set macro [decks::run cal_macro $root $dir]
-    set ref [decks::run cal_ref $root $dir]
+    set figs [decks::run {cal_macro cal_ref} [pwd] [measure::env SIGNOFF_DIR]]
+    set macro [dict get $figs cal_macro]
+    set ref [dict get $figs cal_ref]
     set final [decks::need $macro code_final cal_macro]
     set rdyfinal [decks::need $macro rdy_final cal_macro]
     set null [decks::need $ref code_null cal_ref]

@@ -3,9 +3,10 @@
 # A command bench (command = "tclsh scripts/NAME.tcl", cell = [...]) runs once per corner
 # and sample with signoff's header (models, corner, seed) in $SIGNOFF_HEADER and the cells
 # in $SIGNOFF_NETLIST. decks::run makes each bench deck from those two, the upper levels
-# under netlist/ (inlined, $ROOT replaced) and the deck's own text, runs it through ngspice
-# in $SIGNOFF_DIR, and returns the "name = number" figures it printed. Any ngspice error,
-# a co-simulator warning or a missing figure stops the bench with an error (exit 1).
+# under netlist/ (inlined, $ROOT replaced) and the deck's own text, runs the decks through
+# ngspice side by side in $SIGNOFF_DIR, and returns the "name = number" figures each
+# printed. Any ngspice error, a co-simulator warning, a failed measure or a missing figure
+# stops the bench with an error (exit 1).
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval decks {}
@@ -34,8 +35,8 @@ proc decks::inline {text root} {
     return $out
 }
 
-# run: benches/NAME.sp through ngspice in dir; returns its figures as a dict.
-proc decks::run {name root dir} {
+# write: benches/NAME.sp as a deck in dir, after signoff's header and cells; returns its path.
+proc decks::write {name root dir} {
     set body [inline [slurp [file join $root benches $name.sp]] $root]
     set deck [file join $dir $name.sp]
     set fh [open $deck w]
@@ -45,10 +46,12 @@ proc decks::run {name root dir} {
     # the bench's own title line is a comment here
     puts $fh $body
     close $fh
-    set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b $deck >$log 2>@1} msg]} {
-        error "$name: ngspice failed ($msg); see $log"
-    }
+    return $deck
+}
+
+# figures: the "name = number" lines of one deck's log, as a dict; an ngspice error, a
+# co-simulator warning or a failed measure in the log is an error.
+proc decks::figures {name log} {
     set text [slurp $log]
     foreach pat {{(?n)^Error.*$} {(?n)^.*[Ww]arning.*co-simulator.*$} {(?n)^.*meas.* failed!.*$}} {
         if {[regexp $pat $text bad]} {
@@ -60,6 +63,31 @@ proc decks::run {name root dir} {
         dict set figs $k $v
     }
     return $figs
+}
+
+# run: the decks benches/NAME.sp of names, all at once (one ngspice each, one thread
+# each), in dir; returns a dict name -> its figures.
+proc decks::run {names root dir} {
+    set chans {}
+    foreach name $names {
+        set deck [write $name $root $dir]
+        set log [file join $dir $name.log]
+        lappend chans $name $log [open "|ngspice -b $deck >$log 2>@1" w]
+    }
+    set out [dict create]
+    set failed {}
+    foreach {name log chan} $chans {
+        # close waits for the process and raises its non-zero exit
+        if {[catch {close $chan} msg]} {
+            lappend failed "$name: ngspice failed ($msg); see $log"
+            continue
+        }
+        dict set out $name [figures $name $log]
+    }
+    if {[llength $failed]} {
+        error [join $failed "\n"]
+    }
+    return $out
 }
 
 # need: a figure that a deck must have printed as a number.

@@ -2,7 +2,8 @@
 #
 # benches/offset_main.sp gives the offsets of brisqm_analog before and after the search
 # and the DAC's steps; benches/offset_comp.sp gives one more comparator's input offset,
-# alone, because its slow ramp at a tight tolerance took 76 s beside the whole macro.
+# alone, because its slow ramp at a tight tolerance took 76 s beside the whole macro. The
+# two run side by side.
 # Prints every figure of the two decks, then
 #   offset_after_cal_mv = max(|vos_comp| + dac_max_step, residual)
 # (the specification's definition: the comparator's offset plus the largest DAC step, or
@@ -10,10 +11,9 @@
 source [file join [file dirname [info script]] decks.tcl]
 
 measure::post_main {
-    set root [pwd]
-    set dir [measure::env SIGNOFF_DIR]
-    set main [decks::run offset_main $root $dir]
-    set comp [decks::run offset_comp $root $dir]
+    set figs [decks::run {offset_main offset_comp} [pwd] [measure::env SIGNOFF_DIR]]
+    set main [dict get $figs offset_main]
+    set comp [dict get $figs offset_comp]
     foreach name {pd_v iso_v idd_ma offset_before_cal_mv offset_before_cal_ua code_null
                   residual_mv dac_max_step_mv dac_min_step_mv lsb_mv vref_shift_mv
                   offset_trim_mv code_cm09 offset_cm09_mv offset_cm09_abs_mv} {

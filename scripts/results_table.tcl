@@ -43,6 +43,14 @@ proc spec_rows {path} {
     return $rows
 }
 
+proc fmt {x} { return [format %.4g $x] }
+proc span {vals} {
+    set lo [measure::worst $vals min]
+    set hi [measure::worst $vals max]
+    if {$lo == $hi} { return [fmt $lo] }
+    return "[fmt $lo] … [fmt $hi]"
+}
+
 lassign $argv csv commit readme
 if {$csv eq "" || $commit eq ""} {
     puts stderr "usage: tclsh scripts/results_table.tcl VALUES_CSV COMMIT \[README\]"
@@ -82,21 +90,23 @@ dict for {name r} $rows {
         if {[lindex $where 0] eq "tt"} { lappend tt $value }
     }
     if {[dict get $r max] eq "" && [dict get $r min] eq ""} {
-        # no limit: the span
-        set worst "[measure::worst $all min] … [measure::worst $all max]"
+        # no limit: the spans, over all and at tt
+        set worst [span $all]
         set wwhere "all"
+        set ttv [expr {[llength $tt] ? [span $tt] : "—"}]
     } else {
-        set worst [measure::worst $all $sense]
+        set w [measure::worst $all $sense]
         set wwhere ""
         foreach v [dict get $vals $name] {
-            if {[lindex $v 1] == $worst} { set wwhere [lindex $v 0]; break }
+            if {[lindex $v 1] == $w} { set wwhere [lindex $v 0]; break }
         }
+        set worst [fmt $w]
+        set ttv [expr {[llength $tt] ? [fmt [measure::worst $tt $sense]] : "—"}]
     }
-    set ttv [expr {[llength $tt] ? [measure::worst $tt $sense] : "—"}]
     set nl [lsort -unique [lmap v [dict get $vals $name] {lindex $v 2}]]
     append out "| $name | $limit $unit | $worst | $wwhere | $ttv | [join $nl ,] |\n"
 }
-append out "\nFrom `make check` (`signoff run signoff/brisqm.toml`) at commit $commit; "
+append out "\nFrom `signoff run signoff/brisqm.toml` (the sign-off step of `make check`) at commit $commit; "
 append out "written by scripts/results_table.tcl from its spec/values.csv.\n"
 
 if {$readme eq ""} {

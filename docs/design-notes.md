@@ -134,3 +134,30 @@ CMP = 0 in power-down. The logic is L = 0.5.
   Cause: the latch dominated: 5/1 inputs and 1/0.15 and 2/0.15 cross-coupled devices, divided by a gain of 8.6.
   Fix: latch inputs 8/1, cross-coupled pairs 2/0.3, loads 104 kΩ (gain 9.8). Result: σ = 0.59 mV, mean 0.29 mV, worst 1.38 mV over 20 seeds.
   Run: /work/runs/comp/mc1/ (before), mc_tt_*.log and mc2_summary.txt (after).
+
+## The whole macro (brisqm_analog, brisqm, benches)
+
+- Symptom: with all four inputs at 0.9 V on a 1.62 V supply, a trim searched at that common
+  mode left 7.5 to 33.9 mV at the output once the gates were released (ss_cold, 20 seeds);
+  at the inputs' mid-rail common mode it left at most 1.0 mV. Cause: during the search the
+  gates were tied to VREF (0.81 V), so the trim nulled the squarers' mismatch at another
+  overdrive than the one in use (second review of the plan, case 3). Fix: the shunts hold
+  the gates at GCM = (XP + XN + YP + YN)/4, made by four 39 kΩ res_high_po from the pins;
+  the core has no VREF port any more. Run: `signoff sim signoff/brisqm.toml offset --corner
+  ss_cold`, on a copy with the earlier core schematic (7.5 to 33.9 mV) and at the commit of
+  the fix (offset_cm09_abs_mv at most 0.96 mV over the three corners in the whole run).
+- Symptom: bench `cal` gave no figure: "mismatched XSPICE/co-simulator input counts: 3/0" on
+  the code sweep that followed the macro's transient in the same deck. Cause: d_cosim starts
+  Icarus once per ngspice run; a second analysis finds no co-simulator. Fix: the bench is a
+  command (`scripts/cal.tcl`) running two decks, the macro's transient and the reference
+  instance's code sweep. Run: `signoff sim signoff/brisqm.toml cal --corner tt`.
+- Symptom: bench `offset` took 6 minutes for 20 seeds at one corner, and the planted 4 µA
+  fault, whose runs signoff makes one after another, took 30 minutes of a 36-minute whole
+  run. Cause: a DC sweep of all 128 codes (42 s a run, each code a new operating point) and
+  the second comparator's 8 µs ramp at reltol = 1e-5 beside the whole brisqm_analog (76 s).
+  Fix: V(VO) at every code from eight operating points (the DAC's bits add into a virtual
+  ground), with the best codes and the largest step simulated again; the comparator's ramp
+  in a deck of its own, run side by side with the other (`scripts/offset.tcl`). On one tt
+  seed the full sweep gave a largest step of 2.36 mV, the eight-point prediction 2.30 mV,
+  and the simulated step at the predicted place 2.36 mV. Run: 51 s for 20 seeds at tt.
+
