@@ -26,11 +26,36 @@ comparator's + input is VO, and the search keeps a trial bit iff CMP = 1.
 
 ## Results
 
-Worst value of each row of the specification over its corners (and mismatch samples), and
-the typical value. "schematic" means the leaf cells' schematics were simulated: nothing is
-drawn or extracted yet, so no row is signed off on the extracted core.
+Worst value of each row over its corners (and mismatch samples), and the typical value
+(for mismatch rows, the worst typical sample; for rows with no limit, the span).
+"schematic" means the leaf cells' schematics were simulated: nothing is drawn or extracted
+yet, so no row is signed off on the extracted core, and the verdict of that run was
+SIGNOFF OPEN. Rows below the specification's own (logic_failures, offset_at_cm_0v9,
+calibrated_ready) are the project's. At tt, the doubler bench (what `make tt` runs)
+gave k_doubler = 4.014 and h2_ratio_db = −5.98 dB in the same run.
 
 <!-- results begin -->
+| row | limit | worst | where | tt | netlist |
+|---|---|---|---|---|---|
+| offset_after_cal | ≤ 8 mV | 4.325 | ff_hot sample 19 | 3.899 | schematic |
+| cal_code_error | ≤ 1 LSB | 1 | ss_cold | 0 | schematic |
+| nonlinearity | ≤ 3 %FS | 0.3602 | ss_hot | 0.3036 | schematic |
+| bandwidth | ≥ 2 MHz | 4.716 | ss_hot | 6.781 | schematic |
+| wakeup | ≤ 20 us | 9.421 | ss_cold | 9.371 | schematic |
+| pd_current | ≤ 1 uA | 0.1731 | ff_hot | — | schematic |
+| active_power | ≤ 1.8 mW | 0.8527 | tt | 0.8527 | schematic |
+| model_k_error | ≤ 3 % | not measured | | | |
+| vx_feedthrough | ≤ -40 (stretch) dBFS | not measured | | | |
+| output_noise | ≤ 200 (stretch) uV | 393.1 | tt | 393.1 | schematic |
+| k | reported, 1/V | 2.496 … 7 | all | 4.015 | schematic |
+| offset_before_cal | reported, mV | -48.15 … 61.7 | all | -33.37 … 41.41 | schematic |
+| doubler_h2 | reported, dB | -10.12 … -1.137 | all | -5.98 | schematic |
+| core_area | reported, um2 | not measured | | | |
+| logic_failures | ≤ 0 cases | 0 | tt | 0 | configured |
+| offset_at_cm_0v9 | ≤ 8 mV | 0.9572 | ss_cold sample 17 | 0.9357 | schematic |
+| calibrated_ready | ≥ 1 flag | 1 | tt | 1 | schematic |
+
+From `signoff run signoff/brisqm.toml` (the sign-off step of `make check`) at commit 8432199; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results end -->
 
 Rows not met or not built yet are listed, with their best figure, in `signoff/pending`.
@@ -63,7 +88,7 @@ built yet and say so.
 | VDDA, VSSA | supply | 1.62–1.98 V | all analog blocks; the only supply in the power rows |
 | VDDD, VSSD | supply | = VDDA | logic and bridges |
 | XP XN YP YN | in | common mode 0.81–0.99 V, ±125 mV each leg | Vx = XP − XN, Vy = YP − YN; each pin sees the averagers (two 5 kΩ to other pins) and 39 kΩ to the inputs' common mode |
-| VO | out | VREF ± 0.45 V | drives 2 pF ∥ ≥ 100 kΩ |
+| VO | out | VREF ± 0.46 V at the largest k (7.0 /V, ss_cold) | drives 2 pF ∥ ≥ 100 kΩ |
 | VREF | out | VDDA/2, 15 kΩ source | output zero and comparator reference; no DC load; at most 10 pF outside |
 | IREF | in | 20 µA into the pin | bench reference, from its own source |
 | EN | in | digital | 1 = run; 0 = power-down and reset, asynchronous; hold low ≥ 3 clocks after power-up |
