@@ -2,6 +2,12 @@
 
 One section per cell; each design failure in four lines: symptom, cause, fix, run.
 
+A "Run:" that names /work/runs/NAME/... is a scratch deck of the cell's designer: a copy of
+the cell's deck under benches/cells at another corner (`.lib ... ss` or `ff`, `.temp`,
+`.param vdd`) or with one device changed. Those copies and their logs are not kept in the
+repository; the figures at tt come from the committed decks, run from the project's root
+as `ngspice -b benches/cells/NAME_tb.sp`.
+
 ## brisqm_tia
 
 First cut, sized by hand, checked at tt with `ngspice -b benches/cells/tia_tb.sp` and in scratch
