@@ -11,23 +11,13 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval decks {}
 
-proc decks::slurp {path} {
-    if {![file exists $path]} {
-        error "no such file: $path"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
 # inline: a deck's text with its `.include netlist/...` lines replaced by the files, and
 # $ROOT by the project's root, so that it runs from any folder.
 proc decks::inline {text root} {
     set out ""
     foreach line [split $text "\n"] {
         if {[regexp {^\.include\s+(netlist/\S+)\s*$} $line -> path]} {
-            append out [inline [slurp [file join $root $path]] $root] "\n"
+            append out [inline [measure::slurp [file join $root $path]] $root] "\n"
         } else {
             append out [string map [list {$ROOT} $root] $line] "\n"
         }
@@ -37,7 +27,7 @@ proc decks::inline {text root} {
 
 # write: benches/NAME.sp as a deck in dir, after signoff's header and cells; returns its path.
 proc decks::write {name root dir} {
-    set body [inline [slurp [file join $root benches $name.sp]] $root]
+    set body [inline [measure::slurp [file join $root benches $name.sp]] $root]
     set deck [file join $dir $name.sp]
     set fh [open $deck w]
     puts $fh "* $name, made by scripts/decks.tcl"
@@ -52,7 +42,7 @@ proc decks::write {name root dir} {
 # figures: the "name = number" lines of one deck's log, as a dict; an ngspice error, a
 # co-simulator warning or a failed measure in the log is an error.
 proc decks::figures {name log} {
-    set text [slurp $log]
+    set text [measure::slurp $log]
     foreach pat {{(?n)^Error.*$} {(?n)^.*[Ww]arning.*co-simulator.*$} {(?n)^.*meas.* failed!.*$}} {
         if {[regexp $pat $text bad]} {
             error "$name: $bad; see $log"

@@ -10,18 +10,24 @@ namespace eval measure {}
 
 # ---------------------------------------------------------------- file reading
 
+# slurp: the whole text of a file; a missing file is an error.
+proc measure::slurp {path} {
+    if {![file exists $path]} {
+        error "no such file: $path"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
 # read_wrdata: columns of an ngspice `wrdata` file holding `nvec` vectors.
 # wrdata writes each vector as a pair of columns (scale, value), so a row has 2*nvec
 # numbers. Returns a list of nvec+1 lists: the scale, then each vector's values.
 # xend, when given, is the last scale value the run must have reached (a file cut
 # at a line boundary is otherwise complete-looking); xtol is its tolerance.
 proc measure::read_wrdata {path nvec {xend ""} {xtol 1e-12}} {
-    if {![file exists $path]} {
-        error "read_wrdata: no such file: $path"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
+    set text [slurp $path]
     if {[string trim $text] eq ""} {
         error "read_wrdata: empty file: $path"
     }

@@ -11,17 +11,11 @@
 # Stops with an error on a missing file or a value that is no number.
 source [file join [file dirname [info script]] measure.tcl]
 
-proc slurp {path} {
-    if {![file exists $path]} { error "results_table: no such file: $path" }
-    set fh [open $path r]; set t [read $fh]; close $fh
-    return $t
-}
-
 # The [[spec]] rows of a TOML file: a dict name -> {max M min M stretch 0/1 unit U}.
 proc spec_rows {path} {
     set rows [dict create]
     set cur ""
-    foreach line [split [slurp $path] "\n"] {
+    foreach line [split [measure::slurp $path] "\n"] {
         set line [string trim $line]
         if {[string match {\[\[*\]\]} $line]} {
             set cur [expr {$line eq {[[spec]]} ? "new" : ""}]
@@ -58,7 +52,7 @@ if {$csv eq "" || $commit eq ""} {
 }
 set rows [dict merge [spec_rows signoff/brisqm.limits.toml] [spec_rows signoff/brisqm.toml]]
 
-set lines [split [string trim [slurp $csv]] "\n"]
+set lines [split [string trim [measure::slurp $csv]] "\n"]
 if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
     error "results_table: $csv does not start with signoff's header"
 }
@@ -113,7 +107,7 @@ if {$readme eq ""} {
     puts -nonewline $out
     exit 0
 }
-set text [slurp $readme]
+set text [measure::slurp $readme]
 set b "<!-- results begin -->"
 set e "<!-- results end -->"
 set i [string first $b $text]
