@@ -11,7 +11,7 @@ VIREFS irefs 0 {vdd}
 IIREF irefs iref 20u
 VX vx 0 DC 0 AC 1
 VY vy 0 0.25
-* inputs at the specification's 0.9 V common mode through the datasheet's drivers
+* inputs: CM 0.9 V, 10 ohm drivers
 .include benches/inputs.spice
 VCM    cm     0      0.9
 xin cm vx vy xp xn yp yn brisqm_drive

@@ -1,36 +1,35 @@
-* cal_macro: the macro calibrates from EN rising (EN low for 3 clocks from t = 0); its
-* final code is read from the logic's outputs after RDY. Prints code_final, rdy_us,
-* rdy_final (1 if RDY is high at 10.9 us), vo_code64_mv (the first trial, code 64, just
-* before its strobe) and vo_release_mv (V(VO) - V(VREF) over 11.5-12 us, gates released).
-* Run by scripts/cal.tcl (bench cal) beside benches/cal_ref.sp.
+* cal_macro: one calibration of the whole macro from EN rising
+*------------------------------------------------------------------------------
+* cal_macro.sp              final code, RDY and release offset
+*------------------------------------------------------------------------------
 .include netlist/brisqm.spice
 
 .param cvref=10p
-VDDA vdda 0 {vdd}
-VSSA vssa 0 0
-VDDD vddd 0 {vddd}
-VSSD vssd 0 0
-VIREFS irefs 0 {vdd}
-IIREF irefs iref 20u
-VX vx 0 0
-VY vy 0 0
-* inputs at the specification's 0.9 V common mode through the datasheet's drivers
+VDDA   vdda   0      {vdd}
+VSSA   vssa   0      0
+VDDD   vddd   0      {vddd}
+VSSD   vssd   0      0
+VIREFS irefs  0      {vdd}
+IIREF  irefs  iref   20u
+VX     vx     0      0
+VY     vy     0      0
+* inputs: CM 0.9 V, 10 ohm drivers
 .include benches/inputs.spice
 VCM    cm     0      0.9
 xin cm vx vy xp xn yp yn brisqm_drive
-* clock and EN from 50 ohm sources with 1 ns edges
-VCLK clks 0 PULSE(0 {vddd} 50n 1n 1n 49n 100n)
-RCLK clks clk 50
-VEN ens 0 PWL(0 0 300n 0 301n {vddd})
-REN ens en 50
+* clock and EN: 50 ohm, 1 ns edges
+VCLK   clks   0      PULSE(0 {vddd} 50n 1n 1n 49n 100n)
+RCLK   clks   clk    50
+VEN    ens    0      PWL(0 0 300n 0 301n {vddd})
+REN    ens    en     50
 xdut vdda vssa vddd vssd xp xn yp yn vo vref iref en clk rdy brisqm
-CL vo vssa 2p
-RL vo vssa 100k
-CVREF vref vssa {cvref}
+CL     vo     vssa   2p
+RL     vo     vssa   100k
+CVREF  vref   vssa   {cvref}
 
 .control
 set num_threads=1
-* one analysis only: d_cosim starts Icarus once per run, and a second analysis finds none
+* one analysis only: d_cosim starts Icarus once a run
 tran 5n 12u 0 10n
 let vhalf = v(vddd)[0] / 2
 meas tran b0 find v(xdut.t0) at=10.9u
@@ -45,21 +44,21 @@ echo "code_final = $&code_final"
 meas tran vrdy find v(rdy) at=10.9u
 let rdy_final = vrdy gt vhalf
 echo "rdy_final = $&rdy_final"
-* EN rising to RDY, where RDY rose (it stays low when the code ends at 0 or 127)
+* EN rising to RDY (low at code 0 or 127)
 if rdy_final
   meas tran ten_s when v(en)={vhalf} rise=1
   meas tran trdy when v(rdy)={vhalf} rise=1
   let rdy_us = (trdy - ten_s) * 1e6
   echo "rdy_us = $&rdy_us"
 end
-* the first trial (code 64, gates at GCM), 5 ns before its strobe
+* first trial, 5 ns before its strobe
 meas tran tstb when v(xdut.strobe)={vhalf} rise=1
 let tpre = tstb - 5n
 meas tran vo64 find v(vo) at=$&tpre
 meas tran vr64 find v(vref) at=$&tpre
 let vo_code64_mv = (vo64 - vr64) * 1e3
 echo "vo_code64_mv = $&vo_code64_mv"
-* output offset after release, Vx = Vy = 0: mean over 11.5-12 us
+* release offset, mean 11.5-12 us
 let vout = v(vo) - v(vref)
 meas tran vrel avg vout from=11.5u to=12u
 let vo_release_mv = vrel * 1e3

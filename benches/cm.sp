@@ -2,11 +2,6 @@
 *------------------------------------------------------------------------------
 * cm.sp                     VO - VREF over input CM and supply
 *------------------------------------------------------------------------------
-* brisqm_analog, ideal controls (R8), pins through 10 ohm (C3). The code is searched at
-* CM 0.9 V with ISO = 1 (seven trials, MSB first, a bit kept while VO stays above VREF,
-* as brisqm_ctrl does); then ISO = 0, Vx = Vy = 0, and the CM is stepped over
-* [min(0.9, VDDA/2) - cmx, max(0.9, VDDA/2) + cmx] (C2). supply_mv_per_v is the change of
-* VO - VREF over VDDA +-50 mV at CM 0.9 V.
 .include netlist/brisqm_analog.spice
 
 * supplies and reference
@@ -56,7 +51,7 @@ let cm_lo_v = lo - $cmx
 let cm_hi_v = hi + $cmx
 set lo = "$&cm_lo_v"
 set hi = "$&cm_hi_v"
-* search at CM 0.9 V, ISO = 1
+* search at CM 0.9 V, ISO = 1, as brisqm_ctrl
 set code = 0
 foreach w 64 32 16 8 4 2 1
   let t = $code + $w
@@ -94,7 +89,7 @@ let shift_mv = $vmax - $vmin
 echo "cm_lo_v = $lo"
 echo "cm_hi_v = $hi"
 echo "shift_mv = $&shift_mv"
-* supply +-50 mV at CM 0.9 V
+* supply +-50 mV at CM 0.9 V: supply_mv_per_v
 alter vcm dc = 0.9
 op
 let vo_cm09_mv = (v(vo) - v(vref)) * 1e3

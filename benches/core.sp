@@ -2,8 +2,6 @@
 *------------------------------------------------------------------------------
 * core.sp                   drawn core alone, SUM held at VDDA/2
 *------------------------------------------------------------------------------
-* Vx swept over +-250 mV in 5 mV steps at Vy = +250 mV (core_p.txt) and at
-* Vy = -250 mV (core_n.txt); scripts/post_core.tcl prints nonlin_pct and beta.
 
 * supplies
 VDDA  vdda  0  {vdd}

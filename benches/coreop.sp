@@ -2,11 +2,6 @@
 *------------------------------------------------------------------------------
 * coreop.sp                 squarer and cascode VDS - vdsat at CM 0.9 V
 *------------------------------------------------------------------------------
-* brisqm_analog, code 64, ideal controls (R8), pins at 0.9 V through 10 ohm (C3), at
-* (Vx, Vy) = (+250, -250), (-250, +250), (+250, +250) mV (C9, C10). Node voltages are read
-* by name; vdsat comes from replicas in this deck, whose terminals copy the cell's nets
-* through E-sources, so that the extracted core (devices renumbered) reads the same.
-* Inner nets probed: xcore.ga gb gc gd sa1 sa2 sb1 sb2 dn vcas vm vg, and sum.
 .include netlist/brisqm_analog.spice
 
 * supplies and reference
@@ -38,6 +33,7 @@ CL     vo    vssa  2p
 RL     vo    vssa  100k
 
 * replicas: same model, W, L and fingers, terminals copied from the cell
+* by E-sources, so the extracted core (devices renumbered) reads the same
 Eqa1d   rqa1d vssa xdut.xcore.sa1 vssa 1
 Eqa1g   rqa1g vssa xdut.xcore.ga vssa 1
 XRQA1 rqa1d rqa1g vssa vssa sky130_fd_pr__nfet_01v8_lvt W=14.8 L=7.1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0

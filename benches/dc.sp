@@ -2,8 +2,6 @@
 *------------------------------------------------------------------------------
 * dc.sp                     k and nonlinearity at 0.9 V and VDDA/2
 *------------------------------------------------------------------------------
-* Vx over +-250 mV at Vy = +-250 mV, code 64, ideal controls (R8); 0.9 V sweeps into
-* dc_p/dc_n.txt, VDDA/2 sweeps into dc_mp/dc_mn.txt (C1); scripts/post_dc.tcl fits them.
 .include netlist/brisqm_analog.spice
 
 * supplies and reference

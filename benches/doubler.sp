@@ -1,37 +1,32 @@
-* doubler: the macro as a frequency doubler (make tt). EN is held low for 3 clocks, rises
-* at 300 ns, the logic calibrates, then Vx = Vy = 0.25 sin(2 pi 100 kHz t) (running from
-* t = 0; the squarer gates are isolated from the pins until release).
-* Prints rdy_us (EN rising to RDY), and from scripts/post_doubler.tcl over exactly two
-* periods starting 2 us after RDY (design review R4):
-*   h2_ratio_db = 20 log10(|Vo(2f)| / |Vx(f)|), -6.02 dB at k = 4
-*   k_doubler   = signed k from the 2f cosine term of Vo - VREF
-* Loads: VO 2 pF || 100 kOhm to VSSA; VREF the datasheet's largest outside capacitance.
+* doubler: the macro as a 100 kHz frequency doubler (make tt)
+*------------------------------------------------------------------------------
+* doubler.sp                calibration, then Vx = Vy = 250 mV at 100 kHz
+*------------------------------------------------------------------------------
 .include netlist/brisqm.spice
 
 .param fin=100k ain=0.25 cvref=10p ten=300n
-VDDA vdda 0 {vdd}
-VSSA vssa 0 0
-VDDD vddd 0 {vddd}
-VSSD vssd 0 0
-* bench reference: 20 uA into IREF from its own node
-VIREFS irefs 0 {vdd}
-IIREF irefs iref 20u
-VX vx 0 SIN(0 {ain} {fin})
-VY vy 0 SIN(0 {ain} {fin})
-* inputs at the specification's 0.9 V common mode through the datasheet's drivers
+VDDA   vdda   0      {vdd}
+VSSA   vssa   0      0
+VDDD   vddd   0      {vddd}
+VSSD   vssd   0      0
+* IREF from its own node
+VIREFS irefs  0      {vdd}
+IIREF  irefs  iref   20u
+VX     vx     0      SIN(0 {ain} {fin})
+VY     vy     0      SIN(0 {ain} {fin})
+* inputs: CM 0.9 V, 10 ohm drivers
 .include benches/inputs.spice
 VCM    cm     0      0.9
 xin cm vx vy xp xn yp yn brisqm_drive
-* 10 MHz clock from t = 0; EN low for 3 clocks
-* clock and EN from 50 ohm sources with 1 ns edges
-VCLK clks 0 PULSE(0 {vddd} 50n 1n 1n 49n 100n)
-RCLK clks clk 50
-VEN ens 0 PWL(0 0 {ten} 0 {ten+1n} {vddd})
-REN ens en 50
+* clock and EN: 50 ohm, 1 ns edges
+VCLK   clks   0      PULSE(0 {vddd} 50n 1n 1n 49n 100n)
+RCLK   clks   clk    50
+VEN    ens    0      PWL(0 0 {ten} 0 {ten+1n} {vddd})
+REN    ens    en     50
 xdut vdda vssa vddd vssd xp xn yp yn vo vref iref en clk rdy brisqm
-CL vo vssa 2p
-RL vo vssa 100k
-CVREF vref vssa {cvref}
+CL     vo     vssa   2p
+RL     vo     vssa   100k
+CVREF  vref   vssa   {cvref}
 
 .control
 set num_threads=1

@@ -1,8 +1,8 @@
-* inputs.spice: the datasheet's input drivers, for benches
 *------------------------------------------------------------------------------
-* Each pin is driven through rdrv (the datasheet's driver, 10 ohm unless a run
-* sets it) from sources about the common mode cm:
-* XP/XN = cm +- vx/2, YP/YN = cm +- vy/2, where cm, vx and vy are node voltages.
+* inputs.spice              input pin drivers for benches
+*------------------------------------------------------------------------------
+* XP/XN = cm +- vx/2, YP/YN = cm +- vy/2, each through rdrv
+* driver: 10 ohm, the datasheet's (a run may set rdrv)
 .param rdrv=10
 * the same value for .control sections
 .csparam rdrv_ohm = {rdrv}

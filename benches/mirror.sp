@@ -2,10 +2,6 @@
 *------------------------------------------------------------------------------
 * mirror.sp                 loop phase margin and current transfer
 *------------------------------------------------------------------------------
-* brisqm_analog at CM 0.9 V through 10 ohm (C3), Vx = +250, Vy = -250 mV, code 64.
-* AC currents into inner nets (labelled in the layout): xcore.vmr, xcore.dn, and sum.
-* The OTA holds DN at VMR, so DN/VMR = T/(1 + T) gives the loop gain T = M/(1 - M);
-* VO per unit current at DN over VO per unit current at SUM is the mirror's transfer.
 .include netlist/brisqm_analog.spice
 
 * supplies and reference
@@ -46,7 +42,7 @@ set num_threads=1
 op
 let dn_sum_mv = (v(xdut.xcore.dn) - v(xdut.sum)) * 1e3
 echo "dn_sum_mv = $&dn_sum_mv"
-* loop gain from the follower response DN/VMR
+* loop gain: DN/VMR = T/(1 + T), so T = M/(1 - M)
 ac dec 40 10k 1g
 let m = v(xdut.xcore.dn) / v(xdut.xcore.vmr)
 let t = m / (1 - m)
@@ -61,7 +57,7 @@ let loop_gain_db = t10k
 echo "loop_gain_db = $&loop_gain_db"
 echo "loop_fu_mhz = $&loop_fu_mhz"
 echo "loop_pm_deg = $&loop_pm_deg"
-* VO per unit current at DN, then at SUM
+* mirror transfer: VO per current at DN over at SUM
 alter ivm acmag = 0
 alter idn acmag = 1
 ac dec 40 10k 1g

@@ -1,19 +1,17 @@
-* offset_comp: input offset of one brisqm_comp (the sizes of the macro's, its own mismatch
-* draw), from a slow ramp strobed at 10 MHz: + input from -12 mV to +12 mV about VDDA/2 over
-* 8 us, 0.3 mV a decision, after a 200 ns power-down that clears its latch. Run by
-* scripts/offset.tcl (bench offset). Prints vos_comp_mv.
-* The comparator alone, at reltol = 1e-5: at the default the ramp showed a false trip band
-* of +-0.7 mV (doc/design-notes.md, brisqm_comp), and beside the whole brisqm_analog this
-* transient took 76 s.
+* offset_comp: input offset of one brisqm_comp
+*------------------------------------------------------------------------------
+* offset_comp.sp            slow ramp strobed at 10 MHz
+*------------------------------------------------------------------------------
+* reltol 1e-5: a false trip band of +-0.7 mV at the default (design notes)
 .option reltol=1e-5
 
-VDDA vdda 0 {vdd}
-VSSA vssa 0 0
-VREF2 vref2 0 {vdd/2}
-VIN2 vin2 0 PWL(0 {vdd/2 - 12m} 400n {vdd/2 - 12m} 8.4u {vdd/2 + 12m})
-VPD2 pd2 0 PWL(0 {vdd} 200n {vdd} 201n 0)
-VSTB2 stb2 0 PULSE(0 {vdd} 450n 1n 1n 49n 100n)
-IIB2 vdda ib2 10u
+VDDA   vdda   0      {vdd}
+VSSA   vssa   0      0
+VREF2  vref2  0      {vdd/2}
+VIN2   vin2   0      PWL(0 {vdd/2 - 12m} 400n {vdd/2 - 12m} 8.4u {vdd/2 + 12m})
+VPD2   pd2    0      PWL(0 {vdd} 200n {vdd} 201n 0)
+VSTB2  stb2   0      PULSE(0 {vdd} 450n 1n 1n 49n 100n)
+IIB2   vdda   ib2    10u
 xcomp2 vdda vssa vin2 vref2 stb2 cmp2 ib2 pd2 brisqm_comp
 
 

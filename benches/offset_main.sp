@@ -2,16 +2,13 @@
 *------------------------------------------------------------------------------
 * offset_main.sp            one mismatch sample; run by scripts/offset.tcl
 *------------------------------------------------------------------------------
-* Calibration state with ideal controls (R8): PD = 0, ISO = 1, Vx = Vy = 0.
-* offset_before_cal_ua is the code-64 offset as a current at SUM, through this run's
-* own LSB step; offset_trim_mv is the output at the nulling code with ISO = 0.
 .include netlist/brisqm_analog.spice
 
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
 VIREFS irefs 0 {vdd}
 IIREF irefs iref 20u
-* inputs at the specification's 0.9 V common mode through the datasheet's drivers
+* inputs: CM 0.9 V, 10 ohm drivers
 .include benches/inputs.spice
 VX vx 0 0
 VY vy 0 0

@@ -1,36 +1,31 @@
-* supply: VDDA power, calibrated and running, and power-down current (tt, ff_hot).
-* EN low for 3 clocks, high at 300 ns; RDY is due near 9.6 us; EN falls at 13 us.
-*   power_mw        VDDA * mean I(VDDA) from 11 to 13 us (at least 1.4 us after RDY;
-*                   not measured if RDY comes later than 11 us)
-*   ipd_ua          mean I(VDDA) from 18 to 20 us (5 us after EN falls, over 2 us)
-*   vref_pd_mv      V(VREF) in power-down at 20 us (design review R10)
-*   ipin_peak_ua    the largest |current| into XP across EN falling, 12.9 to 14 us (R10)
-* The bench reference (IREF) is fed from its own node, so it is not in I(VDDA).
-* Inputs: Vx = Vy = 0 at the common mode; VO loaded by 2 pF || 100 kOhm.
+* supply: VDDA power running and current in power-down
+*------------------------------------------------------------------------------
+* supply.sp                 power, power-down current, pins at EN falling
+*------------------------------------------------------------------------------
 .include netlist/brisqm.spice
 
 .param cvref=10p
-VDDA vdda 0 {vdd}
-VSSA vssa 0 0
-VDDD vddd 0 {vddd}
-VSSD vssd 0 0
-VIREFS irefs 0 {vdd}
-IIREF irefs iref 20u
-VX vx 0 0
-VY vy 0 0
-* inputs at the specification's 0.9 V common mode through the datasheet's drivers
+VDDA   vdda   0      {vdd}
+VSSA   vssa   0      0
+VDDD   vddd   0      {vddd}
+VSSD   vssd   0      0
+VIREFS irefs  0      {vdd}
+IIREF  irefs  iref   20u
+VX     vx     0      0
+VY     vy     0      0
+* inputs: CM 0.9 V, 10 ohm drivers
 .include benches/inputs.spice
 VCM    cm     0      0.9
 xin cm vx vy xp xn yp yn brisqm_drive
-* clock and EN from 50 ohm sources with 1 ns edges
-VCLK clks 0 PULSE(0 {vddd} 50n 1n 1n 49n 100n)
-RCLK clks clk 50
-VEN ens 0 PWL(0 0 300n 0 301n {vddd} 13u {vddd} 13.001u 0)
-REN ens en 50
+* clock and EN: 50 ohm, 1 ns edges
+VCLK   clks   0      PULSE(0 {vddd} 50n 1n 1n 49n 100n)
+RCLK   clks   clk    50
+VEN    ens    0      PWL(0 0 300n 0 301n {vddd} 13u {vddd} 13.001u 0)
+REN    ens    en     50
 xdut vdda vssa vddd vssd xp xn yp yn vo vref iref en clk rdy brisqm
-CL vo vssa 2p
-RL vo vssa 100k
-CVREF vref vssa {cvref}
+CL     vo     vssa   2p
+RL     vo     vssa   100k
+CVREF  vref   vssa   {cvref}
 
 .control
 set num_threads=1
@@ -43,7 +38,7 @@ let idd = -i(vdda)
 meas tran iavg avg idd from=11u to=13u
 meas tran ipd avg idd from=18u to=20u
 meas tran vrefpd find v(vref) at=20u
-* XP pin current through its driver resistance
+* XP pin current
 let ixp = abs(v(xin.xps) - v(xp)) / rdrv_ohm
 meas tran ipk max ixp from=12.9u to=14u
 let vddv = v(vdda)[0]

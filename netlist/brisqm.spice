@@ -1,24 +1,14 @@
-* brisqm: the macro. brisqm_analog plus the calibration logic brisqm_ctrl, simulated by
-* Icarus Verilog inside ngspice (d_cosim), with bridges between the two.
-*
-* Transient benches only (design review R8): d_cosim is evaluated at time 0 alone in
-* .op, .dc, .ac and .noise, so those benches use brisqm_analog with ideal controls.
-*
-* The logic is compiled by `make logic-sim` into build/logic/brisqm_ctrl.vvp.
-*
-* Bridges, stated:
-* - Into the logic (CLK, EN, CMP): one threshold at VDDD/2 with no undefined band, and
-*   1 ns delay each way. An input between two thresholds reaches Icarus as an unknown
-*   level, and Icarus takes its return to 0 or 1 as an edge: a clock with an undefined
-*   band was counted twice per period (doc/design-notes.md).
-* - Out of the logic: 0 / VDDD levels, 1 ns rise and fall. An undefined output takes the
-*   safe level: PD and ISO high (power-down, gates isolated), STROBE, TRIM and RDY low.
-*
-*            VDDA VSSA VDDD VSSD XP XN YP YN VO VREF IREF EN CLK RDY
+*------------------------------------------------------------------------------
+* brisqm.spice              the macro: brisqm_analog with its logic
+*------------------------------------------------------------------------------
+* logic in Icarus (d_cosim): transient benches only (R8)
+* logic compiled by make logic-sim: build/logic/brisqm_ctrl.vvp
 .include netlist/brisqm_analog.spice
 
+* inputs: one threshold, no undefined band (a clock counted twice, design notes)
 .model brisqm_in_bridge adc_bridge (in_low={vddd/2} in_high={vddd/2}
 + rise_delay=1n fall_delay=1n)
+* outputs: an unknown takes the safe level (PD, ISO high; the rest low)
 .model brisqm_out_safe1 dac_bridge (out_low=0 out_high={vddd} out_undef={vddd}
 + input_load=1f t_rise=1n t_fall=1n)
 .model brisqm_out_safe0 dac_bridge (out_low=0 out_high={vddd} out_undef=0

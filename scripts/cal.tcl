@@ -1,10 +1,7 @@
-# cal.tcl: bench cal, one full calibration without mismatch against its nulling code.
-#
-# The macro's transient (benches/cal_macro.sp) and the reference sweep of all 128 codes
-# (benches/cal_ref.sp) are two ngspice runs, because d_cosim starts Icarus once per run
-# and a second analysis in the same run finds no co-simulator. Prints code_final,
-# code_null, code_error_lsb, rdy_final and, where RDY rose, rdy_us; exits 1 when a
-# simulation fails or a figure is missing.
+#------------------------------------------------------------------------------
+# cal.tcl                   bench cal: calibration against its nulling code
+#------------------------------------------------------------------------------
+# two ngspice runs: d_cosim starts Icarus once a run
 source [file join [file dirname [info script]] decks.tcl]
 
 measure::post_main {

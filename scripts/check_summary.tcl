@@ -1,9 +1,7 @@
-# check_summary.tcl: the closing lines of `make check`.
+#------------------------------------------------------------------------------
+# check_summary.tcl         closing lines of make check
+#------------------------------------------------------------------------------
 #   tclsh scripts/check_summary.tcl TESTS LOGIC SIGNOFF ...
-# Reads the Tcl tests' output, the Icarus bench's output and one output of signoff per
-# configuration; prints each verdict and "N passed, N failed" over the test cases; exits 1
-# when a test case failed, a runner printed no count, or a verdict is FAIL or ERROR (or
-# missing). OPEN (every failing item on the pending list) passes.
 proc slurp {path} {
     if {![file exists $path]} { return "" }
     set fh [open $path r]; set t [read $fh]; close $fh

@@ -1,12 +1,6 @@
-# decks.tcl: running several plain decks as one signoff command bench.
-#
-# A command bench (command = "tclsh scripts/NAME.tcl", cell = [...]) runs once per corner
-# and sample with signoff's header (models, corner, seed) in $SIGNOFF_HEADER and the cells
-# in $SIGNOFF_NETLIST. decks::run makes each bench deck from those two, the upper levels
-# under netlist/ (inlined, $ROOT replaced) and the deck's own text, runs the decks through
-# ngspice side by side in $SIGNOFF_DIR, and returns the "name = number" figures each
-# printed. Any ngspice error, a co-simulator warning, a failed measure or a missing figure
-# stops the bench with an error (exit 1).
+#------------------------------------------------------------------------------
+# decks.tcl                 plain decks run as one command bench
+#------------------------------------------------------------------------------
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval decks {}

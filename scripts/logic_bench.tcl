@@ -1,6 +1,6 @@
-# logic_bench.tcl: bench logic for signoff. Compiles and runs the Icarus bench of
-# brisqm_ctrl and prints its failed and passed cases as figures (failures, passes).
-# Exits 1 when it cannot compile or run, or when the bench prints no count.
+#------------------------------------------------------------------------------
+# logic_bench.tcl           bench logic: the Icarus bench's counts
+#------------------------------------------------------------------------------
 set dir [expr {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne "" ? $env(SIGNOFF_DIR) : "build/logic"}]
 file mkdir $dir
 set vvp [file join $dir brisqm_ctrl_tb.vvp]

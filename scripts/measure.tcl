@@ -1,10 +1,7 @@
-# measure.tcl: the three measurements of brisqm (gain fit, nonlinearity, doubler ratio)
-# as procs on numbers, and a reader of ngspice wrdata files.
-#
-# The procs take lists of numbers and return numbers; none of them opens a file, so the
-# tests under tests/ feed them synthetic products with a known k. read_wrdata is the only
-# file reader; it stops with an error on a missing, empty, truncated or garbled file,
-# and the benches' post scripts exit non-zero on any error (see post_main).
+#------------------------------------------------------------------------------
+# measure.tcl               gain fit, nonlinearity, doubler, wrdata reader
+#------------------------------------------------------------------------------
+# procs on numbers, no file handling, except read_wrdata
 
 namespace eval measure {}
 

@@ -1,13 +1,7 @@
-# offset.tcl: bench offset, one mismatch sample per run (design review R5, R6).
-#
-# benches/offset_main.sp gives the offsets of brisqm_analog before and after the search
-# and the DAC's steps; benches/offset_comp.sp gives one more comparator's input offset,
-# alone, because its slow ramp at a tight tolerance took 76 s beside the whole macro. The
-# two run side by side.
-# Prints every figure of the two decks, then
-#   offset_after_cal_mv = max(|vos_comp| + dac_max_step, residual)
-# (the specification's definition: the comparator's offset plus the largest DAC step, or
-# the residual where the offset exceeds the trim range). Exits 1 when a run fails.
+#------------------------------------------------------------------------------
+# offset.tcl                bench offset: one mismatch sample a run
+#------------------------------------------------------------------------------
+# comparator deck apart: 76 s beside the whole macro
 source [file join [file dirname [info script]] decks.tcl]
 
 measure::post_main {
@@ -23,6 +17,7 @@ measure::post_main {
     measure::figure vos_comp_mv $vos
     set step [decks::need $main dac_max_step_mv offset_main]
     set resid [decks::need $main residual_mv offset_main]
+    # |vos| + largest step, or the residual where larger
     set after [expr {abs($vos) + $step}]
     if {$resid > $after} { set after $resid }
     measure::figure offset_after_cal_mv $after

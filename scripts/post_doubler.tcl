@@ -1,6 +1,7 @@
-# post_doubler.tcl: the doubler figures from benches/doubler.sp's doubler.txt (design review R4).
-# Two periods of the input starting 2 us after RDY rises; h2_ratio_db and k_doubler from
-# measure::doubler. Exits 1 on a missing, truncated or garbled record, or with no RDY.
+#------------------------------------------------------------------------------
+# post_doubler.tcl          doubler figures from doubler.txt
+#------------------------------------------------------------------------------
+# two input periods from 2 us after RDY (design review R4)
 source [file join [file dirname [info script]] measure.tcl]
 
 measure::post_main {

@@ -1,7 +1,7 @@
-# post_wakeup.tcl: wakeup_us and rdy_us from benches/wakeup.sp's wakeup.txt (time, then
-# V(VO) - V(VREF), V(EN), V(RDY)). The final Vo is the mean over the last 1 us; wakeup_us
-# runs from EN rising to the last sample outside final +-2.5 mV (1% of full scale).
-# Exits 1 on a missing, truncated or garbled record, or if EN or RDY never rose.
+#------------------------------------------------------------------------------
+# post_wakeup.tcl           wake-up figures from wakeup.txt
+#------------------------------------------------------------------------------
+# settled: within final +-2.5 mV (1 % of full scale)
 source [file join [file dirname [info script]] measure.tcl]
 
 measure::post_main {

@@ -1,16 +1,7 @@
-# results_table.tcl: the README's table of results, from one whole `signoff run`.
-#
+#------------------------------------------------------------------------------
+# results_table.tcl         README results table from signoff's values
+#------------------------------------------------------------------------------
 #   tclsh scripts/results_table.tcl VALUES_CSV COMMIT [README [CONFIG]]
-#
-# Reads signoff's spec/values.csv (row, where, value, unit, netlist) and the [[spec]] rows of
-# signoff/CONFIG.limits.toml and signoff/CONFIG.toml (CONFIG brisqm unless given; name, max,
-# min, stretch), and writes a
-# Markdown table: per row its limit, the worst value over every corner and sample (by
-# measure::worst, against the limit's side), the corner where it was, and the tt value
-# (the worst tt sample for mismatch rows). With README, replaces the text between the
-# markers `<!-- results begin -->` and `<!-- results end -->` there (for a CONFIG other than
-# brisqm, `<!-- results CONFIG begin -->` and its end); else prints the table.
-# Stops with an error on a missing file or a value that is no number.
 source [file join [file dirname [info script]] measure.tcl]
 
 # The [[spec]] rows of a TOML file: a dict name -> {max M min M stretch 0/1 unit U}.

@@ -1,9 +1,7 @@
-# test_measure.tcl: the measurements of scripts/measure.tcl against synthetic products with a
-# known k (4, 8 and -4), tight enough to catch a factor of 2 or a swapped sign; unequal
-# results in both orders; and waveform files that are missing, truncated or garbled, which
-# must fail. Prints a line per case, then "N passed, N failed"; exits 1 on any failure.
-#
-# Run: tclsh tests/test_measure.tcl   (from the project's root; `make test` does this)
+#------------------------------------------------------------------------------
+# test_measure.tcl          measurements against synthetic products
+#------------------------------------------------------------------------------
+#   tclsh tests/test_measure.tcl    (make test)
 
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 

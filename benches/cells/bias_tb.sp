@@ -1,10 +1,8 @@
-* bias_tb: brisqm_bias alone at the corner. The four blocks are stood in for by nfet diodes of
-* the TIA's size at IB_TIA, IB_DAC, IB_COMP and IB_CORE; VREF carries 15 pF (10 pF outside, the
-* datasheet's largest, and about 5 pF of gates inside).
-* Prints ib_tia_ua, ib_dac_ua, ib_comp_ua, ib_core_ua, vref_minus_half_mv, idd_ua (bias and divider),
-* idd_pd_ua (mean over 1 us in power-down, from a transient) and vref_settle_us (PD falling
-* to VREF within 0.2 mV of its final value).
-* Run: signoff sim signoff/records.toml bias_tb --corner CORNER
+* bias_tb: brisqm_bias alone at the corner
+*------------------------------------------------------------------------------
+* bias_tb.sp                currents, VREF, power-down, VREF settling
+*------------------------------------------------------------------------------
+* VREF: 15 pF (10 pF outside, 5 pF of gates)
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
 VIREFS irefs 0 {vdd}

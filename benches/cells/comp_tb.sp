@@ -1,20 +1,8 @@
-* comp_tb: block test of brisqm_comp (preamp, StrongARM, SR latch) at the corner.
-* Run: signoff sim signoff/records.toml comp_tb --corner CORNER
-* One transient, STROBE a free 10 MHz clock (100 ns, 50 %), VREF = VDDA/2, IBN = 10 uA:
-*   0-0.2 us   PD = 1 (defined start of the SR latch), then PD = 0
-*   0.2-1.02 us VO = VREF - 1 mV; 1.02-2.02 us VO = VREF + 1 mV; 2.02-3.02 us VO = VREF - 1 mV
-*   (input steps sit in the reset phase, away from the STROBE edges)
-*   3.02-23.02 us  VO - VREF ramps -2 -> +2 mV (0.02 mV per strobe);  23.02-43.02 us  back to -2 mV
-*   43.02 us   VO = VREF + 1 mV (CMP = 1);  43.52 us  PD = 1, bias current at IBN off (as brisqm_bias does)
-* Prints:
-*   t_decide_ns  STROBE rising (VDDA/2) to CMP rising through VDDA/2, first strobe after the +1 mV step
-*   cmp_pos      CMP (1/0) at the end of the +1 mV phase;  cmp_neg  CMP at the end of the -1 mV phase
-*   vos_mv       input-referred offset (no mismatch): mean of the up- and down-ramp trip points
-*   idd_ua       mean VDDA current, clocked, PD = 0, 1-3 us (includes the 10 uA fed into IBN)
-*   vos_hyst_mv  up-ramp trip minus down-ramp trip (memory between strobes; ~0 expected)
-*   idd_pd_ua    mean VDDA current in PD, 44-45.5 us (transient; IBN source off)
-*   preamp_gain  differential preamp gain, V(POP,PON) between the +1 mV and -1 mV phases / 2 mV
-*   cmp_pd       CMP (1/0) in PD (must be 0)
+* comp_tb: brisqm_comp alone at the corner
+*------------------------------------------------------------------------------
+* comp_tb.sp                decision time, offset, hysteresis, power-down
+*------------------------------------------------------------------------------
+* input steps sit in the reset phase, away from the STROBE edges
 
 * tight tolerances: the default reltol (1e-3 of a 1.36 V preamp node) blurs the trip point by ~0.7 mV
 .option num_threads=1 reltol=1e-5 abstol=1e-14 vntol=1e-8

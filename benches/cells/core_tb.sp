@@ -1,19 +1,8 @@
-* core_tb: block deck of brisqm_core at the corner's supply and temperature.
-* Run: signoff sim signoff/records.toml core_tb --corner CORNER
-* Pins XP/XN/YP/YN driven at CM = vdd/2 by ideal sources (+-Vx/2, +-Vy/2 per leg);
-* SUM held at vdd/2 by an ideal source (it stands in for the TIA's virtual ground); VREF, the
-* same voltage, is only the reference of vdiode_minus_vref_mv (the core has no VREF port);
-* IBN takes 10 uA from an ideal source that PD turns off (stand-in for brisqm_bias).
-* Prints:
-*   beta_ua_v2           beta of one squarer from the least-squares fit, over both curves,
-*                        of I_into_SUM = -(beta/4)*Vx*Vy + c  (Vx over +-250 mV at Vy = +-250 mV)
-*   isum_offset_ua       c of that fit (standing-current imbalance at SUM)
-*   nonlin_pct           worst residual of each curve from its own straight line in Vx,
-*                        over the full-scale current beta*0.0625/4
-*   idd_ua               VDDA current at Vx = Vy = 0, ISO = PD = 0 (.op)
-*   vdiode_minus_vref_mv mirror diode-side drain DN minus VREF at Vx = Vy = 0
-*   idd_pd_ua            VDDA current with PD = 1, mean over 0.6..1.1 us of a transient
-*                        in which PD rises at 100 ns
+* core_tb: brisqm_core alone at the corner
+*------------------------------------------------------------------------------
+* core_tb.sp                beta, nonlinearity, mirror node, power-down
+*------------------------------------------------------------------------------
+* SUM and VREF held at vdd/2 (VREF only a reference: no core port)
 .option num_threads=1
 
 VDDA vdda 0 {vdd}

@@ -1,21 +1,8 @@
-* dac_tb: block test of brisqm_dac at the corner's supply and temperature.
-* SUM is held at vdd/2 by an ideal source (the TIA's virtual ground); IBN takes 10 uA from an
-* ideal source (stand-in for brisqm_bias). The code is swept 0..127 in one DC sweep: each bit
-* Di is a behavioural source, vdd * bit i of the code (an operating point per code).
-* Prints:
-*   i_fs_ua        (I(code 127) - I(code 0)) / 2, I = current sourced INTO SUM (about 3.33)
-*   i_mid_na       I at code 64 (about 0)
-*   i_lsb_na       (I(127) - I(0)) / 127
-*   dnl_max_lsb    largest |step / i_lsb - 1| over the 127 steps
-*   inl_max_lsb    largest |I(code) - end-point line| / i_lsb
-*   dsum_na        change of I at code 127 when SUM moves from vdd/2 - 10 mV to vdd/2 + 10 mV
-*   idd_ua         current from the cell's VDDA pin at code 64, PD = 0 (op; the 10 uA into IBN
-*                  comes from the bias and is not included)
-*   idd_pd_ua      mean current from the VDDA pin of copy xp, PD = 1, no IBN current, code 85, 1..2 us
-*   isum_pd_na     mean current into SUM from copy xp in power-down, same window
-*   wake_us        copy xw, code 64: PD falls (and IBN starts) at 1 us; last exit of I(into SUM)
-*                  from +-0.5 LSB of its value at 8 us, measured from 1 us
-*   wake_final_na  that value at 8 us (equals i_mid_na when settled)
+* dac_tb: brisqm_dac alone at the corner
+*------------------------------------------------------------------------------
+* dac_tb.sp                 steps, linearity, power-down, wake-up
+*------------------------------------------------------------------------------
+* current is into SUM, held at vdd/2
 .option num_threads=1
 * gear and tight tolerances: with trap and default tolerances the transient current into SUM drifts
 * by tens of nA for microseconds after the wake-up although every node has settled (numerical)

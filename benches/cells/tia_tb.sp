@@ -1,24 +1,8 @@
-* tia_tb: block test of brisqm_tia at the corner's supply and temperature.
-* Run: signoff sim signoff/records.toml tia_tb --corner CORNER
-* The core at SUM is modelled as a current source into SUM with 1 pF and 1 MOhm to VREF;
-* the load is 2 pF || 100 kOhm to VREF; IBN takes 10 uA from an ideal source (stand-in for brisqm_bias).
-* FB (the far end of RF || CF) is tied to VO in every copy, as brisqm_analog does.
-* Prints:
-*   vo_minus_vref_mv  V(VO) - V(VREF) at zero input current (op)
-*   rt_kohm           DC transresistance dV(VO)/dI(into SUM), from -1 uA to +1 uA (negative: VO falls)
-*   bw_mhz            closed-loop -3 dB of V(VO)/I(into SUM), against its 1 kHz value
-*   pm_deg, fc_mhz    loop phase margin and crossover. Copy xl of the loop, AC signal on its VREF pin only
-*                     (source model and load return to an AC-quiet VREF): H = V(SUM)/V(VREF pin) = T/(1+T),
-*                     so the loop gain is T = H/(1-H), with SUM, RF, CF and all loads in place
-*   settle_ns         last exit of V(VO) from +-0.2 mV of its final value after a 0 -> 3 uA step at SUM (1 ns edge)
-*   idd_ua            current from the cell's VDDA pin, PD = 0 (the 10 uA into IBN comes from the bias and is not included)
-*   idd_pd_ua         mean current from the VDDA pin of copy xp, PD = 1, no IBN current, 1..2 us of a transient
-*   vo_pd_mv          V(VO) of copy xp in power-down
-*   wake_ns           copy xw: PD falls at 1 us, last exit of V(VO) from +-0.2 mV of its final value
-*   vn_amp_nv         op-amp noise at VO at 1 MHz: total .noise output less RF and the 1 MOhm source resistor
-*   swing_ok          copy xs at the lowest supply 1.62 V, VREF = 0.81 V, driving 2 pF || 100 kOhm: at -+I into SUM,
-*                     I = max(11 uA, 0.4 V/|rt|), 1 if V(VO) moves each way by >= 99% of |rt|*I (>= 0.4 V)
-*   vn_total_nv       total noise at VO at 1 MHz (noise_f_hz)
+* tia_tb: brisqm_tia alone at the corner
+*------------------------------------------------------------------------------
+* tia_tb.sp                 transresistance, loop, settling, noise, swing
+*------------------------------------------------------------------------------
+* loop copy: T = H/(1 - H), H = V(SUM)/V(VREF pin)
 * circuit temperature, for the resistor noise that is subtracted
 BTEMP tdegc 0 V = temper
 .option num_threads=1
