@@ -1,7 +1,7 @@
 #------------------------------------------------------------------------------
 # results_table.tcl         README results table from signoff's values
 #------------------------------------------------------------------------------
-#   tclsh scripts/results_table.tcl VALUES_CSV COMMIT [README [CONFIG]]
+#   tclsh scripts/results_table.tcl [-corners] VALUES_CSV COMMIT [FILE [CONFIG]]
 source [file join [file dirname [info script]] measure.tcl]
 
 # The [[spec]] rows of a TOML file: a dict name -> {max M min M stretch 0/1 unit U}.
@@ -38,9 +38,11 @@ proc span {vals} {
     return "[fmt $lo] … [fmt $hi]"
 }
 
+set percorner [expr {[lindex $argv 0] eq "-corners"}]
+if {$percorner} { set argv [lrange $argv 1 end] }
 lassign $argv csv commit readme config
 if {$csv eq "" || $commit eq ""} {
-    puts stderr "usage: tclsh scripts/results_table.tcl VALUES_CSV COMMIT \[README \[CONFIG\]\]"
+    puts stderr "usage: tclsh scripts/results_table.tcl \[-corners\] VALUES_CSV COMMIT \[FILE \[CONFIG\]\]"
     exit 2
 }
 if {$config eq ""} { set config brisqm }
@@ -57,6 +59,44 @@ foreach line [lrange $lines 1 end] {
         error "results_table: $csv: '$value' of $row at $where is no number"
     }
     dict lappend vals $row [list $where $value $netlist]
+}
+
+# limit text and the side that judges it
+proc limit_of {r} {
+    set limit "reported,"
+    set sense max
+    if {[dict get $r max] ne ""} { set limit "≤ [dict get $r max]" }
+    if {[dict get $r min] ne ""} { set limit "≥ [dict get $r min]"; set sense min }
+    if {[dict get $r max] ne "" && [dict get $r min] ne ""} {
+        set limit "[dict get $r min] … [dict get $r max]"; set sense both
+    }
+    if {[dict get $r stretch] && $limit ne "reported,"} { append limit " (stretch)" }
+    return [list $limit $sense]
+}
+
+# ---------------------------------------------------------------- per corner
+set corners {tt ss_cold ss_hot ff_hot}
+set ptab "| row | limit | unit | [join $corners { | }] |\n|---|---|---|[string repeat ---| [llength $corners]]\n"
+dict for {name r} $rows {
+    lassign [limit_of $r] limit sense
+    if {![dict exists $vals $name]} continue
+    set cells {}
+    foreach c $corners {
+        set cv {}
+        foreach v [dict get $vals $name] {
+            if {[lindex [lindex $v 0] 0] eq $c} { lappend cv [lindex $v 1] }
+        }
+        if {![llength $cv]} {
+            lappend cells "—"
+        } elseif {$sense eq "both" || $limit eq "reported,"} {
+            lappend cells [span $cv]
+        } else {
+            lappend cells [fmt [measure::worst $cv $sense]]
+        }
+    }
+    # not a corner's figure (an area)
+    if {[lsort -unique $cells] eq "—"} continue
+    append ptab "| $name | [string trimright $limit ,] | [dict get $r unit] | [join $cells { | }] |\n"
 }
 
 set out "| row | limit | worst | where | tt | netlist |\n|---|---|---|---|---|---|\n"
@@ -97,8 +137,13 @@ dict for {name r} $rows {
     set nl [lsort -unique [lmap v [dict get $vals $name] {lindex $v 2}]]
     append out "| $name | $limit $unit | $worst | $wwhere | $ttv | [join $nl ,] |\n"
 }
-append out "\nFrom `signoff run signoff/$config.toml` (a sign-off step of `make check`) at commit $commit; "
-append out "written by scripts/results_table.tcl from its spec/values.csv.\n"
+set from "\nFrom `signoff run signoff/$config.toml` (a sign-off step of `make check`) at commit $commit; "
+append from "written by scripts/results_table.tcl from its spec/values.csv.\n"
+append out $from
+if {$percorner} {
+    # worst over the samples at each corner
+    set out "$ptab$from"
+}
 
 if {$readme eq ""} {
     puts -nonewline $out
@@ -106,6 +151,7 @@ if {$readme eq ""} {
 }
 set text [measure::slurp $readme]
 set tag [expr {$config eq "brisqm" ? "results" : "results $config"}]
+if {$percorner} { set tag "corners [expr {$config eq "" ? "brisqm" : $config}]" }
 set b "<!-- $tag begin -->"
 set e "<!-- $tag end -->"
 set i [string first $b $text]
