@@ -132,7 +132,35 @@ crossings: netlist logic-sim layout
 ideal-switch: netlist
 	tclsh scripts/ideal_switch.tcl doc/records/ideal_switch.md
 
+# make curves: the datasheet's typical curves at tt on the macro with its drawn core, two
+# benches at a time; PNGs and their gnuplot scripts in doc/curves, page doc/records/curves.md.
+CURVE_BENCHES := dc_family ac doubler wakeup noise
+.PHONY: curves
+curves: netlist logic-sim layout
+	@command -v gnuplot >/dev/null || { echo "make curves: gnuplot is missing (apt-get install -y gnuplot-nox)"; exit 1; }
+	@rm -rf build/curves
+	@mkdir -p build/curves
+	$(MAKE) --no-print-directory -j2 $(CURVE_BENCHES:%=build/curves/%.txt)
+	tclsh scripts/curves.tcl doc/records/curves.md "make curves" build/curves doc/curves
+
+build/curves/%.txt:
+	$(SIGNOFF) sim $(RECORDS) $* --corner tt --out build/curves/$* >$@.part 2>&1 \
+	    || { tail -20 $@.part; echo "make curves: bench $* failed, see $@.part"; exit 1; }
+	@mv $@.part $@
+
+# make mix-long: the model (make model) through the 10 kHz x 1 kHz and 25 kHz x 1 kHz
+# mixing records at each corner; page doc/records/mix_long.md and its spectrum plot.
+MODEL_DIR := build/model
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+.PHONY: mix-long
+mix-long:
+	@for f in $(MODEL_DIR)/brisqm.osdi $(MODEL_CORNERS:%=$(MODEL_DIR)/brisqm_%.mod); do \
+	    test -s $$f || { echo "make mix-long: no $$f; run make model first"; exit 1; }; \
+	done
+	@command -v gnuplot >/dev/null || { echo "make mix-long: gnuplot is missing (apt-get install -y gnuplot-nox)"; exit 1; }
+	tclsh scripts/mix_long.tcl doc/records/mix_long.md "make mix-long" $(MODEL_DIR) build/mix_long
+
 # ---------------------------------------------------------------- not built yet
-.PHONY: model mix-long logic
-model mix-long logic:
+.PHONY: model logic
+model logic:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

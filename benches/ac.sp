@@ -49,5 +49,6 @@ let peak_db = vecmax(gdb)
 echo "gain_1k = $&gain_1k"
 echo "peak_db = $&peak_db"
 echo "bw_mhz = $&bw_mhz"
+wrdata ac.txt v(vo)-v(vref)
 .endc
 .end

@@ -39,6 +39,7 @@ echo "pd_v = $&pd_v"
 echo "iso_v = $&iso_v"
 echo "idd_ma = $&idd_ma"
 noise v(vo) vx dec 20 1 1meg 1
+wrdata noise.txt noise1.onoise_spectrum
 setplot noise2
 let vn = onoise_total * 1e6
 echo "vn_uvrms = $&vn"

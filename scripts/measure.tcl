@@ -26,7 +26,9 @@ proc measure::slurp {path} {
 # numbers. Returns a list of nvec+1 lists: the scale, then each vector's values.
 # xend, when given, is the last scale value the run must have reached (a file cut
 # at a line boundary is otherwise complete-looking); xtol is its tolerance.
-proc measure::read_wrdata {path nvec {xend ""} {xtol 1e-12}} {
+# width 3 reads complex vectors (an ac run): scale, real, imaginary; each vector then
+# gives two lists, its real and its imaginary parts.
+proc measure::read_wrdata {path nvec {xend ""} {xtol 1e-12} {width 2}} {
     set text [slurp $path]
     if {[string trim $text] eq ""} {
         error "read_wrdata: empty file: $path"
@@ -34,9 +36,13 @@ proc measure::read_wrdata {path nvec {xend ""} {xtol 1e-12}} {
     if {[string index $text end] ne "\n"} {
         error "read_wrdata: truncated file (last line has no end): $path"
     }
-    set ncol [expr {2 * $nvec}]
-    # col0 is the scale; colN the Nth vector.
-    for {set v 0} {$v <= $nvec} {incr v} { set col$v {} }
+    if {$width != 2 && $width != 3} {
+        error "read_wrdata: width must be 2 (real) or 3 (complex), not $width"
+    }
+    set ncol [expr {$width * $nvec}]
+    set nval [expr {($width - 1) * $nvec}]
+    # col0 is the scale; colN the Nth value column.
+    for {set v 0} {$v <= $nval} {incr v} { set col$v {} }
     set lineno 0
     foreach line [split [string trimright $text "\n"] "\n"] {
         incr lineno
@@ -55,15 +61,18 @@ proc measure::read_wrdata {path nvec {xend ""} {xtol 1e-12}} {
         }
         set x [lindex $fields 0]
         lappend col0 $x
+        set c 0
         for {set v 0} {$v < $nvec} {incr v} {
-            if {[lindex $fields [expr {2 * $v}]] != $x} {
+            if {[lindex $fields [expr {$width * $v}]] != $x} {
                 error "read_wrdata: line $lineno of $path: vectors do not share one scale"
             }
-            lappend col[expr {$v + 1}] [lindex $fields [expr {2 * $v + 1}]]
+            for {set j 1} {$j < $width} {incr j} {
+                lappend col[incr c] [lindex $fields [expr {$width * $v + $j}]]
+            }
         }
     }
     set cols {}
-    for {set v 0} {$v <= $nvec} {incr v} { lappend cols [set col$v] }
+    for {set v 0} {$v <= $nval} {incr v} { lappend cols [set col$v] }
     if {$lineno < 2} {
         error "read_wrdata: only $lineno row in $path"
     }

@@ -20,8 +20,8 @@ proc records::commit {} {
     return $rev
 }
 
-proc records::header {title command} {
-    return "# $title\n\nWritten by `scripts/records.tcl` from `$command` at commit\n[commit], [clock format [clock seconds] -format %Y-%m-%d -gmt 1].\n"
+proc records::header {title command {script scripts/records.tcl}} {
+    return "# $title\n\nWritten by `$script` from `$command` at commit\n[commit], [clock format [clock seconds] -format %Y-%m-%d -gmt 1].\n"
 }
 
 proc records::write {path text} {

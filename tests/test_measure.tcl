@@ -195,5 +195,20 @@ check "wrdata: a missing file fails" [catch {measure::read_wrdata $tmp/none.txt 
 write_file $tmp/empty.txt ""
 check "wrdata: an empty file fails" [catch {measure::read_wrdata $tmp/empty.txt 2}]
 
+# Complex vectors (an ac run's wrdata): frequency, real, imaginary.
+set cplx ""
+for {set i 0} {$i <= 20} {incr i} {
+    set f [expr {1e3 * pow(10, $i / 4.0)}]
+    append cplx [format "%.6e %.6e %.6e\n" $f [expr {1.0 / (1 + $i)}] [expr {-0.01 * $i}]]
+}
+write_file $tmp/ac.txt $cplx
+set ok [expr {![catch {measure::read_wrdata $tmp/ac.txt 1 1e8 1 3} cols]}]
+check "wrdata: a complex vector reads as real and imaginary" [expr {$ok \
+    && [llength $cols] == 3 && [near [lindex $cols 2 end] -0.2 1e-9]}] "($cols)"
+check "wrdata: a complex file read as real fails" [catch {measure::read_wrdata $tmp/ac.txt 1 1e8 1}]
+set clines [split [string trimright $cplx "\n"] "\n"]
+write_file $tmp/acshort.txt "[join [lrange $clines 0 10] "\n"]\n"
+check "wrdata: a complex file cut at a line end fails" [catch {measure::read_wrdata $tmp/acshort.txt 1 1e8 1 3}]
+
 puts "$n_pass passed, $n_fail failed"
 exit [expr {$n_fail > 0}]
