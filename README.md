@@ -109,8 +109,9 @@ make check    # netlists, layout, the measurements' tests, the logic's bench, si
 Other targets: `make corners` (the doubler at every corner and the offset bench over its
 seeds), `make layout`, `make pex`, `make layout-check` (all of `signoff/core.toml`),
 `make layout-png`, `make test`, `make logic-bench`, `make netlist`, and the records outside
-CI: `make cal-mc`, `make crossings`, `make ideal-switch` (pages under `doc/records/`).
-`make model mix-long logic` are not built yet and say so.
+CI: `make cal-mc`, `make crossings`, `make ideal-switch`, `make curves` (the typical curves
+under `doc/curves/`), `make mix-long` (the model's mixing records; needs `make model`), with
+pages under `doc/records/`. `make model logic` are not built yet and say so.
 
 ## 3. Pins
 

@@ -260,3 +260,16 @@ script and a DRC script for Magic alone were not kept.
   Cause: the region's channel RA fell inside the band of the logic channel, whose tracks
   end at the same risers. Fix: `clear` moves the region's channels below the bands of
   channels A and L. Run: `signoff run signoff/core.toml` (DRC pass, 28049 µm²).
+
+## Records (make curves, make mix-long)
+
+- Symptom: the first mixing record (20 ms, 1 µs step, 20 000 samples) showed skirts around
+  every tone and bins 30.5 Hz apart. Cause: ngspice's `fft` interpolates its input to the
+  next power of two, so the 50 Hz grid of the record was lost. Fix: 2^15 samples over the
+  20 ms record (step 610.3515625 ns, tmax the same); tones then sit on single bins with a
+  floor near −150 dB. Run: `ngspice -b benches/mix_long.sp` on the stand-in model.
+- Symptom: with the step computed in `.control` (`let dt = 20m / 32768`, `tran $&dt ...`),
+  Vx leaked about 1e-6 V into its neighbouring bins. Cause: `$&` prints the value with six
+  digits, so 32768 steps missed 20 ms by about 15 ps. Fix: the step and stop time written
+  as exact literals in the `tran` line. Run: the same deck, Vx read back within 0.01 dB
+  and its neighbours at the floor.
