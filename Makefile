@@ -132,7 +132,14 @@ crossings: netlist logic-sim layout
 ideal-switch: netlist
 	tclsh scripts/ideal_switch.tcl doc/records/ideal_switch.md
 
+# ---------------------------------------------------------------- logic flow
+# make logic: the Icarus bench, then the ORFS flow of brisqm_ctrl on sky130hd and its
+# OpenSTA timing at three libraries (flow/flow.tcl, in build/flow).
+.PHONY: logic
+logic: logic-bench
+	tclsh flow/flow.tcl
+
 # ---------------------------------------------------------------- not built yet
-.PHONY: model mix-long logic
-model mix-long logic:
+.PHONY: model mix-long
+model mix-long:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

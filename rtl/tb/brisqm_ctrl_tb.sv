@@ -1,12 +1,6 @@
-// brisqm_ctrl_tb: Icarus bench of the calibration logic (design review R3 and R9).
-//
-// The plant stands in for the analog path: VO - VREF = (offset - code) LSB, so VO falls
-// as the code rises (R3), and CMP = 1 while VO is above VREF. A binary search that keeps a
-// bit iff CMP = 1 ends at floor(offset), clamped to 0..127; RDY is 1 iff that code is in
-// 1..126 (R6). R9: outputs defined from 1 ns with EN low and no clock; a 30 ns EN-low
-// pulse in the middle of the search restarts it; EN dropped for one clock in every phase
-// resets at once and the search then completes afresh.
-// Prints one line per case, "N passed, N failed", then BENCH PASS or BENCH FAIL.
+//------------------------------------------------------------------------------
+// brisqm_ctrl_tb.sv           self-checking bench of brisqm_ctrl (R3, R9)
+//------------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
@@ -30,9 +24,11 @@ module brisqm_ctrl_tb;
 
   always #(TCLK / 2) if (clk_run) clk = ~clk;
 
-  // Plant: VO - VREF in LSB falls as the code rises.
+  // ---------------------------------------------------------------- plant
+  // VO - VREF = (offset - code) LSB: falls as the code rises (R3)
   always_comb cmp = (offset_lsb - real'(trim)) > 0.0;
 
+  // ---------------------------------------------------------------- checks
   task automatic check(input bit ok, input string what);
     if (ok) begin
       n_pass++;
@@ -53,7 +49,7 @@ module brisqm_ctrl_tb;
     return outputs_known() && pd && iso && !strobe && !rdy;
   endfunction
 
-  // Expected end of the search: floor(offset), clamped to the code range.
+  // Expected end of the search: floor(offset), clamped to 0..127.
   function automatic int expected_code(real off);
     int c;
     if (off <= 0.0) return 0;
@@ -63,6 +59,7 @@ module brisqm_ctrl_tb;
     return c;
   endfunction
 
+  // ---------------------------------------------------------------- one calibration
   // Run one calibration from EN rising and check the code, RDY and the release.
   task automatic calibrate(input real off, input string name);
     int exp_code;
@@ -83,6 +80,7 @@ module brisqm_ctrl_tb;
   int n_strobes = 0;
   always @(posedge strobe) n_strobes++;
 
+  // ---------------------------------------------------------------- cases
   int phase_cycle;
   initial begin
     // R9: EN low, CLK stopped: every output defined from 1 ns.
@@ -145,12 +143,14 @@ module brisqm_ctrl_tb;
     #300 en = 1'b0;
     #1 check(in_reset(), "R9: EN low with CLK stopped resets with no clock");
 
+    // count line read by scripts/logic_bench.tcl
     $display("%0d passed, %0d failed", n_pass, n_fail);
     if (n_fail == 0) $display("BENCH PASS");
     else $display("BENCH FAIL");
     $finish;
   end
 
+  // ---------------------------------------------------------------- watchdog
   // A watchdog by count of clock edges, never by time alone.
   int edges = 0;
   always @(posedge clk) begin

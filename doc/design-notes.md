@@ -73,6 +73,15 @@ and a res_high_po divider gated at its VDDA end.
   Icarus an unknown level on every clock edge, and the return from unknown counted as a second
   rising edge. Fix: input bridges with one threshold at VDDD/2 (in_low = in_high). Run: a
   4-bit counter under d_cosim counted 3 and 9 edges where it had counted 5 and 17.
+- Symptom: the flow script's OpenSTA step stopped at check_setup ("1 input port missing
+  set_input_delay: en"). Cause: EN had only a false path, so its port stayed unconstrained.
+  Fix: `set_input_delay 0` on EN beside the false path (flow/constraint.sdc). Run: `tclsh
+  flow/flow.tcl` (check_setup empty at all three libraries).
+- Symptom: the global placer warned GPL-0302 (target density 0.45 too low for the free
+  area) and the floorplan snapped the core's lower left. Cause: 1,600 um^2 of cells placed in
+  a 60 um core at 47% utilisation; a corner off the 0.46 x 2.72 um site grid. Fix: the
+  platform's density (0.60) and CORE_AREA from 5.06, 5.44. Run: `make logic` (no placer or
+  floorplan warning in build/flow/flow_make.log).
 
 ## brisqm_core
 
