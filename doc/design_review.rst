@@ -35,8 +35,8 @@ The plan's review, held before any circuit existed.
      - The switches sit between each averager midpoint and its gate. ``make ideal-switch``: bench ``dc`` at ss_cold on the schematics against a copy with the four series switches shorted (k and nonlinearity within 0.2).
      - Met: the largest difference is 0.013. (``doc/records/ideal_switch.md``)
    * - R3 sign chain
-     - ``dc`` prints k_per_v with its sign; the Icarus bench's plant falls as the code rises; fault ``flip_k_sign``; the doubler's signed k_doubler (rows function_tt, function_corners).
-     - Run B: k_per_v +3.97 at tt (+2.55 to +6.71 over the corners); k_doubler +3.95 at tt (+2.54 to +6.68); logic bench 84 passed, 0 failed; flip_k_sign caught.
+     - ``dc`` prints k_per_v with its sign; the Icarus bench's plant falls as the code rises; faults ``flip_k_sign`` and ``keep_bit_inverted`` (the SAR keeps a bit on CMP = 0; row logic_bench); the doubler's signed k_doubler (rows function_tt, function_corners).
+     - Run B: k_per_v +3.97 at tt (+2.55 to +6.71 over the corners); k_doubler +3.95 at tt (+2.54 to +6.68); logic bench 84 passed, 0 failed; flip_k_sign caught. keep_bit_inverted: caught, 16 cases failed (``signoff run --only faults`` on a scratch copy whose brisqm.toml held that fault alone, commit 9e39d11's files).
    * - R4 doubler figure
      - ``scripts/measure.tcl`` doubler over two periods from 2 µs after RDY; tests with k = 4, 8, −4; fault ``halve_doubler``.
      - Tests pass (make test, run B); run B at tt: h2_ratio_db -6.11 dB, k_doubler 3.95; halve_doubler caught.
@@ -136,5 +136,5 @@ Held on the landed first cut (run A); each case has its failing case in the plan
      - The drawn core's schematic has none; the undrawn leaves' loads carry lvs_ignore.
      - Run B: core LVS passes (core.toml and brisqm.toml).
    * - C13 the stock flow times only the typical Liberty
-     - The logic's OpenROAD flow is not built yet (issue of the model and flow).
-     - Pending: flow_setup_slack, flow_hold_slack, flow_violations.
+     - ``flow/config.mk``: CORNERS = slow fast (ss_n40C_1v60, ff_n40C_1v95), HOLD_SLACK_MARGIN 0.1. ``flow/flow.tcl`` (bench ``flow``, ``make logic``): OpenSTA on the routed netlist and its SPEF at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95, one library a session, derate 0.95/1.05, setup and hold at each, library names printed.
+     - ``signoff sim signoff/brisqm.toml flow`` at commit 9e39d11: setup 6.527 ns (ss_n40C_1v60), hold 0.109 ns (ff_n40C_1v95), 0 DRC and antenna violations, 85 s. The same routed design at tt_025C_1v80 alone: setup 7.751 ns, hold 0.233 ns.
