@@ -160,7 +160,14 @@ mix-long:
 	@command -v gnuplot >/dev/null || { echo "make mix-long: gnuplot is missing (apt-get install -y gnuplot-nox)"; exit 1; }
 	tclsh scripts/mix_long.tcl doc/records/mix_long.md "make mix-long" $(MODEL_DIR) build/mix_long
 
+# ---------------------------------------------------------------- logic flow
+# make logic: the Icarus bench, then the ORFS flow of brisqm_ctrl on sky130hd and its
+# OpenSTA timing at three libraries (flow/flow.tcl, in build/flow).
+.PHONY: logic
+logic: logic-bench
+	tclsh flow/flow.tcl
+
 # ---------------------------------------------------------------- not built yet
-.PHONY: model logic
-model logic:
+.PHONY: model
+model:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
