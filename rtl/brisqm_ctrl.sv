@@ -9,7 +9,7 @@ module brisqm_ctrl (
     input  logic       en,      // 1 = run, 0 = power-down and reset (asynchronous)
     input  logic       cmp,     // comparator: 1 = VO above VREF; read at the end of STROBE
     output logic       pd,      // 1 = analog blocks powered down
-    output logic       iso,     // 1 = squarer gates isolated from the pins, tied to VREF
+    output logic       iso,     // 1 = squarer gates isolated from the pins, at their CM
     output logic       strobe,  // 1 = comparator evaluates (one clock of ten in the search)
     output logic [6:0] trim,    // DAC code, offset binary: 64 = no trim current
     output logic       rdy      // 1 = calibrated, final code inside 1..126
