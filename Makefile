@@ -1,5 +1,7 @@
-# brisqm: the specification's targets, plus netlist, test and check.
-# Run from the project's root. Nothing here writes outside build/.
+#------------------------------------------------------------------------------
+# Makefile                  brisqm: netlists, benches, layout, records, checks
+#------------------------------------------------------------------------------
+# from the project's root; writes only under build/ and the committed records
 
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

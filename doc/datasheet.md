@@ -1,0 +1,195 @@
+# brisqm — four-quadrant quarter-square multiplier, SKY130
+
+Datasheet of the hard macro. Every figure names the run that made it; the tables of
+section 5 are written by `scripts/results_table.tcl` from the run named under them.
+
+## 1. Description
+
+brisqm multiplies two differential voltages: V(VO) − V(VREF) = k·Vx·Vy with
+k = 4 /V (Vo = Vx·Vy / 0.25 V) at typical and 27 °C, for Vx = XP − XN and Vy = YP − YN
+over ±250 mV at a 0.9 V input common mode, on one 1.8 V supply (1.62 to 1.98 V, −40 to
+85 °C). It serves synchronous demodulation, mixing, frequency doubling and phase
+detection. At every wake-up it calibrates its output offset with a 7-bit trim, then sets
+RDY; EN low powers it down.
+
+Features:
+
+- Quarter-square core: four long-channel lvt squarers at ±(Vx+Vy)/4 and ±(Vx−Vy)/4,
+  subtracted by a regulated PMOS mirror, so the standing currents cancel.
+- Transimpedance output stage, two-stage Miller, RF ≈ 36 kΩ into 2 pF ∥ 100 kΩ.
+- Offset calibration at every wake-up: 7-bit current DAC, comparator, successive
+  approximation in synthesisable logic; output offset after calibration ≤ 8 mV.
+- Power-down: every analog block off, gates at VSSA, under 1 µA.
+- Drawn and extracted multiplier core (Magic), 27,995 µm².
+
+## 2. Block diagram
+
+```
+ XP XN YP YN ──► averagers ──► gate switches ──► squarers ──► cascodes ──► regulated ──SUM──► [tia] ──► VO
+ (pins)          4 × res_high_po  series: midpoint→gate        at VCAS       PMOS mirror         RF ≈ 36 kΩ   │
+                 pairs, swapped   ISO·¬PD: gate→GCM            (GCM + 0.3)   (OTA holds DN at    2-stage      ▼
+                 legs             PD: gate→VSSA                              VDDA/2)             Miller   [comp] vs VREF
+                 GCM = (XP+XN+YP+YN)/4                                                           ▲   3.6 pF    │ CMP
+                └──────────────────── [core], drawn ─────────────────────────────┘               │  on VREF     ▼
+                                            [dac] 7-bit, ±3.33 µA into SUM ──────────────────────┘          [ctrl] SAR
+ IREF 20 µA ──► [bias] gated mirror tree, 4 × 10 µA; gated mid-rail divider ──► VREF
+ EN, CLK 10 MHz ──► [ctrl] ──► PD, ISO, STROBE, TRIM[6:0], RDY
+```
+
+Sign chain: the (Vx−Vy)/4 squarer pair feeds the mirror's diode side, so the core sinks
+β·Vx·Vy/4 from SUM; the inverting transimpedance stage gives V(VO) − V(VREF) = +k·Vx·Vy
+with k = RF·β/4. DAC codes above 64 source current into SUM, so VO falls as the code
+rises; the comparator's + input is VO, and the search keeps a trial bit iff CMP = 1.
+
+## 3. Pins
+
+The pins, with the conditions under which the benches measured them.
+
+| pin | dir | level | note |
+|---|---|---|---|
+| VDDA, VSSA | supply | 1.62–1.98 V | all analog blocks; the only supply in the power rows |
+| VDDD, VSSD | supply | = VDDA | logic and bridges |
+| XP XN YP YN | in | common mode 0.9 V, ±125 mV each leg | Vx = XP − XN, Vy = YP − YN; driven through 10 Ω each in every bench |
+| VO | out | VREF ± 0.42 V at the largest k (6.7 /V, ss_cold) | drives 2 pF ∥ ≥ 100 kΩ |
+| VREF | out | VDDA/2, 15 kΩ source, 3.6 pF inside | output zero and comparator reference; no DC load; 0 to 10 pF outside |
+| IREF | in | 20 µA into the pin | reference current, from its own source |
+| EN | in | digital | 1 = run; 0 = power-down and reset, asynchronous; hold low ≥ 3 clocks after power-up |
+| CLK | in | 10 MHz | free-running |
+| RDY | out | digital | 1 once calibrated with the final code inside 1…126 |
+
+## 4. Operating conditions
+
+The specification's corners, at which every row of section 5 is simulated.
+
+| corner | devices | VDDA | temperature |
+|---|---|---|---|
+| tt | typical | 1.80 V | 27 °C |
+| ss_cold | slow | 1.62 V | −40 °C |
+| ss_hot | slow | 1.62 V | 85 °C |
+| ff_hot | fast | 1.98 V | 85 °C |
+
+Loads in every bench: VO 2 pF ∥ 100 kΩ to VSSA, VREF 0 or 10 pF outside, each input pin
+driven through 10 Ω about a 0.9 V common mode, CLK and EN from 50 Ω with 1 ns edges.
+Mismatch rows take 20 fixed seeds at tt, ss_cold and ff_hot.
+
+## 5. Electrical characteristics
+
+<!-- electrical begin -->
+<!-- electrical end -->
+
+## 6. Typical curves
+
+The curves below are one run each of `make curves` at commit d713adb (typical
+corner, 1.8 V, 27 °C), with the drawn core extracted and the other blocks schematic; each
+plot's generator is the `.gp` file beside it, and `doc/records/curves.md` lists the
+figures read off each waveform.
+
+![Figure 1. DC transfer: V(VO) − V(VREF) against Vx at five Vy steps](curves/dc_family.png)
+
+Figure 1. DC family, Vx over ±250 mV at Vy = −250, −125, 0, +125 and +250 mV, code 64.
+k = 3.974 /V from a fit of all five curves; nonlinearity 0.27 %FS.
+
+![Figure 2. Frequency response from Vx at Vy = 250 mV](curves/ac.png)
+
+Figure 2. Gain and phase of V(VO) − V(VREF) from Vx at Vy = +250 mV: 0.9966 V/V at
+1 kHz, −3 dB at 6.04 MHz, no peaking.
+
+![Figure 3. The macro as a 100 kHz doubler](curves/doubler.png)
+
+Figure 3. Doubler, Vx = Vy = 250 mV at 100 kHz after calibration: the output at 200 kHz,
+k = 3.954 /V from its 2f term, h2 ratio −6.11 dB.
+
+![Figure 4. Wake-up from EN rising](curves/wakeup.png)
+
+Figure 4. Wake-up with Vx = 250 mV and Vy = 125 mV held on the pins: RDY 9.25 µs after
+EN, the output within 2.5 mV (1 % of full scale) of its final 125.1 mV after 9.36 µs.
+
+![Figure 5. Output noise density](curves/noise.png)
+
+Figure 5. Output noise density at Vx = Vy = 0, calibration idle: 2.16 µV/√Hz at 1 kHz,
+628 nV/√Hz at 10 kHz, 305 nV/√Hz at 100 kHz; 389 µV rms over 1 Hz to 1 MHz.
+
+## 7. Calibration and power-down
+
+### 7.1 Sequence
+
+The logic runs from CLK at 10 MHz. With EN low every flop is reset and the analog blocks
+are off (PD = 1), the squarer gates pulled to VSSA. When EN rises, the sequence below
+runs; the output is valid once RDY is high.
+
+| phase | clocks | PD | ISO | what happens |
+|---|---|---|---|---|
+| reset | while EN = 0 | 1 | 1 | bias, divider and mirror off; gates at VSSA |
+| sync | 2 | 1 | 1 | EN through a two-flop synchroniser |
+| wake | 20 | 0 | 1 | bias, VREF and the output stage settle |
+| search | 7 × 10 | 0 | 1 | one trial bit a step, MSB first; STROBE on the 10th clock; the bit is kept iff CMP = 1 |
+| release | — | 0 | 0 | gates reconnected to the pins; RDY = 1 iff the code is inside 1…126 |
+
+During the search each squarer gate is isolated from its pin and held at the inputs' own
+common mode GCM, so the trim nulls the offset at the operating point of Vx = Vy = 0.
+
+### 7.2 Calibration over mismatch
+
+`make cal-mc` (commit 476927c, `doc/records/cal_mc.md`) ran one whole-macro calibration
+transient for each of the offset bench's 20 seeds at tt, ss_cold and ff_hot: RDY was high
+in all 60; the final code equalled the nulling code in 38 and was one step off in 22;
+the output after release lay between −1.16 and +2.07 mV. The trim range is ±64 steps of
+about 1.8 mV at tt (the largest step 2.57 mV over the seeds); the offset before
+calibration is in section 5 (`offset_before_cal`).
+
+### 7.3 Power-down
+
+EN = 0 is a level: it forces PD and ISO high and STROBE, TRIM and RDY low at once, with
+or without a clock. The bias mirror tree, the VREF divider, the core's mirror and the
+output stage are gated off, and the squarer gates go to VSSA; the pins stay loaded by the
+averagers. The power-down current is in section 5 (`pd_current`, worst at ff_hot).
+
+## 8. Behavioural model
+
+<!-- model begin -->
+<!-- model end -->
+
+## 9. Calibration logic
+
+`rtl/brisqm_ctrl.sv` (SystemVerilog) holds the sequencer and the search. Its Icarus bench
+(`rtl/tb/brisqm_ctrl_tb.sv`, row `logic_bench`) closes the loop around a plant that
+stands in for the analog path and checks every final code against the ideal search, RDY,
+the reset state with no clock (every output defined, no unknown) and EN falling in each
+phase.
+
+`make logic` runs that bench and the stock OpenROAD flow on sky130_fd_sc_hd
+(`flow/config.mk`, constraint `flow/constraint.sdc` for the 10 MHz clock, driver
+`flow/flow.tcl`). The flow repairs at the kit's slow and fast Liberty (CORNERS = slow
+fast); the routed design is then timed with its parasitics in OpenSTA, one library at a
+time, with a 5 % derate. The run of `signoff sim signoff/brisqm.toml flow` at commit
+9e39d11 gave:
+
+| library | setup slack | hold slack |
+|---|---|---|
+| ss_n40C_1v60 | 6.527 ns | 0.595 ns |
+| ss_100C_1v60 | 6.619 ns | 0.580 ns |
+| ff_n40C_1v95 | 8.204 ns | 0.109 ns |
+
+with no routing DRC or antenna violations, in a 70 × 70 µm block. The tightest hold path
+is the EN synchroniser's flop-to-flop path at the fast library.
+
+## 10. Layout
+
+The multiplier core is drawn by `layout/brisqm_core.tcl` (Magic, the kit's device
+generators, every wire drawn by the script) and checked by `signoff/core.toml`: Magic and
+KLayout DRC, netgen LVS against the xschem netlist, and extraction. Its area is 27,995 µm².
+The squarers are common-centroid in two rows with dummies; the averager and GCM resistor
+rows and the mirror (ABBA) have dummies; the OTA pair sits side by side. Every bench of
+the macro simulates the core's extraction (capacitance) with the other four blocks'
+schematics.
+
+![Figure 6. The drawn core](brisqm_core_layout.png)
+
+Figure 6. brisqm_core (`make layout-png`): averager and GCM resistor rows at the top, the
+squarer array below them, the control logic at the bottom left, and the mirror, OTA,
+cascodes and VCAS generator on the right with the Miller capacitor above.
+
+## 11. Not met
+
+<!-- notmet begin -->
+<!-- notmet end -->
