@@ -5,7 +5,8 @@ Vo = Vx·Vy / 0.25 V (k = 4 /V at typical), for ±250 mV differential inputs at 
 specification's 0.9 V common mode, on a 1.8 V supply (1.62 to 1.98 V, −40 to 85 °C). It
 calibrates its output offset with a 7-bit trim at every wake-up and has a power-down. It
 serves synchronous demodulation, mixing, frequency doubling and phase detection. The
-multiplier core is drawn (Magic) and extracted; the other blocks are schematics.
+multiplier core is drawn (Magic) and extracted; the other blocks are schematics. The
+datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ```
  XP XN YP YN ──► averagers ──► gate switches ──► squarers ──► cascodes ──► regulated ──SUM──► [tia] ──► VO
@@ -113,37 +114,11 @@ CI: `make cal-mc`, `make crossings`, `make ideal-switch`, `make curves` (the typ
 under `doc/curves/`), `make mix-long` (the model's mixing records; needs `make model`), with
 pages under `doc/records/`. `make model logic` are not built yet and say so.
 
-## 3. Pins
+## 3. Pins and characteristics
 
-The pins, with the conditions under which the benches measured them.
-
-| pin | dir | level | note |
-|---|---|---|---|
-| VDDA, VSSA | supply | 1.62–1.98 V | all analog blocks; the only supply in the power rows |
-| VDDD, VSSD | supply | = VDDA | logic and bridges |
-| XP XN YP YN | in | common mode 0.9 V, ±125 mV each leg | Vx = XP − XN, Vy = YP − YN; driven through 10 Ω each in every bench |
-| VO | out | VREF ± 0.42 V at the largest k (6.7 /V, ss_cold) | drives 2 pF ∥ ≥ 100 kΩ |
-| VREF | out | VDDA/2, 15 kΩ source, 3.6 pF inside | output zero and comparator reference; no DC load; 0 to 10 pF outside |
-| IREF | in | 20 µA into the pin | bench reference, from its own source |
-| EN | in | digital | 1 = run; 0 = power-down and reset, asynchronous; hold low ≥ 3 clocks after power-up |
-| CLK | in | 10 MHz | free-running |
-| RDY | out | digital | 1 once calibrated with the final code inside 1…126 |
-
-Figures for the pins, from the same run:
-
-- Input common mode: k and nonlinearity are measured at 0.9 V and at VDDA/2 (`dc`); the
-  output shift with the trim fixed is measured over 0.80–1.00 V at 1.8 V, 0.71–1.00 V at
-  1.62 V and 0.80–1.09 V at 1.98 V (`cm`, at most 1.31 mV); the squarer and cascode
-  margins only at 0.9 V (`coreop`). No other common mode is stated.
-- Input resistance: 8.95 kΩ differential at X, seen through the two 10 Ω drivers (tt,
-  `dc`; 7.90 to 10.49 kΩ over the corners), each pin loaded by the averagers and the
-  common-mode resistors in every mode. A driver's resistance lowers k: 3.970 /V through 10
-  Ω and 3.884 /V through 60 Ω on each pin at tt, −0.044 % of k per ohm (`signoff sim
-  signoff/records.toml dc --corner tt --at rdrv=10,60` at commit 476927c).
-- Supply sensitivity of the output with Vx = Vy = 0 and the trim fixed: -7.6 to -1.2 mV/V
-  (`cm`).
-- Calibration ends 9.25 µs after EN rises (RDY); the output is within 1 % of full scale
-  9.41 µs after EN at the worst corner (`wakeup`).
+The pins, operating conditions, per-corner characteristics, typical curves, calibration,
+the model, the logic's flow and the layout are in the datasheet,
+[doc/datasheet.md](doc/datasheet.md).
 
 ## 4. Files
 

@@ -57,6 +57,23 @@ The pins, with the conditions under which the benches measured them.
 | CLK | in | 10 MHz | free-running |
 | RDY | out | digital | 1 once calibrated with the final code inside 1…126 |
 
+Figures for the pins, from the clean-clone `.ci/run` at commit 476927c unless a line names
+another run:
+
+- Input common mode: k and nonlinearity are measured at 0.9 V and at VDDA/2 (`dc`); the
+  output shift with the trim fixed is measured over 0.80–1.00 V at 1.8 V, 0.71–1.00 V at
+  1.62 V and 0.80–1.09 V at 1.98 V (`cm`, at most 1.31 mV); the squarer and cascode
+  margins only at 0.9 V (`coreop`). No other common mode is stated.
+- Input resistance: 8.95 kΩ differential at X, seen through the two 10 Ω drivers (tt,
+  `dc`; 7.90 to 10.49 kΩ over the corners), each pin loaded by the averagers and the
+  common-mode resistors in every mode. A driver's resistance lowers k: 3.970 /V through 10
+  Ω and 3.884 /V through 60 Ω on each pin at tt, −0.044 % of k per ohm (`signoff sim
+  signoff/records.toml dc --corner tt --at rdrv=10,60` at commit 476927c).
+- Supply sensitivity of the output with Vx = Vy = 0 and the trim fixed: -7.6 to -1.2 mV/V
+  (`cm`).
+- Calibration ends 9.25 µs after EN rises (RDY); the output is within 1 % of full scale
+  9.41 µs after EN at the worst corner (`wakeup`).
+
 ## 4. Operating conditions
 
 The specification's corners, at which every row of section 5 is simulated.
