@@ -62,8 +62,8 @@ The plan's review, held before any circuit existed.
      - ``dc`` prints vo_pp_mv and vo_np_mv; nonlinearity against each corner's own full scale.
      - Run B at ss_cold: k 6.71, VO − VREF +421 / -416 mV at ±250 mV.
    * - R12 noise budget
-     - Bench ``noise`` prints vn_uvrms; one recorded attempt in the revised core (``doc/attempts/output_noise.md``).
-     - Run B: 389 µV rms at tt (stretch limit 200); attempt 1 (squarers at four times the area) 312 µV, not kept. Pending ``noise_stretch``.
+     - Bench ``noise`` prints vn_uvrms and each device's share; three recorded attempts on scratch copies of the core (``doc/attempts/output_noise.md``), each run as ``signoff sim signoff/brisqm.toml noise dc coreop --corner tt --schematic``.
+     - Run B: 389 µV rms at tt (stretch limit 200). Attempts: squarers at four times the area 312 µV; with the mirror at twice the length 295 µV; at R12's β ≈ 660 µA/V² and RF ≈ 24 kΩ 252 µV; none kept. The channel noise alone (squarers, mirror, averagers, RF) stays above 200 µV at the specification's β and RF (250 µV at the baseline). Out of reach; pending ``noise_stretch``.
 
 2. Second review of the plan
 ==============================================================================
