@@ -132,7 +132,26 @@ crossings: netlist logic-sim layout
 ideal-switch: netlist
 	tclsh scripts/ideal_switch.tcl doc/records/ideal_switch.md
 
+# ---------------------------------------------------------------- model
+# make model: the model bench at the specification's corners, at once (MODEL_J cores);
+# each corner's parameter set build/model/brisqm_CORNER.mod and build/model/brisqm.osdi.
+MODEL_DIR     := build/model
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+MODEL_J       ?= 4
+
+.PHONY: model
+model: netlist logic-sim layout $(MODEL_DIR)/brisqm.osdi
+	rm -f $(MODEL_DIR)/brisqm_*.mod
+	$(SIGNOFF) sim $(CONFIG) model -j $(MODEL_J) --out $(MODEL_DIR)/sim
+	for c in $(MODEL_CORNERS); do \
+	    cp $(MODEL_DIR)/sim/spec/model/$$c/brisqm_$$c.mod $(MODEL_DIR)/ || exit 1; \
+	done
+
+$(MODEL_DIR)/brisqm.osdi: model/brisqm.va
+	@mkdir -p $(MODEL_DIR)
+	openvaf $< -o $@ >$(MODEL_DIR)/openvaf.txt 2>&1 || { cat $(MODEL_DIR)/openvaf.txt; exit 1; }
+
 # ---------------------------------------------------------------- not built yet
-.PHONY: model mix-long logic
-model mix-long logic:
+.PHONY: mix-long logic
+mix-long logic:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

@@ -26,13 +26,16 @@ proc decks::inline {text root} {
 }
 
 # write: benches/NAME.sp as a deck in dir, after signoff's header and cells; returns its path.
-proc decks::write {name root dir} {
-    set body [inline [measure::slurp [file join $root benches $name.sp]] $root]
+# map holds more words to replace (as $ROOT is); bare leaves out the header and cells.
+proc decks::write {name root dir {map {}} {bare 0}} {
+    set body [string map $map [inline [measure::slurp [file join $root benches $name.sp]] $root]]
     set deck [file join $dir $name.sp]
     set fh [open $deck w]
     puts $fh "* $name, made by scripts/decks.tcl"
-    puts $fh ".include [measure::env SIGNOFF_HEADER]"
-    puts $fh ".include [measure::env SIGNOFF_NETLIST]"
+    if {!$bare} {
+        puts $fh ".include [measure::env SIGNOFF_HEADER]"
+        puts $fh ".include [measure::env SIGNOFF_NETLIST]"
+    }
     # the bench's own title line is a comment here
     puts $fh $body
     close $fh
@@ -58,12 +61,31 @@ proc decks::figures {name log} {
 # run: the decks benches/NAME.sp of names, all at once (one ngspice each, one thread
 # each), in dir; returns a dict name -> its figures.
 proc decks::run {names root dir} {
-    set chans {}
+    set decks {}
     foreach name $names {
-        set deck [write $name $root $dir]
-        set log [file join $dir $name.log]
-        lappend chans $name $log [open "|ngspice -b $deck >$log 2>@1" w]
+        lappend decks $name [write $name $root $dir]
     }
+    return [launch $decks $dir]
+}
+
+# launch: written decks, a list of name and path, all at once in dir; returns a dict
+# name -> its figures. ngspice starts in dir, so that wrdata writes there.
+proc decks::launch {decks dir} {
+    set dir [file normalize $dir]
+    set here [pwd]
+    set paths {}
+    foreach {name deck} $decks { lappend paths $name [file normalize $deck] }
+    set chans {}
+    cd $dir
+    foreach {name deck} $paths {
+        set log [file join $dir $name.log]
+        if {[catch {open "|ngspice -b $deck >$log 2>@1" w} chan]} {
+            cd $here
+            error "$name: ngspice did not start: $chan"
+        }
+        lappend chans $name $log $chan
+    }
+    cd $here
     set out [dict create]
     set failed {}
     foreach {name log chan} $chans {

@@ -251,6 +251,103 @@ proc measure::first_rise {t y level} {
     error "first_rise: the signal never rises through $level"
 }
 
+# ---------------------------------------------------------------- the model fit
+
+# lsq: least-squares coefficients c of y = sum_j c_j f_j, the basis given as one list of
+# values per function f_j; returns {c rms worst} with the residual's rms and largest
+# magnitude. Normal equations, scaled to a unit diagonal, by Gaussian elimination with
+# partial pivoting; a singular or nearly singular basis is an error.
+proc measure::lsq {basis y} {
+    set m [llength $basis]
+    set n [_check_lengths lsq {*}$basis $y]
+    if {$n < $m} {
+        error "lsq: $n points for $m unknowns"
+    }
+    for {set i 0} {$i < $m} {incr i} {
+        for {set j $i} {$j < $m} {incr j} {
+            set s 0.0
+            foreach a [lindex $basis $i] b [lindex $basis $j] { set s [expr {$s + $a * $b}] }
+            set A($i,$j) $s; set A($j,$i) $s
+        }
+        set s 0.0
+        foreach a [lindex $basis $i] b $y { set s [expr {$s + $a * $b}] }
+        set B($i) $s
+    }
+    for {set i 0} {$i < $m} {incr i} {
+        if {$A($i,$i) <= 0} {
+            error "lsq: singular fit (basis function $i is zero at every point)"
+        }
+        set S($i) [expr {sqrt($A($i,$i))}]
+    }
+    for {set i 0} {$i < $m} {incr i} {
+        for {set j 0} {$j < $m} {incr j} { set A($i,$j) [expr {$A($i,$j) / ($S($i) * $S($j))}] }
+        set B($i) [expr {$B($i) / $S($i)}]
+    }
+    # elimination
+    for {set c 0} {$c < $m} {incr c} {
+        set p $c
+        for {set r [expr {$c + 1}]} {$r < $m} {incr r} {
+            if {abs($A($r,$c)) > abs($A($p,$c))} { set p $r }
+        }
+        # unit diagonal: a pivot this small means dependent functions
+        if {abs($A($p,$c)) < 1e-10} {
+            error "lsq: singular fit (basis function $c depends on the others)"
+        }
+        if {$p != $c} {
+            for {set j 0} {$j < $m} {incr j} {
+                set t $A($c,$j); set A($c,$j) $A($p,$j); set A($p,$j) $t
+            }
+            set t $B($c); set B($c) $B($p); set B($p) $t
+        }
+        for {set r [expr {$c + 1}]} {$r < $m} {incr r} {
+            set f [expr {$A($r,$c) / $A($c,$c)}]
+            for {set j $c} {$j < $m} {incr j} { set A($r,$j) [expr {$A($r,$j) - $f * $A($c,$j)}] }
+            set B($r) [expr {$B($r) - $f * $B($c)}]
+        }
+    }
+    # back substitution, then the scaling undone
+    for {set i [expr {$m - 1}]} {$i >= 0} {incr i -1} {
+        set s $B($i)
+        for {set j [expr {$i + 1}]} {$j < $m} {incr j} { set s [expr {$s - $A($i,$j) * $X($j)}] }
+        set X($i) [expr {$s / $A($i,$i)}]
+    }
+    set coef {}
+    for {set i 0} {$i < $m} {incr i} { lappend coef [expr {$X($i) / $S($i)}] }
+    set ss 0.0; set worst 0.0
+    for {set p 0} {$p < $n} {incr p} {
+        set f [lindex $y $p]
+        for {set i 0} {$i < $m} {incr i} {
+            set f [expr {$f - [lindex $coef $i] * [lindex $basis $i $p]}]
+        }
+        set ss [expr {$ss + $f * $f}]
+        if {abs($f) > $worst} { set worst [expr {abs($f)}] }
+    }
+    return [list $coef [expr {sqrt($ss / $n)}] $worst]
+}
+
+# model_fit: the macro model's parameters from a grid of vo against vx and vy,
+#   vo = k (vx + ox)(vy + oy) + k c3 vx vy (vx^2 + vy^2) + vos,
+# as the dict {k ox oy c3 vos rms worst}: a linear fit of vx vy, vx, vy, 1 and the cubic
+# term, whose coefficients give k, k oy, k ox, k ox oy + vos and k c3.
+proc measure::model_fit {vx vy vo} {
+    _check_lengths model_fit $vx $vy $vo
+    set fxy {}; set f3 {}; set f1 {}
+    foreach a $vx b $vy {
+        lappend fxy [expr {$a * $b}]
+        lappend f3 [expr {$a * $b * ($a * $a + $b * $b)}]
+        lappend f1 1.0
+    }
+    lassign [lsq [list $fxy $vx $vy $f1 $f3] $vo] c rms worst
+    lassign $c k koy kox c0 kc3
+    if {$k == 0} {
+        error "model_fit: k = 0"
+    }
+    set ox [expr {$kox / $k}]
+    set oy [expr {$koy / $k}]
+    return [dict create k $k ox $ox oy $oy c3 [expr {$kc3 / $k}] \
+                vos [expr {$c0 - $k * $ox * $oy}] rms $rms worst $worst]
+}
+
 # ---------------------------------------------------------------- worst of corners
 
 # worst: the worst of several corners' figures for a row bounded by max (the largest)

@@ -142,6 +142,33 @@ for {set i 0} {$i < 500} {incr i} {
 check "doubler: a record shorter than two periods fails" \
     [catch {measure::doubler $t $vx $vo 100e3 12e-6}]
 
+# ---------------------------------------------------------------- model fit
+# The model bench's grid (Vx in 25 mV steps at five Vy steps) with known parameters, a
+# scaled copy (a doubled k must show), and a grid with one Vy, which is singular.
+proc model_grid {k ox oy c3 vos {ys {-0.25 -0.125 0 0.125 0.25}}} {
+    set vx {}; set vy {}; set vo {}
+    foreach y $ys {
+        for {set i -10} {$i <= 10} {incr i} {
+            set x [expr {$i * 0.025}]
+            lappend vx $x; lappend vy $y
+            lappend vo [expr {$k * ($x + $ox) * ($y + $oy) + $k * $c3 * $x * $y * ($x * $x + $y * $y) + $vos}]
+        }
+    }
+    return [list $vx $vy $vo]
+}
+lassign [model_grid 4.0 0.002 -0.003 -0.1 0.001] mx my mo
+set f [measure::model_fit $mx $my $mo]
+check "model_fit k, ox, oy, c3, vos" [expr {[near [dict get $f k] 4.0 1e-9] \
+    && [near [dict get $f ox] 0.002 1e-12] && [near [dict get $f oy] -0.003 1e-12] \
+    && [near [dict get $f c3] -0.1 1e-9] && [near [dict get $f vos] 0.001 1e-12] \
+    && [dict get $f worst] < 1e-12}] $f
+lassign [model_grid 8.0 0 0 0 0] mx my mo
+set f [measure::model_fit $mx $my $mo]
+check "model_fit k=8" [near [dict get $f k] 8.0 1e-9] "k=[dict get $f k]"
+lassign [model_grid 4.0 0 0 0 0 {0.25}] mx my mo
+check "model_fit: one Vy step is singular" [catch {measure::model_fit $mx $my $mo}]
+check "lsq: fewer points than unknowns fails" [catch {measure::lsq {{1 2} {3 4} {5 6}} {1 2}}]
+
 # ---------------------------------------------------------------- worst of corners
 foreach {vals sense expect name} {
     {3.9 4.4} min 3.9 "k: smaller of two corners"

@@ -110,7 +110,11 @@ Other targets: `make corners` (the doubler at every corner and the offset bench 
 seeds), `make layout`, `make pex`, `make layout-check` (all of `signoff/core.toml`),
 `make layout-png`, `make test`, `make logic-bench`, `make netlist`, and the records outside
 CI: `make cal-mc`, `make crossings`, `make ideal-switch` (pages under `doc/records/`).
-`make model mix-long logic` are not built yet and say so.
+`make model` fits the Verilog-A model `model/brisqm.va` at the four corners and leaves
+`build/model/brisqm.osdi` and one parameter set per corner, `build/model/brisqm_CORNER.mod`
+(a `.model brisqm_CORNER brisqm_va k=... ox=... oy=... c3=... vos=... fp=... rout=... rin=...`
+line, used as `Nmul xp xn yp yn vo vref brisqm_CORNER` after `pre_osdi`).
+`make mix-long logic` are not built yet and say so.
 
 ## 3. Pins
 

@@ -260,3 +260,21 @@ script and a DRC script for Magic alone were not kept.
   Cause: the region's channel RA fell inside the band of the logic channel, whose tracks
   end at the same risers. Fix: `clear` moves the region's channels below the bands of
   channels A and L. Run: `signoff run signoff/core.toml` (DRC pass, 28049 µm²).
+
+## The model (model/brisqm.va, benches model and feedthrough)
+
+- Symptom: bench `model` took 4 to 5 minutes a corner with Vx in 10 mV steps at nine Vy
+  steps (459 points). Cause: under signoff's start-up file (`ngbehavior=hsa`) every point
+  of a DC sweep of brisqm_analog falls back to dynamic gmin stepping (464 of them in the
+  log; bench `dc` does the same, 406); `itl2 = 200` and `rshunt` did not help, and the TIA
+  alone or the core alone with the bias shows it. Fix: a grid of 21 Vx points at five Vy
+  steps (105 points), enough for five coefficients. Run: `signoff sim signoff/brisqm.toml
+  model --corner tt`, 62 s.
+- Symptom: the rout op failed ("vector v0 is not available"). Cause: a vector made after
+  one `op` belongs to its plot and is gone after the next. Fix: the value kept in a
+  variable (`set v0 = "$&t"`), as offset_main does. Run: the same.
+- Hazard, checked: offset_main.sp and feedthrough_tran.sp run in two ngspice processes and
+  must draw the same mismatch. They do with the DUT's elements in the same order: the
+  bench stops when their code-64 offsets differ by over 0.01 mV. Run: `signoff sim
+  signoff/brisqm.toml feedthrough --corner tt --samples 2`, oy at code 64 equal to oy at
+  the trimmed code to 1e-5 mV.
