@@ -11,6 +11,8 @@ result. Runs are named once here and by letter below.
   extracted in every bench of the macro: brisqm SIGNOFF OPEN (open only on the flow and
   model rows, not built yet), core SIGNOFF PASS, closing line 116 passed, 0 failed,
   23 minutes.
+- **Run M**: ``make model`` and ``signoff sim signoff/brisqm.toml feedthrough --corner C
+  --samples 20`` (C = tt, ss_cold, ff_hot) at commit 04a8658.
 - **Records**: ``make cal-mc``, ``make crossings`` and ``make ideal-switch`` at commit
   476927c, written to ``doc/records/``. Their pages say "with uncommitted changes": those
   were documents, ``signoff/pending``, the results-table script and the banner comment of
@@ -47,8 +49,8 @@ The plan's review, held before any circuit existed.
      - Bench ``offset`` prints offset_before_cal_ua and code_null per seed; RDY only for codes 1…126; rows calibrated_ready and offset_nominal; faults ``swap_comp_inputs`` (calibrated_ready) and ``mirror_drain_slip`` (offset_nominal), slips in place of the earlier added 4 µA source (C6).
      - Run B: offset before calibration -1.42 to 1.18 µA (nulling codes 37 to 87), against a budget of ±2.8 µA; both faults caught. ``make cal-mc`` (``doc/records/cal_mc.md``): 60 seeds at tt, ss_cold and ff_hot, RDY high in all, the final code equal to the nulling code in 38 and one step off in 22, output after release −1.16 to +2.07 mV; no miss.
    * - R7 feedthrough beyond calibration
-     - Squarers 105 µm², averager resistors 501 µm²; bench ``offset`` prints each seed's vx_ft_dbfs at the trimmed code (Vy = 0, Vx = ±250 mV DC, over the corner's full scale). The model's feedthrough bench is not built.
-     - Run B: vx_ft_dbfs median -49.4 dBFS, worst -40.6 dBFS over the 60 seeds (transistors; the stretch row on the model stays pending).
+     - Squarers 105 µm², averager resistors 501 µm²; bench ``offset`` prints each seed's vx_ft_dbfs at the trimmed code (Vy = 0, Vx = ±250 mV DC, over the corner's full scale). Bench ``feedthrough``: each seed's oy (from that feedthrough), ox (Vy slope at Vx = 0) and k in ``model/brisqm.va``, output offset nulled, Vx = 250 mV at 100 kHz, Vy = 0; stretch row vx_feedthrough.
+     - Run B: vx_ft_dbfs median -49.4 dBFS, worst -40.6 dBFS over the 60 seeds (transistors). Run M: vx_feedthrough on the model worst -40.57 dBFS (ff_hot seed 1), medians -49.2 to -50.0 dBFS, within 0.002 dB of the transistors' figure on every seed of the 60.
    * - R8 logic in reset during .op, .ac, .noise
      - ``dc``, ``ac``, ``noise``, ``stability``, ``coreop``, ``mirror``, ``cm`` and ``offset_main`` are on brisqm_analog with ideal controls and print pd_v, iso_v, idd_ma.
      - Run B at tt: pd_v 0, iso_v 0, idd_ma 0.525 mA.

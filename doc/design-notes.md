@@ -276,5 +276,6 @@ script and a DRC script for Magic alone were not kept.
 - Hazard, checked: offset_main.sp and feedthrough_tran.sp run in two ngspice processes and
   must draw the same mismatch. They do with the DUT's elements in the same order: the
   bench stops when their code-64 offsets differ by over 0.01 mV. Run: `signoff sim
-  signoff/brisqm.toml feedthrough --corner tt --samples 2`, oy at code 64 equal to oy at
-  the trimmed code to 1e-5 mV.
+  signoff/brisqm.toml feedthrough --corner C --samples 20` (tt, ss_cold, ff_hot) at
+  04a8658: equal offsets on all 60 seeds, and oy at code 64 within 0.0001 mV of oy at the
+  trimmed code.
