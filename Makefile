@@ -134,6 +134,26 @@ crossings: netlist logic-sim layout
 ideal-switch: netlist
 	tclsh scripts/ideal_switch.tcl doc/records/ideal_switch.md
 
+# ---------------------------------------------------------------- model
+# make model: the model bench at the specification's corners, at once (MODEL_J cores);
+# each corner's parameter set build/model/brisqm_CORNER.mod and build/model/brisqm.osdi.
+MODEL_DIR     := build/model
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+MODEL_J       ?= 4
+
+.PHONY: model
+model: netlist logic-sim layout $(MODEL_DIR)/brisqm.osdi
+	rm -f $(MODEL_DIR)/brisqm_*.mod
+	$(SIGNOFF) sim $(CONFIG) model -j $(MODEL_J) --out $(MODEL_DIR)/sim
+	for c in $(MODEL_CORNERS); do \
+	    cp $(MODEL_DIR)/sim/spec/model/$$c/brisqm_$$c.mod $(MODEL_DIR)/ || exit 1; \
+	done
+
+$(MODEL_DIR)/brisqm.osdi: model/brisqm.va
+	@mkdir -p $(MODEL_DIR)
+	openvaf $< -o $@ >$(MODEL_DIR)/openvaf.txt 2>&1 || { cat $(MODEL_DIR)/openvaf.txt; exit 1; }
+
+# ---------------------------------------------------------------- curves and mixing records
 # make curves: the datasheet's typical curves at tt on the macro with its drawn core, two
 # benches at a time; PNGs and their gnuplot scripts in doc/curves, page doc/records/curves.md.
 CURVE_BENCHES := dc_family ac doubler wakeup noise
@@ -152,8 +172,6 @@ build/curves/%.txt:
 
 # make mix-long: the model (make model) through the 10 kHz x 1 kHz and 25 kHz x 1 kHz
 # mixing records at each corner; page doc/records/mix_long.md and its spectrum plot.
-MODEL_DIR := build/model
-MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 .PHONY: mix-long
 mix-long:
 	@for f in $(MODEL_DIR)/brisqm.osdi $(MODEL_CORNERS:%=$(MODEL_DIR)/brisqm_%.mod); do \
@@ -168,8 +186,3 @@ mix-long:
 .PHONY: logic
 logic: logic-bench
 	tclsh flow/flow.tcl
-
-# ---------------------------------------------------------------- not built yet
-.PHONY: model
-model:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1

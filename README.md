@@ -112,7 +112,10 @@ seeds), `make layout`, `make pex`, `make layout-check` (all of `signoff/core.tom
 `make layout-png`, `make test`, `make logic-bench`, `make netlist`, and the records outside
 CI: `make cal-mc`, `make crossings`, `make ideal-switch`, `make curves` (the typical curves
 under `doc/curves/`), `make mix-long` (the model's mixing records; needs `make model`), with
-pages under `doc/records/`. `make model logic` are not built yet and say so.
+pages under `doc/records/`. `make model` fits the Verilog-A model `model/brisqm.va` at the
+four corners and leaves `build/model/brisqm.osdi` and one parameter set per corner,
+`build/model/brisqm_CORNER.mod`. `make logic` runs the Icarus bench and the logic's
+OpenROAD flow.
 
 ## 3. Pins and characteristics
 

@@ -282,3 +282,22 @@ script and a DRC script for Magic alone were not kept.
   digits, so 32768 steps missed 20 ms by about 15 ps. Fix: the step and stop time written
   as exact literals in the `tran` line. Run: the same deck, Vx read back within 0.01 dB
   and its neighbours at the floor.
+
+## The model (model/brisqm.va, benches model and feedthrough)
+
+- Symptom: bench `model` took 4 to 5 minutes a corner with Vx in 10 mV steps at nine Vy
+  steps (459 points). Cause: under signoff's start-up file (`ngbehavior=hsa`) every point
+  of a DC sweep of brisqm_analog falls back to dynamic gmin stepping (464 of them in the
+  log; bench `dc` does the same, 406); `itl2 = 200` and `rshunt` did not help, and the TIA
+  alone or the core alone with the bias shows it. Fix: a grid of 21 Vx points at five Vy
+  steps (105 points), enough for five coefficients. Run: `signoff sim signoff/brisqm.toml
+  model --corner tt`, 62 s.
+- Symptom: the rout op failed ("vector v0 is not available"). Cause: a vector made after
+  one `op` belongs to its plot and is gone after the next. Fix: the value kept in a
+  variable (`set v0 = "$&t"`), as offset_main does. Run: the same.
+- Hazard, checked: offset_main.sp and feedthrough_tran.sp run in two ngspice processes and
+  must draw the same mismatch. They do with the DUT's elements in the same order: the
+  bench stops when their code-64 offsets differ by over 0.01 mV. Run: `signoff sim
+  signoff/brisqm.toml feedthrough --corner C --samples 20` (tt, ss_cold, ff_hot) at
+  04a8658: equal offsets on all 60 seeds, and oy at code 64 within 0.0001 mV of oy at the
+  trimmed code.
