@@ -77,8 +77,8 @@ check: netlist logic-sim layout
 
 # ---------------------------------------------------------------- layout
 # make layout: the core drawn by layout/brisqm_core.tcl with the kit's Magic generators.
-# make pex: LVS and extraction of the drawn core (signoff/core.toml); make layout-check
-# runs all of core.toml (DRC, LVS, extraction, the core_nonlinearity row at its corners).
+# make pex: the drawn core's DRC, LVS, extraction and its extracted bench at every
+# corner (all of signoff/core.toml, build/signoff/core); make layout-check is the same.
 # make layout-png: the committed picture doc/brisqm_core_layout.png.
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS   := build/layout/brisqm_core.gds
@@ -95,10 +95,9 @@ $(CORE_GDS): layout/brisqm_core.tcl
 	@test -s $@ || { grep -i error build/layout/magic.txt; echo "layout: magic wrote no GDS"; exit 1; }
 
 pex: netlist layout
-	$(SIGNOFF) extract signoff/core.toml brisqm_core
-
-layout-check: netlist layout
 	$(SIGNOFF) run signoff/core.toml
+
+layout-check: pex
 
 layout-png: doc/brisqm_core_layout.png
 

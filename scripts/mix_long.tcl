@@ -207,7 +207,10 @@ proc mix::main {out command moddir runs} {
     append text "spur (50 Hz to 819 kHz, DC left out) below $limit dBc. dBc is relative to the mean of\n"
     append text "the measured sum and difference tones.\n"
     append text "\n## 2. Model parameters\n\n"
-    append text "The runs used these parameter sets, with the comment lines of their files.\n\n"
+    append text "The runs used these parameter sets, with the comment lines of their files. `make model`\n"
+    append text "fits them without mismatch, so ox and oy are zero to the fit's precision and the carrier\n"
+    append text "and signal feedthrough below sit at the simulator's floor; the feedthrough that mismatch\n"
+    append text "brings is bench `feedthrough`'s (each seed's offsets in the model, stretch row vx_feedthrough).\n\n"
     foreach {corner line comments} $mods {
         append text "- $corner: `$line`"
         if {[llength $comments]} { append text " ([join $comments {; }])" }

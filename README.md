@@ -108,7 +108,8 @@ make check    # netlists, layout, the measurements' tests, the logic's bench, si
   Magic, netgen, KLayout, Tcl 8.6, and the sky130A kit under `$PDK_ROOT`.
 
 Other targets: `make corners` (the doubler at every corner and the offset bench over its
-seeds), `make layout`, `make pex`, `make layout-check` (all of `signoff/core.toml`),
+seeds), `make layout`, `make pex` (DRC, LVS, extraction and the extracted core's bench: all of
+`signoff/core.toml`),
 `make layout-png`, `make test`, `make logic-bench`, `make netlist`, and the records outside
 CI: `make cal-mc`, `make crossings`, `make ideal-switch`, `make curves` (the typical curves
 under `doc/curves/`), `make mix-long` (the model's mixing records; needs `make model`), with
