@@ -2,8 +2,7 @@
 *------------------------------------------------------------------------------
 * feedthrough_tran.sp       slopes at code 64; run by scripts/feedthrough.tcl
 *------------------------------------------------------------------------------
-* The elements stand in offset_main.sp's order, so that both decks draw the same
-* mismatch from the sample's seed; vo64_iso_mv repeats its offset_before_cal_mv.
+* elements in offset_main.sp's order: the same mismatch draw
 .include netlist/brisqm_analog.spice
 
 VDDA vdda 0 {vdd}

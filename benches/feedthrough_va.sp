@@ -2,7 +2,7 @@
 *------------------------------------------------------------------------------
 * feedthrough_va.sp         100 kHz, Vy = 0; run by scripts/feedthrough.tcl
 *------------------------------------------------------------------------------
-* $OSDI and $MODEL are set by scripts/feedthrough.tcl from the sample's own runs.
+* $OSDI, $MODEL: from feedthrough.tcl
 .include $MODEL
 
 * Vx = 250 mV at 100 kHz, Vy = 0, through the datasheet's drivers

@@ -2,8 +2,7 @@
 *------------------------------------------------------------------------------
 * mix_long.sp               Vx at fx times Vy at 1 kHz
 *------------------------------------------------------------------------------
-* Run from the project's root after make model; scripts/mix_long.tcl writes a copy of
-* this deck for each corner and record (brisqm_tt and fx replaced).
+* template: mix_long.tcl sets the corner and fx
 .include build/model/brisqm_tt.mod
 
 * 20 ms record, 2^15 samples: every tone a whole number of periods

@@ -2,7 +2,7 @@
 *------------------------------------------------------------------------------
 * model_va.sp               brisqm_va at one corner; run by scripts/model.tcl
 *------------------------------------------------------------------------------
-* $OSDI, $MODEL, $CORNER and $VREF are set by scripts/model.tcl from the same run.
+* $OSDI, $MODEL, $CORNER, $VREF: from model.tcl
 .include $MODEL
 
 * inputs through the datasheet's 10 ohm drivers, as in model_tran.sp

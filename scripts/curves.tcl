@@ -2,8 +2,6 @@
 # curves.tcl                the datasheet's typical curves and their page
 #------------------------------------------------------------------------------
 #   tclsh scripts/curves.tcl OUT.md COMMAND RUNS PLOTS
-# RUNS holds each bench's signoff sim printout (BENCH.txt) and run (BENCH/spec/BENCH/tt);
-# PLOTS holds the gnuplot scripts and receives the PNGs.
 source [file join [file dirname [info script]] records.tcl]
 
 namespace eval curves {}

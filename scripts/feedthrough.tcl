@@ -1,10 +1,6 @@
 #------------------------------------------------------------------------------
 # feedthrough.tcl           bench feedthrough: Vx feedthrough of the model (R7)
 #------------------------------------------------------------------------------
-# One mismatch sample: benches/offset_main.sp (the trimmed code and the transistors' Vx
-# feedthrough at it) beside benches/feedthrough_tran.sp (k and the Vy slope at code 64);
-# their offsets go into the model, which benches/feedthrough_va.sp drives with
-# Vx = 250 mV at 100 kHz, Vy = 0. Exits 1 when a run fails.
 source [file join [file dirname [info script]] decks.tcl]
 source [file join [file dirname [info script]] vamodel.tcl]
 

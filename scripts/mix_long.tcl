@@ -2,8 +2,6 @@
 # mix_long.tcl              the model's long mixing records and their page
 #------------------------------------------------------------------------------
 #   tclsh scripts/mix_long.tcl OUT.md COMMAND MODEL_DIR RUNS
-# A missing model file, a failed run, or a missing or garbled spectrum is an error; a
-# record outside the criteria is a miss on the page.
 source [file join [file dirname [info script]] records.tcl]
 
 namespace eval mix {}

@@ -1,10 +1,6 @@
 #------------------------------------------------------------------------------
 # model.tcl                 bench model: Verilog-A fit at one corner
 #------------------------------------------------------------------------------
-# benches/model_tran.sp gives the transistors' grid, pole, input and output resistance;
-# the fit's parameters go into brisqm_CORNER.mod in the run's folder, and
-# benches/model_va.sp runs model/brisqm.va with them on the same grid. Exits 1 when a
-# simulation, the compile or a fit fails.
 source [file join [file dirname [info script]] decks.tcl]
 source [file join [file dirname [info script]] vamodel.tcl]
 

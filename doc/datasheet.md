@@ -163,8 +163,49 @@ averagers. The power-down current is in section 5 (`pd_current`, worst at ff_hot
 
 ## 8. Behavioural model
 
-<!-- model begin -->
-<!-- model end -->
+`model/brisqm.va` is a continuous-time Verilog-A model of the whole macro, compiled by
+OpenVAF; one parameter set a corner is fitted from the transistors (the drawn core
+extracted, the other blocks schematic). Its equations:
+
+    vx = V(XP, XN),  vy = V(YP, YN)
+    vi = k·(vx + ox)·(vy + oy) + k·c3·vx·vy·(vx² + vy²) + vos
+    V(p) + τ·dV(p)/dt = vi,  τ = 1/(2π·fp)          output pole
+    I(VO → VREF) = (V(VO, VREF) − V(p)) / rout      output resistance
+    I(XP → XN) = vx / rin,  I(YP → YN) = vy / rin   input loading
+
+`make model` runs bench `model` at the four corners: the transistors on a grid of 21 Vx
+points at five Vy steps over ±250 mV, the pole from `ac`, rin and rout from operating
+points; a least-squares fit gives k, ox, oy, c3 and vos; the compiled model then runs on
+the same grid. It leaves `build/model/brisqm.osdi` and `build/model/brisqm_CORNER.mod`;
+a deck loads them with `pre_osdi build/model/brisqm.osdi` and instantiates
+`Nmul xp xn yp yn vo vref brisqm_CORNER`.
+
+The parameters below are from `make model` on a clean clone of commit 4c3d7a9. k_tran
+and k_model are the bilinear k of the transistors' and the model's outputs on the grid;
+the model error is the largest difference of the two outputs over the grid.
+
+| corner | k (1/V) | c3 (1/V²) | vos (mV) | fp (MHz) | rout (Ω) | rin (kΩ) | k_tran | k_model | model error (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.031 | −0.103 | 1.04 | 6.04 | 31.6 | 8.93 | 4.0117 | 4.0117 | 0.038 |
+| ss_cold | 6.814 | −0.105 | 2.63 | 4.43 | 30.0 | 9.85 | 6.7848 | 6.7848 | 0.063 |
+| ss_hot | 3.233 | −0.169 | 1.79 | 4.36 | 38.8 | 10.47 | 3.2196 | 3.2196 | 0.038 |
+| ff_hot | 2.595 | −0.107 | 0.40 | 8.94 | 37.0 | 7.88 | 2.5806 | 2.5806 | 0.025 |
+
+Without mismatch ox and oy fit to zero (under 10 pV). Bench `feedthrough` gives each
+mismatch seed's ox and oy from the transistors (the feedthrough of Vx at Vy = 0 at the
+trimmed code, and the Vy slope at Vx = 0) and runs the model with them, calibrated, at
+Vx = 250 mV and 100 kHz, Vy = 0: the stretch row `vx_feedthrough` in section 5.
+
+`make mix-long` (`doc/records/mix_long.md`) runs the fitted model through 20 ms records of
+Vx = 250 mV at 10 kHz and at 25 kHz times Vy = 250 mV at 1 kHz at each corner: the sum and
+difference tones lie within 0.15 dB of k·Ax·Ay/2 (the cubic term), the largest other
+spur is at most −51.2 dBc (the third-order product at ss_hot), no record misses.
+
+![Figure 7. Output spectrum of the model, tt, 10 kHz × 1 kHz](records/mix_long_spectrum.png)
+
+Figure 7. Output spectrum of the tt model, Vx at 10 kHz times Vy at 1 kHz (`make
+mix-long`, commit 4c3d7a9): the sum and difference tones at 11 and 9 kHz, and the
+cubic term's products at 7, 13, 29 and 31 kHz, near −56 dBc.
 
 ## 9. Calibration logic
 
