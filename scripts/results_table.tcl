@@ -102,14 +102,7 @@ dict for {name r} $rows {
 set out "| row | limit | worst | where | tt | netlist |\n|---|---|---|---|---|---|\n"
 dict for {name r} $rows {
     set unit [dict get $r unit]
-    set limit "reported,"
-    set sense max
-    if {[dict get $r max] ne ""} { set limit "≤ [dict get $r max]" }
-    if {[dict get $r min] ne ""} { set limit "≥ [dict get $r min]"; set sense min }
-    if {[dict get $r max] ne "" && [dict get $r min] ne ""} {
-        set limit "[dict get $r min] … [dict get $r max]"; set sense both
-    }
-    if {[dict get $r stretch] && $limit ne "reported,"} { append limit " (stretch)" }
+    lassign [limit_of $r] limit sense
     if {![dict exists $vals $name]} {
         append out "| $name | $limit $unit | not measured | | | |\n"
         continue

@@ -249,5 +249,20 @@ cascodes and VCAS generator on the right with the Miller capacitor above.
 
 ## 11. Not met
 
-<!-- notmet begin -->
-<!-- notmet end -->
+One row of the specification is not met; it is a stretch row, which gates nothing.
+
+| row | limit | figure | status |
+|---|---|---|---|
+| output_noise | ≤ 200 µV rms, 1 Hz–1 MHz, tt | 389 µV rms | out of reach at the specification's β and RF; three recorded attempts (`doc/attempts/output_noise.md`) |
+
+The squarers' and mirror's channel noise and the averagers' thermal noise alone come to
+about 250 µV at the specification's β ≈ 440 µA/V² and RF ≈ 36 kΩ: at a fixed k they
+fall only as 1/√β. The attempts gave 312 µV (squarers at four times the area), 295 µV
+(with the mirror at twice the length) and 252 µV (β ≈ 660 µA/V², RF ≈ 24 kΩ, outside the
+specification's values); none was kept. The row stays in `signoff/pending` with its
+figure.
+
+Limits of the benches, stated: every macro row runs on the drawn core's extraction with
+the other four blocks' schematics (signoff names such a row "schematic"); the input
+common mode is characterised at 0.9 V and VDDA/2 only (section 3); the model is fitted
+without mismatch, and the mismatch enters it only through bench `feedthrough`.
