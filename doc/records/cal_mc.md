@@ -1,7 +1,7 @@
 # Calibration over mismatch (make cal-mc)
 
 Written by `scripts/records.tcl` from `make cal-mc` at commit
-476927c with uncommitted changes, 2026-12-25.
+4c3d7a9 with uncommitted changes, 2026-12-25.
 
 Each line is one mismatch sample of the whole macro (logic in d_cosim): its final
 code after the search, the nulling code of the same sample from a sweep of all 128

@@ -1,7 +1,7 @@
 # Long mixing records on the model (make mix-long)
 
 Written by `scripts/mix_long.tcl` from `make mix-long` at commit
-7e445e7, 2026-12-25.
+4c3d7a9 with uncommitted changes, 2026-12-25.
 
 ## 1. Conditions
 
@@ -20,12 +20,15 @@ the measured sum and difference tones.
 
 ## 2. Model parameters
 
-The runs used these parameter sets, with the comment lines of their files.
+The runs used these parameter sets, with the comment lines of their files. `make model`
+fits them without mismatch, so ox and oy are zero to the fit's precision and the carrier
+and signal feedthrough below sit at the simulator's floor; the feedthrough that mismatch
+brings is bench `feedthrough`'s (each seed's offsets in the model, stretch row vx_feedthrough).
 
-- tt: `.model brisqm_tt brisqm_va k=4 ox=0.5e-3 oy=-0.3e-3 c3=0.02 vos=1e-3 fp=6e6 rout=1` (stand-in for make model: hand-written, k = 4, not the fitted model)
-- ss_cold: `.model brisqm_ss_cold brisqm_va k=4 ox=1e-3 oy=0.8e-3 c3=0.05 vos=1e-3 fp=6e6 rout=1` (stand-in for make model: hand-written, k = 4, not the fitted model)
-- ss_hot: `.model brisqm_ss_hot brisqm_va k=4 ox=-0.6e-3 oy=0.4e-3 c3=0.03 vos=1e-3 fp=6e6 rout=1` (stand-in for make model: hand-written, k = 4, not the fitted model)
-- ff_hot: `.model brisqm_ff_hot brisqm_va k=4 ox=2.5e-3 oy=-1.5e-3 c3=0.08 vos=1e-3 fp=6e6 rout=1` (stand-in for make model: hand-written, k = 4, not the fitted model)
+- tt: `.model brisqm_tt brisqm_va k=4.0309864 ox=-4.1173048e-12 oy=1.2774687e-12 c3=-0.10322191 vos=0.0010393695 fp=6040150 rout=31.6471 rin=8927.26`
+- ss_cold: `.model brisqm_ss_cold brisqm_va k=6.8143867 ox=1.5962004e-12 oy=6.1554907e-13 c3=-0.10539069 vos=0.0026266909 fp=4425870 rout=30.0428 rin=9850.09`
+- ss_hot: `.model brisqm_ss_hot brisqm_va k=3.233206 ox=-1.0428981e-12 oy=-1.6664043e-12 c3=-0.16861659 vos=0.0017855493 fp=4360180 rout=38.7601 rin=10471.9`
+- ff_hot: `.model brisqm_ff_hot brisqm_va k=2.594626 ox=-1.6484216e-12 oy=5.2823085e-12 c3=-0.10729424 vos=0.00039770559 fp=8944280 rout=37.0107 rin=7883.72`
 
 ## 3. Results
 
@@ -34,16 +37,16 @@ dBc; the output's DC term (its offset) is shown, not judged.
 
 | corner | fx × fy (kHz) | k (1/V) | sum tone (dB) | difference tone (dB) | carrier (dBc) | signal (dBc) | largest other spur (dBc) | DC (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10 × 1 | 4.000 | +0.017 pass | +0.014 pass | -52.4 pass | -48.0 pass | -70.1 at 31 kHz, pass | 0.98 |
-| tt | 25 × 1 | 4.000 | +0.015 pass | +0.009 pass | -52.4 pass | -47.9 pass | -69.9 at 76 kHz, pass | 0.98 |
-| ss_cold | 10 × 1 | 4.000 | +0.041 pass | +0.039 pass | -43.9 pass | -41.9 pass | -62.1 at 31 kHz, pass | 0.99 |
-| ss_cold | 25 × 1 | 4.000 | +0.039 pass | +0.033 pass | -43.9 pass | -41.9 pass | -62.0 at 76 kHz, pass | 0.99 |
-| ss_hot | 10 × 1 | 4.000 | +0.025 pass | +0.022 pass | -49.9 pass | -46.4 pass | -66.6 at 31 kHz, pass | 0.98 |
-| ss_hot | 25 × 1 | 4.000 | +0.023 pass | +0.017 pass | -49.9 pass | -46.4 pass | -66.4 at 76 kHz, pass | 0.98 |
-| ff_hot | 10 × 1 | 4.000 | +0.065 pass | +0.063 pass | -38.4 **miss** | -33.9 **miss** | -58.1 at 31 kHz, pass | 0.97 |
-| ff_hot | 25 × 1 | 4.000 | +0.063 pass | +0.057 pass | -38.4 **miss** | -33.9 **miss** | -57.9 at 76 kHz, pass | 0.97 |
+| tt | 10 × 1 | 4.031 | -0.087 pass | -0.089 pass | -152.6 pass | -152.6 pass | -55.7 at 31 kHz, pass | 0.75 |
+| tt | 25 × 1 | 4.031 | -0.088 pass | -0.094 pass | -144.6 pass | -144.6 pass | -55.6 at 76 kHz, pass | 0.75 |
+| ss_cold | 10 × 1 | 6.814 | -0.088 pass | -0.091 pass | -152.1 pass | -152.1 pass | -55.5 at 31 kHz, pass | 2.36 |
+| ss_cold | 25 × 1 | 6.814 | -0.090 pass | -0.096 pass | -144.1 pass | -144.1 pass | -55.4 at 76 kHz, pass | 2.36 |
+| ss_hot | 10 × 1 | 3.233 | -0.141 pass | -0.144 pass | -152.0 pass | -152.0 pass | -51.4 at 31 kHz, pass | 1.44 |
+| ss_hot | 25 × 1 | 3.233 | -0.143 pass | -0.148 pass | -144.0 pass | -144.1 pass | -51.2 at 76 kHz, pass | 1.44 |
+| ff_hot | 10 × 1 | 2.595 | -0.091 pass | -0.093 pass | -153.2 pass | -153.2 pass | -55.4 at 31 kHz, pass | 0.06 |
+| ff_hot | 25 × 1 | 2.595 | -0.092 pass | -0.098 pass | -145.2 pass | -145.2 pass | -55.2 at 76 kHz, pass | 0.06 |
 
-Misses: ff_hot, 10 kHz × 1 kHz; ff_hot, 25 kHz × 1 kHz.
+Misses: none.
 
 ## 4. Spectrum at tt, 10 kHz × 1 kHz
 
