@@ -13,10 +13,13 @@ result. Runs are named once here and by letter below.
   23 minutes.
 - **Run M**: ``make model`` and ``signoff sim signoff/brisqm.toml feedthrough --corner C
   --samples 20`` (C = tt, ss_cold, ff_hot) at commit 04a8658.
-- **Records**: ``make cal-mc``, ``make crossings`` and ``make ideal-switch`` at commit
-  476927c, written to ``doc/records/``. Their pages say "with uncommitted changes": those
-  were documents, ``signoff/pending``, the results-table script and the banner comment of
-  ``signoff/records.toml``, none of which the records' simulations read.
+- **Records**: ``make crossings`` and ``make ideal-switch`` at commit 476927c, written to
+  ``doc/records/``; their pages say "with uncommitted changes": those were documents,
+  ``signoff/pending``, the results-table script and the banner comment of
+  ``signoff/records.toml``, none of which the records' simulations read. ``make model``,
+  ``make mix-long``, ``make cal-mc``, ``make logic`` and ``make layout pex`` on a clean clone
+  of commit 4c3d7a9; the cal-mc page says "with uncommitted changes": the mixing page and
+  its plot, written by ``make mix-long`` in the same clone before it.
 
 1. Design review of the plan (R1-R12)
 ==============================================================================
