@@ -11,6 +11,10 @@ result. Runs are named once here and by letter below.
   extracted in every bench of the macro: brisqm SIGNOFF OPEN (open only on the flow and
   model rows, not built yet), core SIGNOFF PASS, closing line 116 passed, 0 failed,
   23 minutes.
+- **Run C**: ``.ci/run`` on a clean clone at commit 1fe3bc3, with the model, the logic's
+  flow and their benches: brisqm SIGNOFF PASS (spec 22 of 22, faults 7 of 7), core
+  SIGNOFF PASS, closing line 123 passed, 0 failed, 17 minutes 36 seconds. Every figure
+  of run B's rows is the same, line for line, in its ``spec/values.csv``.
 - **Run M**: ``make model`` and ``signoff sim signoff/brisqm.toml feedthrough --corner C
   --samples 20`` (C = tt, ss_cold, ff_hot) at commit 04a8658.
 - **Records**: ``make crossings`` and ``make ideal-switch`` at commit 476927c, written to
@@ -53,7 +57,7 @@ The plan's review, held before any circuit existed.
      - Run B: offset before calibration -1.42 to 1.18 µA (nulling codes 37 to 87), against a budget of ±2.8 µA; both faults caught. ``make cal-mc`` (``doc/records/cal_mc.md``): 60 seeds at tt, ss_cold and ff_hot, RDY high in all, the final code equal to the nulling code in 38 and one step off in 22, output after release −1.16 to +2.07 mV; no miss.
    * - R7 feedthrough beyond calibration
      - Squarers 105 µm², averager resistors 501 µm²; bench ``offset`` prints each seed's vx_ft_dbfs at the trimmed code (Vy = 0, Vx = ±250 mV DC, over the corner's full scale). Bench ``feedthrough``: each seed's oy (from that feedthrough), ox (Vy slope at Vx = 0) and k in ``model/brisqm.va``, output offset nulled, Vx = 250 mV at 100 kHz, Vy = 0; stretch row vx_feedthrough.
-     - Run B: vx_ft_dbfs median -49.4 dBFS, worst -40.6 dBFS over the 60 seeds (transistors). Run M: vx_feedthrough on the model worst -40.57 dBFS (ff_hot seed 1), medians -49.2 to -50.0 dBFS, within 0.002 dB of the transistors' figure on every seed of the 60.
+     - Run B: vx_ft_dbfs median -49.4 dBFS, worst -40.6 dBFS over the 60 seeds (transistors). Run M: vx_feedthrough on the model worst -40.57 dBFS (ff_hot seed 1), medians -49.2 to -50.0 dBFS, within 0.002 dB of the transistors' figure on every seed of the 60. Run C: the same, worst -40.57 dBFS (stretch limit -40, met).
    * - R8 logic in reset during .op, .ac, .noise
      - ``dc``, ``ac``, ``noise``, ``stability``, ``coreop``, ``mirror``, ``cm`` and ``offset_main`` are on brisqm_analog with ideal controls and print pd_v, iso_v, idd_ma.
      - Run B at tt: pd_v 0, iso_v 0, idd_ma 0.525 mA.
@@ -121,7 +125,7 @@ Held on the landed first cut (run A); each case has its failing case in the plan
      - Run B: pm_deg at least 61.2° (limit 45).
    * - C6 planted fault no slip, aimed at the longest bench
      - ``sum_4ua`` removed; slips ``swap_comp_inputs`` (calibrated_ready, 4 runs) and ``mirror_drain_slip`` (offset_nominal, 1 run); layout slip ``swap_switch_gates`` in core.toml (LVS).
-     - Run B: faults 5 of 5 caught in brisqm.toml, 1 of 1 in core.toml.
+     - Run B: faults 5 of 5 caught in brisqm.toml, 1 of 1 in core.toml. Run C: 7 of 7 (with ``keep_bit_inverted`` and ``rf_segment_short``), 1 of 1.
    * - C7 block figures from scratch copies
      - Block decks run by ``signoff sim signoff/records.toml NAME_tb --corner C``; ``make crossings`` records them at the specification's four corners and four crossings; design notes name no scratch path.
      - ``doc/records/crossings.md`` at 476927c: no miss. The same record on the circuit before found core_headroom at 29 mV at ff, 85 °C, 1.62 V; mended (VCAS 35 mV lower, MV4 9/1) and kept as the project row core_headroom_low_supply (run B: 60.4 mV).
@@ -142,4 +146,30 @@ Held on the landed first cut (run A); each case has its failing case in the plan
      - Run B: core LVS passes (core.toml and brisqm.toml).
    * - C13 the stock flow times only the typical Liberty
      - ``flow/config.mk``: CORNERS = slow fast (ss_n40C_1v60, ff_n40C_1v95), HOLD_SLACK_MARGIN 0.1. ``flow/flow.tcl`` (bench ``flow``, ``make logic``): OpenSTA on the routed netlist and its SPEF at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95, one library a session, derate 0.95/1.05, setup and hold at each, library names printed.
-     - ``signoff sim signoff/brisqm.toml flow`` at commit 9e39d11: setup 6.527 ns (ss_n40C_1v60), hold 0.109 ns (ff_n40C_1v95), 0 DRC and antenna violations, 85 s. The same routed design at tt_025C_1v80 alone: setup 7.751 ns, hold 0.233 ns.
+     - Run C: setup 6.527 ns, hold 0.109 ns, 0 violations; ``make logic`` on a clean clone of 4c3d7a9: the same, per library in the datasheet, section 9. ``signoff sim signoff/brisqm.toml flow`` at commit 9e39d11: setup 6.527 ns (ss_n40C_1v60), hold 0.109 ns (ff_n40C_1v95), 0 DRC and antenna violations, 85 s. The same routed design at tt_025C_1v80 alone: setup 7.751 ns, hold 0.233 ns.
+
+4. Findings while building the model and the flow
+==============================================================================
+
+Found in issue 7's work on the model, its benches and the logic's flow; each with its
+test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - finding
+     - test or run
+     - result
+   * - M1 the locked row model_k_error compares the model on the grid it was fitted on
+     - Bench ``model`` prints, beside k_error_pct, the largest difference of the model's and the transistors' outputs over the grid (model_err_mv) and the model's own pole (fp_model_mhz) against the transistors' (fp_mhz); the project row ``model_k_tt`` (3.8 to 4.2 /V at tt) with the slip ``rf_segment_short`` (RF one segment short) catches a model that follows a wrong circuit.
+     - Run C: k_error_pct at most 1.6e-6 %; the clean-clone ``make model`` of 4c3d7a9: model error at most 0.063 mV (ss_cold), pole within 0.25 %; model_k_tt 4.012; rf_segment_short caught (k 3.008 on a scratch copy, run M).
+   * - M2 every DC sweep point of brisqm_analog falls back to gmin stepping
+     - Seen in the logs of ``model`` and ``dc`` (464 and 406 fallbacks); ``itl2`` and ``rshunt`` did not remove it (design notes, the model). The grid of ``model`` is 105 points, enough for five coefficients.
+     - Open as a simulator cost, not a figure: the sweeps converge and their figures equal the operating points' (bench ``model`` checks its grid's length and values). Bench ``model`` 62 to 77 s a corner.
+   * - M3 hold margin of the logic at the fast library
+     - Bench ``flow``: hold timed at all three libraries (stricter than the fast one alone), HOLD_SLACK_MARGIN 0.1 in the flow.
+     - Run C: hold 0.109 ns at ff_n40C_1v95 on the EN synchroniser's flop-to-flop path (limit 0).
+   * - M4 the mixing record's spectrum needs coherent sampling
+     - ``make mix-long``: 2^15 samples over 20 ms at an exact fixed step, rectangular window; Vx and Vy read back from the same spectrum within 0.01 dB (design notes, records).
+     - Clean clone of 4c3d7a9: 8 records, no miss; tones within 0.15 dB of k·Ax·Ay/2, largest spur -51.2 dBc.

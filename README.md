@@ -32,8 +32,9 @@ Worst value of each row over its corners (and mismatch samples), and the typical
 In the macro's run every bench simulates the drawn core's extraction (capacitance only)
 with the other blocks' schematics, which signoff reports as "schematic": it names a row
 "layout" only when every block of its netlist is drawn. Rows after `core_area` are the
-project's own. Rows not met or not built are listed, with their best figure, in
-`signoff/pending`.
+project's own. Both configurations end SIGNOFF PASS; the one row not met, the stretch row
+output_noise (which gates nothing), is listed with its figure and its three recorded
+attempts in `signoff/pending`.
 
 <!-- results begin -->
 | row | limit | worst | where | tt | netlist |
@@ -49,11 +50,11 @@ project's own. Rows not met or not built are listed, with their best figure, in
 | function_corners | 2 … 8 1/V | 2.544 … 6.678 | all | 3.954 | schematic |
 | tia_stability | ≥ 45 deg | 61.23 | ff_hot | 73.41 | schematic |
 | logic_bench | ≤ 0 cases | 0 | tt | 0 | configured |
-| flow_setup_slack | ≥ 0 ns | not measured | | | |
-| flow_hold_slack | ≥ 0 ns | not measured | | | |
-| flow_violations | ≤ 0 count | not measured | | | |
-| model_k_error | ≤ 3 % | not measured | | | |
-| vx_feedthrough | ≤ -40 (stretch) dBFS | not measured | | | |
+| flow_setup_slack | ≥ 0 ns | 6.527 | tt | 6.527 | configured |
+| flow_hold_slack | ≥ 0 ns | 0.109 | tt | 0.109 | configured |
+| flow_violations | ≤ 0 count | 0 | tt | 0 | configured |
+| model_k_error | ≤ 3 % | 1.582e-06 | ss_hot | 6.407e-8 | schematic |
+| vx_feedthrough | ≤ -40 (stretch) dBFS | -40.57 | ff_hot sample 1 | -41.16 | schematic |
 | output_noise | ≤ 200 (stretch) uV | 389.4 | tt | 389.4 | schematic |
 | k | reported, 1/V | 2.553 … 6.713 | all | 3.97 | schematic |
 | offset_before_cal | reported, mV | -52.9 … 42.6 | all | -38.37 … 28.72 | schematic |
@@ -65,8 +66,9 @@ project's own. Rows not met or not built are listed, with their best figure, in
 | mirror_stability | ≥ 45 deg | 55.88 | ff_hot | 64.35 | schematic |
 | offset_nominal | ≤ 8 mV | 2.005 | tt | 2.005 | schematic |
 | calibrated_ready | ≥ 1 flag | 1 | tt | 1 | schematic |
+| model_k_tt | 3.8 … 4.2 1/V | 4.012 | all | 4.012 | schematic |
 
-From `signoff run signoff/brisqm.toml` (a sign-off step of `make check`) at commit 476927c; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/brisqm.toml` (a sign-off step of `make check`) at commit 1fe3bc3; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results end -->
 
 The drawn core alone (`signoff/core.toml`: DRC, LVS, extraction and one row):
@@ -76,13 +78,14 @@ The drawn core alone (`signoff/core.toml`: DRC, LVS, extraction and one row):
 |---|---|---|---|---|---|
 | core_nonlinearity | ≤ 3 %FS | 0.2731 | ss_cold | 0.265 | layout |
 
-From `signoff run signoff/core.toml` (a sign-off step of `make check`) at commit 476927c; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/core.toml` (a sign-off step of `make check`) at commit 1fe3bc3; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results core end -->
 
-The tables come from `.ci/run` (that is `make check`) on a clean clone at commit 476927c
-with an empty HOME; each was written by `scripts/results_table.tcl` from that run's
-`spec/values.csv`. The same run gave, at tt, the doubler of `make tt`: k_doubler = 3.954
-/V and h2_ratio_db = -6.11 dB.
+The tables come from `.ci/run` (that is `make check`) on a clean clone at commit 1fe3bc3
+with an empty HOME: brisqm SIGNOFF PASS (spec 22 of 22, faults 7 of 7), core SIGNOFF PASS,
+closing line "123 passed, 0 failed", 17 minutes 36 seconds. Each table was written by
+`scripts/results_table.tcl` from that run's `spec/values.csv`. The same run gave, at tt,
+the doubler of `make tt`: k_doubler = 3.954 /V and h2_ratio_db = -6.11 dB.
 
 The drawn core, 27,995 µm² (`make layout-png` from `layout/brisqm_core.tcl`): the averager
 and GCM resistor rows at the top, the squarer array with its dummies below them, the

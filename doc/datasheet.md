@@ -57,8 +57,8 @@ The pins, with the conditions under which the benches measured them.
 | CLK | in | 10 MHz | free-running |
 | RDY | out | digital | 1 once calibrated with the final code inside 1…126 |
 
-Figures for the pins, from the clean-clone `.ci/run` at commit 476927c unless a line names
-another run:
+Figures for the pins, from the clean-clone `.ci/run` at commit 1fe3bc3 (the run of
+section 5) unless a line names another run:
 
 - Input common mode: k and nonlinearity are measured at 0.9 V and at VDDA/2 (`dc`); the
   output shift with the trim fixed is measured over 0.80–1.00 V at 1.8 V, 0.71–1.00 V at
@@ -91,8 +91,63 @@ Mismatch rows take 20 fixed seeds at tt, ss_cold and ff_hot.
 
 ## 5. Electrical characteristics
 
-<!-- electrical begin -->
-<!-- electrical end -->
+### 5.1 The macro
+
+The table gives every row of the specification and of the project at each corner: the
+worst value over that corner's mismatch samples where the row takes them, the span for a
+row with no limit or a band, and "—" where the row does not run at that corner. The
+limits are the locked file's; a stretch row gates nothing. Every row runs on the drawn
+core's extraction with the other four blocks' schematics.
+
+<!-- corners brisqm begin -->
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| offset_after_cal | ≤ 8 | mV | 4.313 | 3.821 | — | 4.461 |
+| cal_code_error | ≤ 1 | LSB | 0 | 0 | 1 | 0 |
+| nonlinearity | ≤ 3 | %FS | 0.2666 | 0.2721 | 0.4336 | 0.352 |
+| bandwidth | ≥ 2 | MHz | 6.04 | 4.426 | 4.36 | 8.944 |
+| wakeup | ≤ 20 | us | 9.361 | 9.411 | 9.406 | 9.331 |
+| pd_current | ≤ 1 | uA | — | — | — | 0.173 |
+| active_power | ≤ 1.8 | mW | 0.9387 | — | — | — |
+| function_tt | 3.8 … 4.2 | 1/V | 3.954 | — | — | — |
+| function_corners | 2 … 8 | 1/V | 3.954 | 6.678 | 3.142 | 2.544 |
+| tia_stability | ≥ 45 | deg | 73.41 | 88.06 | 79.58 | 61.23 |
+| logic_bench | ≤ 0 | cases | 0 | — | — | — |
+| flow_setup_slack | ≥ 0 | ns | 6.527 | — | — | — |
+| flow_hold_slack | ≥ 0 | ns | 0.109 | — | — | — |
+| flow_violations | ≤ 0 | count | 0 | — | — | — |
+| model_k_error | ≤ 3 | % | 6.407e-08 | 1.225e-07 | 1.582e-06 | 1.099e-06 |
+| vx_feedthrough | ≤ -40 (stretch) | dBFS | -41.16 | -41.74 | — | -40.57 |
+| output_noise | ≤ 200 (stretch) | uV | 389.4 | — | — | — |
+| k | reported | 1/V | 3.97 | 6.713 | 3.165 | 2.553 |
+| offset_before_cal | reported | mV | -38.37 … 28.72 | -52.9 … 42.6 | — | -29.68 … 21.65 |
+| doubler_h2 | reported | dB | -6.11 | -1.551 | -8.095 | -9.944 |
+| cm_shift | ≤ 4 | mV | 0.5753 | 1.314 | 0.83 | 1.052 |
+| core_headroom | ≥ 50 | mV | 105.5 | 102.5 | 71.18 | 108.7 |
+| core_headroom_low_supply | ≥ 50 | mV | — | — | — | 60.4 |
+| mirror_stability | ≥ 45 | deg | 64.35 | 74.64 | 65.01 | 55.88 |
+| offset_nominal | ≤ 8 | mV | 2.005 | — | — | — |
+| calibrated_ready | ≥ 1 | flag | 1 | 1 | 1 | 1 |
+| model_k_tt | 3.8 … 4.2 | 1/V | 4.012 | — | — | — |
+
+From `signoff run signoff/brisqm.toml` (a sign-off step of `make check`) at commit 1fe3bc3; written by scripts/results_table.tcl from its spec/values.csv.
+<!-- corners brisqm end -->
+
+logic_bench and the flow's three rows run once and are listed under tt (section 9);
+core_area, 27,995 µm², is the drawn core's bounding box (section 10).
+
+### 5.2 The drawn core alone
+
+`signoff/core.toml` signs off the core by itself: Magic and KLayout DRC, LVS, extraction,
+and the nonlinearity of its SUM current on the extraction at each corner.
+
+<!-- corners core begin -->
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| core_nonlinearity | ≤ 3 | %FS | 0.265 | 0.2731 | — | 0.273 |
+
+From `signoff run signoff/core.toml` (a sign-off step of `make check`) at commit 1fe3bc3; written by scripts/results_table.tcl from its spec/values.csv.
+<!-- corners core end -->
 
 ## 6. Typical curves
 
@@ -147,7 +202,7 @@ common mode GCM, so the trim nulls the offset at the operating point of Vx = Vy 
 
 ### 7.2 Calibration over mismatch
 
-`make cal-mc` (commit 476927c, `doc/records/cal_mc.md`) ran one whole-macro calibration
+`make cal-mc` (a clean clone of commit 4c3d7a9, `doc/records/cal_mc.md`) ran one whole-macro calibration
 transient for each of the offset bench's 20 seeds at tt, ss_cold and ff_hot: RDY was high
 in all 60; the final code equalled the nulling code in 38 and was one step off in 22;
 the output after release lay between −1.16 and +2.07 mV. The trim range is ±64 steps of
@@ -219,8 +274,8 @@ phase.
 (`flow/config.mk`, constraint `flow/constraint.sdc` for the 10 MHz clock, driver
 `flow/flow.tcl`). The flow repairs at the kit's slow and fast Liberty (CORNERS = slow
 fast); the routed design is then timed with its parasitics in OpenSTA, one library at a
-time, with a 5 % derate. The run of `signoff sim signoff/brisqm.toml flow` at commit
-9e39d11 gave:
+time, with a 5 % derate. `make logic` on a clean clone of commit 4c3d7a9 gave the table
+below; bench `flow` in the run of section 5 gave the same worst slacks.
 
 | library | setup slack | hold slack |
 |---|---|---|
