@@ -166,7 +166,7 @@ test or run.
      - Run C: k_error_pct at most 1.6e-6 %; the clean-clone ``make model`` of 4c3d7a9: model error at most 0.063 mV (ss_cold), pole within 0.25 %; model_k_tt 4.012; rf_segment_short caught (k 3.008 on a scratch copy, run M).
    * - M2 every DC sweep point of brisqm_analog falls back to gmin stepping
      - Seen in the logs of ``model`` and ``dc`` (464 and 406 fallbacks); ``itl2`` and ``rshunt`` did not remove it (design notes, the model). The grid of ``model`` is 105 points, enough for five coefficients.
-     - Open as a simulator cost, not a figure: the sweeps converge and their figures equal the operating points' (bench ``model`` checks its grid's length and values). Bench ``model`` 62 to 77 s a corner.
+     - Open as a simulator cost: every sweep converges (bench ``model`` checks its grid's length and swept values, and fails on a missing point). Bench ``model`` takes 62 to 77 s a corner.
    * - M3 hold margin of the logic at the fast library
      - Bench ``flow``: hold timed at all three libraries (stricter than the fast one alone), HOLD_SLACK_MARGIN 0.1 in the flow.
      - Run C: hold 0.109 ns at ff_n40C_1v95 on the EN synchroniser's flop-to-flop path (limit 0).
