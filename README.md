@@ -131,9 +131,11 @@ the model, the logic's flow and the layout are in the datasheet,
 
 `xschem/` leaf cells (core, tia, dac, comp, bias) · `netlist/` upper levels
 (`brisqm_analog.spice`, `brisqm.spice`) · `layout/` the core's Magic script and its
-picture's generator · `rtl/` calibration logic and its bench · `benches/` sign-off decks
-and their input drivers (`inputs.spice`), `benches/cells/` one deck per leaf cell ·
-`scripts/` measurements (Tcl), post scripts and record writers · `tests/` their tests and
-planted faults · `signoff/` configurations (`brisqm.toml`, `core.toml`, `records.toml`),
-locked limits and the pending list · `doc/` review table (`design_review.rst`), design
-notes, records, attempts and the layout picture.
+picture's generator · `rtl/` calibration logic and its bench · `flow/` the logic's
+OpenROAD flow (configuration, constraints, driver script) · `model/` the Verilog-A model ·
+`benches/` sign-off decks and their input drivers (`inputs.spice`), `benches/cells/` one
+deck per leaf cell · `scripts/` measurements (Tcl), post scripts, command benches and
+record writers · `tests/` their tests and planted faults · `signoff/` configurations
+(`brisqm.toml`, `core.toml`, `records.toml`), locked limits and the pending list · `doc/`
+the datasheet, review table (`design_review.rst`), design notes, records, attempts, the
+typical curves (`doc/curves/`, with their gnuplot scripts) and the layout picture.

@@ -139,7 +139,8 @@ core_area, 27,995 µm², is the drawn core's bounding box (section 10).
 ### 5.2 The drawn core alone
 
 `signoff/core.toml` signs off the core by itself: Magic and KLayout DRC, LVS, extraction,
-and the nonlinearity of its SUM current on the extraction at each corner.
+and the nonlinearity of its SUM current on the extraction at tt, ss_cold and ff_hot (the
+corners of its locked limits).
 
 <!-- corners core begin -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
