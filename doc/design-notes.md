@@ -8,7 +8,7 @@ first cut whose run says "scratch copy" came from copies of those decks, edited 
 another corner or a changed device; the copies were not kept, and their figures have not
 been rerun by the committed command unless a later note says so.
 
-## brisqm_tia
+## 1. brisqm_tia
 
 First cut, sized by hand, checked at tt with `ngspice -b benches/cells/tia_tb.sp` and in scratch
 copies at ss_cold and ff_hot (not kept). NMOS lvt pair (SUM on the mirror-diode
@@ -44,7 +44,7 @@ RF (4 × res_high_po, W 1.41) ∥ CF from VO to SUM. 30 µA tail + 100 µA outpu
   inputs at 0.9 V through 10 Ω. Run: `signoff sim signoff/brisqm.toml ac --corner tt` at
   b2cf71c: 5.40 MHz (3.96 MHz at ss_hot).
 
-## brisqm_bias
+## 2. brisqm_bias
 
 First cut, sized by hand; `ngspice -b benches/cells/bias_tb.sp` at tt and in copies at ss_cold
 and ff_hot. NMOS diode at IREF (always on: its current is the bench reference's), a 1:1 nfet
@@ -62,7 +62,7 @@ and a res_high_po divider gated at its VDDA end.
   Ron (about 0.25 kΩ) back out of VREF: VREF − VDDA/2 = +0.06 mV tt, −0.97 ss_cold,
   +0.68 ff_hot. Run: the deck above and its corner copies.
 
-## brisqm_ctrl and the bridges
+## 3. brisqm_ctrl and the bridges
 
 - Symptom: with EN held low from t = 0 and no clock, every output of brisqm_ctrl stayed X in
   Icarus (design review R9). Cause: an asynchronous reset written as `negedge en` acts only on
@@ -83,7 +83,7 @@ and a res_high_po divider gated at its VDDA end.
   platform's density (0.60) and CORE_AREA from 5.06, 5.44. Run: `make logic` (no placer or
   floorplan warning in build/flow/flow_make.log).
 
-## brisqm_core
+## 4. brisqm_core
 
 First cut, sized by hand; `ngspice -b benches/cells/core_tb.sp` at tt and scratch copies at
 ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 85 °C) and ff_hot (1.98 V, 85 °C) (not kept).
@@ -111,7 +111,7 @@ supply switch. β = 441 µA/V² at tt; 237 µA from VDDA at tt.
   near Vdsat at the top of the gate swing. Fix: switch 10/0.5 and the divider at 78:222 (VCAS
   0.73·VDDA, drains 0.50–0.80 V): 0.30 % tt, ≤ 0.37 % at the corners. Run: scratch copy of the block deck (not kept).
 
-### Revision at the specification's common mode (review C1, C2, C9, C10)
+### 4.1 Revision at the specification's common mode (review C1, C2, C9, C10)
 
 The mirror is regulated: an OTA (MR1–MR5, 10 µA from IB_CORE) holds the diode-side drain
 DN at VMR, a gated VDDA/2 divider, and drives VG, the gate of both 40/3 pfet_01v8_lvt mirror
@@ -153,7 +153,7 @@ raised by two steps (an lvt 16/4 follower and an nfet_01v8 5/1 diode at 10 µA e
   kept as the project row core_headroom_low_supply (ff_hot at 1.62 V). Run: `signoff sim
   signoff/brisqm.toml coreop`, then `make crossings` (doc/records/crossings.md).
 
-## brisqm_dac
+## 5. brisqm_dac
 
 First cut, sized by hand, checked at tt with `ngspice -b benches/cells/dac_tb.sp` and in scratch copies at
 ss_cold and ff_hot, plus 10 mismatch seeds at tt_mm (not kept). 127 pfet_01v8 units 0.5/20
@@ -189,7 +189,7 @@ into SUM), so TRIM should be 0 during power-down and the wake phase (scratch cop
 - Symptom: `bias_tb` gave VREF − VDDA/2 = −90 mV at 1.62 V. Cause: the deck compared VREF
   with a fixed 0.9 V. Fix: against half the deck's own VDDA. Run: `make crossings`.
 
-## brisqm_comp
+## 6. brisqm_comp
 
 First cut, sized by hand; `ngspice -b benches/cells/comp_tb.sp` at tt and scratch copies at
 ss_cold (1.62 V, −40 °C) and ff_hot (1.98 V, 85 °C) (not kept). The preamp is a pair of
@@ -216,7 +216,7 @@ CMP = 0 in power-down. The logic is L = 0.5.
   Fix: latch inputs 8/1, cross-coupled pairs 2/0.3, loads 104 kΩ (gain 9.8). Result: σ = 0.59 mV, mean 0.29 mV, worst 1.38 mV over 20 seeds.
   Run: scratch copy of the block deck (not kept).
 
-## The whole macro (brisqm_analog, brisqm, benches)
+## 7. The whole macro (brisqm_analog, brisqm, benches)
 
 - Symptom: with all four inputs at 0.9 V on a 1.62 V supply, a trim searched at that common
   mode left 7.5 to 33.9 mV at the output once the gates were released (ss_cold, 20 seeds);
@@ -243,7 +243,7 @@ CMP = 0 in power-down. The logic is L = 0.5.
   and the simulated step at the predicted place 2.36 mV. Run: 51 s for 20 seeds at tt.
 
 
-## brisqm_core layout (layout/brisqm_core.tcl)
+## 8. brisqm_core layout (layout/brisqm_core.tcl)
 
 Drawn in Magic with the kit's device generators; wires on m2 (pins), m3 (channel tracks)
 and m4 (risers and supply rails). Checked with `make layout` and `signoff extract
@@ -270,7 +270,7 @@ script and a DRC script for Magic alone were not kept.
   end at the same risers. Fix: `clear` moves the region's channels below the bands of
   channels A and L. Run: `signoff run signoff/core.toml` (DRC pass, 28049 µm²).
 
-## Records (make curves, make mix-long)
+## 9. Records (make curves, make mix-long)
 
 - Symptom: the first mixing record (20 ms, 1 µs step, 20 000 samples) showed skirts around
   every tone and bins 30.5 Hz apart. Cause: ngspice's `fft` interpolates its input to the
@@ -283,7 +283,7 @@ script and a DRC script for Magic alone were not kept.
   as exact literals in the `tran` line. Run: the same deck, Vx read back within 0.01 dB
   and its neighbours at the floor.
 
-## The model (model/brisqm.va, benches model and feedthrough)
+## 10. The model (model/brisqm.va, benches model and feedthrough)
 
 - Symptom: bench `model` took 4 to 5 minutes a corner with Vx in 10 mV steps at nine Vy
   steps (459 points). Cause: under signoff's start-up file (`ngbehavior=hsa`) every point
