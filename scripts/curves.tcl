@@ -55,20 +55,6 @@ proc curves::write_dat {path rows} {
     records::write $path $text
 }
 
-# gnuplot SCRIPT into PNG; a failed or empty plot is an error
-proc curves::plot {gp png vars} {
-    if {[auto_execok gnuplot] eq ""} {
-        error "gnuplot is missing: apt-get install -y gnuplot-nox"
-    }
-    set e ""
-    foreach {name value} $vars { append e "$name=$value; " }
-    file delete $png
-    if {[catch {exec -ignorestderr gnuplot -e $e $gp 2>@1} msg]} {
-        error "gnuplot $gp failed: $msg"
-    }
-    if {![file exists $png] || [file size $png] == 0} { error "gnuplot wrote no $png" }
-}
-
 proc curves::q {s} { return "'$s'" }
 
 #------------------------------------------------------------------------------
@@ -211,14 +197,14 @@ proc curves::main {out command runs plots} {
     set rows {}
 
     lassign [dc_family $runs $work/dc_family.dat] k c nl
-    plot $plots/dc_family.gp $plots/dc_family.png \
+    records::plot $plots/dc_family.gp $plots/dc_family.png \
         [list dat [q $work/dc_family.dat] out [q $plots/dc_family.png] k $k]
     lappend rows [list dc_family.png "DC family, Vo − VREF against Vx at five Vy" dc_family \
         [format "k = %.3f /V, offset %.2f mV (fit of Vo = k·Vx·Vy + c over the five curves); nonlinearity %.2f %% FS" \
             $k [expr {$c * 1e3}] $nl]]
 
     lassign [ac $runs $work/ac.dat] g0 f3 p3 peak
-    plot $plots/ac.gp $plots/ac.png [list dat [q $work/ac.dat] out [q $plots/ac.png] \
+    records::plot $plots/ac.gp $plots/ac.png [list dat [q $work/ac.dat] out [q $plots/ac.png] \
         f3db $f3 g3db [expr {20.0 * log10($g0) - 3}]]
     lappend rows [list ac.png "Gain and phase of V(VO) − V(VREF) from Vx, Vy = +250 mV" ac \
         [format "gain at 1 kHz %.4f V/V (k = %.3f /V); −3 dB at %.2f MHz, phase there %.0f°; peaking %.2f dB" \
@@ -226,7 +212,7 @@ proc curves::main {out command runs plots} {
 
     set dfigs [printed $runs doubler]
     lassign [doubler $runs $work/doubler.dat] trdy h2 kd
-    plot $plots/doubler.gp $plots/doubler.png [list dat [q $work/doubler.dat] \
+    records::plot $plots/doubler.gp $plots/doubler.png [list dat [q $work/doubler.dat] \
         out [q $plots/doubler.png] trdy [expr {$trdy * 1e6}] kd $kd]
     lappend rows [list doubler.png "Doubler, Vx = Vy = 250 mV at 100 kHz, calibration first" doubler \
         [format "k = %.3f /V and h2 ratio %.2f dB (two periods from RDY + 2 µs; bench: %.4g, %.4g dB); RDY %.2f µs after EN" \
@@ -236,7 +222,7 @@ proc curves::main {out command runs plots} {
     lassign [wakeup $runs $work/wakeup.dat] ten trdy
     set tw [fig $wfigs wakeup_us]
     set vfin [fig $wfigs vo_final_mv]
-    plot $plots/wakeup.gp $plots/wakeup.png [list dat [q $work/wakeup.dat] \
+    records::plot $plots/wakeup.gp $plots/wakeup.png [list dat [q $work/wakeup.dat] \
         out [q $plots/wakeup.png] ten [expr {$ten * 1e6}] trdy [expr {$trdy * 1e6}] \
         tset [expr {$ten * 1e6 + $tw}] vfin $vfin]
     lappend rows [list wakeup.png "Wake-up, Vx = 250 mV, Vy = 125 mV, EN rising at 0.3 µs" wakeup \
@@ -246,7 +232,7 @@ proc curves::main {out command runs plots} {
     set nfigs [printed $runs noise]
     lassign [noise $runs $work/noise.dat] n1k n10k n100k
     set vn [fig $nfigs vn_uvrms]
-    plot $plots/noise.gp $plots/noise.png [list dat [q $work/noise.dat] \
+    records::plot $plots/noise.gp $plots/noise.png [list dat [q $work/noise.dat] \
         out [q $plots/noise.png] n1k [expr {$n1k * 1e9}] vn $vn]
     lappend rows [list noise.png "Output noise density, Vx = Vy = 0, code 64" noise \
         [format "%.0f nV/√Hz at 1 kHz, %.0f at 10 kHz, %.0f at 100 kHz; %.0f µV rms over 1 Hz to 1 MHz" \

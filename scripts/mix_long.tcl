@@ -140,11 +140,7 @@ proc mix::plot {mo k dat png gp} {
         incr i
     }
     records::write $dat $text
-    file delete $png
-    if {[catch {exec -ignorestderr gnuplot -e "dat='$dat'; out='$png'" $gp 2>@1} msg]} {
-        error "gnuplot $gp failed: $msg"
-    }
-    if {![file exists $png] || [file size $png] == 0} { error "gnuplot wrote no $png" }
+    records::plot $gp $png [list dat '$dat' out '$png']
 }
 
 #------------------------------------------------------------------------------

@@ -31,6 +31,20 @@ proc records::write {path text} {
     close $fh
 }
 
+# gnuplot SCRIPT into PNG, vars a list of name and value; a failed or empty plot is an error
+proc records::plot {gp png vars} {
+    if {[auto_execok gnuplot] eq ""} {
+        error "gnuplot is missing: apt-get install -y gnuplot-nox"
+    }
+    set e ""
+    foreach {name value} $vars { append e "$name=$value; " }
+    file delete $png
+    if {[catch {exec -ignorestderr gnuplot -e $e $gp 2>@1} msg]} {
+        error "gnuplot $gp failed: $msg"
+    }
+    if {![file exists $png] || [file size $png] == 0} { error "gnuplot wrote no $png" }
+}
+
 #------------------------------------------------------------------------------
 # calmc: one line a seed from signoff's values.csv
 #------------------------------------------------------------------------------
