@@ -237,7 +237,8 @@ a deck loads them with `pre_osdi build/model/brisqm.osdi` and instantiates
 `Nmul xp xn yp yn vo vref brisqm_CORNER`.
 
 The parameters below are from `make model` on a clean clone of commit 4c3d7a9. k_tran
-and k_model are the bilinear k of the transistors' and the model's outputs on the grid;
+and k_model are the k of the same five-term fit of the transistors' and the model's
+outputs on the grid (the column k is the model's parameter, fitted to the output behind rout);
 the model error is the largest difference of the two outputs over the grid.
 
 | corner | k (1/V) | c3 (1/V²) | vos (mV) | fp (MHz) | rout (Ω) | rin (kΩ) | k_tran | k_model | model error (mV) |
