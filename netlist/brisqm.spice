@@ -18,10 +18,11 @@
 .subckt brisqm VDDA VSSA VDDD VSSD XP XN YP YN VO VREF IREF EN CLK RDY
 xana VDDA VSSA XP XN YP YN VO VREF IREF pd iso strobe cmp t0 t1 t2 t3 t4 t5 t6
 + brisqm_analog
-* logic inputs: brisqm_ctrl ports clk, en, cmp
-ain [CLK EN cmp] [d_clk d_en d_cmp] brisqm_in_bridge
-* logic: inputs clk en cmp; outputs pd iso strobe trim[6:0] rdy, in declaration order
-actrl [d_clk d_en d_cmp] [d_pd d_iso d_strobe d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_rdy]
+* logic inputs: brisqm_ctrl ports clk, en, porb, cmp
+* porb from the VDDD pin until the supply monitor is in
+ain [CLK EN VDDD cmp] [d_clk d_en d_porb d_cmp] brisqm_in_bridge
+* logic: inputs clk en porb cmp; outputs pd iso strobe trim[6:0] rdy, in declaration order
+actrl [d_clk d_en d_porb d_cmp] [d_pd d_iso d_strobe d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_rdy]
 + brisqm_ctrl_cosim
 aout1 [d_pd d_iso] [pd iso] brisqm_out_safe1
 aout0 [d_strobe d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_rdy] [strobe t6 t5 t4 t3 t2 t1 t0 RDY]

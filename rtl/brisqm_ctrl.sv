@@ -7,6 +7,7 @@
 module brisqm_ctrl (
     input  logic       clk,     // 10 MHz, the only clock domain
     input  logic       en,      // 1 = run, 0 = power-down and reset (asynchronous)
+    input  logic       porb,    // supply monitor: 0 = a supply not yet good, reset as EN = 0
     input  logic       cmp,     // comparator: 1 = VO above VREF; read at the end of STROBE
     output logic       pd,      // 1 = analog blocks powered down
     output logic       iso,     // 1 = squarer gates isolated from the pins, at their CM
@@ -35,18 +36,22 @@ module brisqm_ctrl (
   logic       pd_q, iso_q, strobe_q, rdy_q;
   logic [6:0] trim_q;
 
+  // ---------------------------------------------------------------- reset
+  // EN low or a supply not yet good: every flop reset at once
+  logic run;
+  assign run = en & porb;
+
   // ---------------------------------------------------------------- outputs
-  // gated by the EN level: defined with no clock or edge (R9)
-  assign pd     = pd_q | ~en;
-  assign iso    = iso_q | ~en;
-  assign strobe = strobe_q & en;
-  assign trim   = trim_q & {7{en}};
-  assign rdy    = rdy_q & en;
+  // gated by the reset level: defined with no clock or edge (R9)
+  assign pd     = pd_q | ~run;
+  assign iso    = iso_q | ~run;
+  assign strobe = strobe_q & run;
+  assign trim   = trim_q & {7{run}};
+  assign rdy    = rdy_q & run;
 
   // ---------------------------------------------------------------- sequencer
-  // EN = 0: every flop reset at once (power-down)
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) begin
+  always_ff @(posedge clk or negedge run) begin
+    if (!run) begin
       en_sync  <= 2'b00;
       state    <= S_SYNC;
       cnt      <= '0;

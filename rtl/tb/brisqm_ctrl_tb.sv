@@ -19,7 +19,7 @@ module brisqm_ctrl_tb;
   int         n_pass = 0, n_fail = 0;
 
   brisqm_ctrl dut (
-      .clk(clk), .en(en), .cmp(cmp), .pd(pd), .iso(iso), .strobe(strobe), .trim(trim), .rdy(rdy)
+      .clk(clk), .en(en), .porb(1'b1), .cmp(cmp), .pd(pd), .iso(iso), .strobe(strobe), .trim(trim), .rdy(rdy)
   );
 
   always #(TCLK / 2) if (clk_run) clk = ~clk;
