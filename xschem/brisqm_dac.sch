@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {brisqm_dac: 7-bit binary-weighted current-steering trim DAC into SUM, offset binary (code 64 = zero)} 0 -1200 0 0 0.5 0.5 {}
-T {I(into SUM) = (code - 64) * I_LSB, I_LSB = 10 uA / 192 = 52.1 nA ; code = D6..D0 ; 127 pfet units (bit i = 2^i separate instances), each bit steered to SUM (Di = 1) or dumped to VSSA (Di = 0), never to VREF (R1) ; fixed 64-unit nfet sink from SUM} 0 -1140 0 0 0.3 0.3 {}
+T {I(into SUM) = (code - 64) * I_LSB, I_LSB = 10 uA / 192 = 52.1 nA ; code = D6..D0 ; 127 pfet units (bit i = 2^i separate stacks), each bit steered to SUM (Di = 1) or dumped to VSSA (Di = 0), never to VREF (R1) ; fixed 64-unit nfet sink from SUM} 0 -1140 0 0 0.3 0.3 {}
 T {PD = 1: IBN line and unit gate PG pulled to VSSA, diode drain X0 cut, SUMI -> SUM and DMP -> VSSA opened: unit drains float at VDDA, no DC path from VDDA, no current into or out of SUM.
-PG starts from VSSA at wake-up, so the 64-unit diode charges its 10 pF gate line with a large current (falls within 0.5 LSB of final in ~2.3 us at tt). Switches that hold the supply in PD are regular Vt with L >= 0.5, or lvt with L = 2 (a lvt 2/0.35 pfet leaks 0.7 uA at ff_hot).} 0 -1090 0 0 0.25 0.25 {}
+PG starts from VSSA at wake-up and settles with the diode's gm on about 30 pF of unit gates: a 256-unit diode at 13.3 uA puts the code-64 current within 0.1 LSB by the first strobe (a 64-unit one was 8 LSB off there at tt). Switches that hold the supply in PD are regular Vt with L >= 0.5, or lvt with L = 2 (a lvt 2/0.35 pfet leaks 0.7 uA at ff_hot).} 0 -1090 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -900 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -400 -880 0 0 {name=p2 lab=VSSA}
 C {devices/iopin.sym} -400 -860 0 0 {name=p3 lab=SUM}
@@ -20,7 +20,7 @@ C {devices/ipin.sym} -400 -740 0 0 {name=p9 lab=D5}
 C {devices/ipin.sym} -400 -720 0 0 {name=p10 lab=D6}
 C {devices/iopin.sym} -400 -700 0 0 {name=p11 lab=IBN}
 C {devices/ipin.sym} -400 -680 0 0 {name=p12 lab=PD}
-T {Bias: 10 uA into IBN (from brisqm_bias) -> nfet 3:1:1 -> 3.33 uA through the 64-unit pfet diode (PG) and 3.33 uA = 64 I_LSB sunk from SUM} 0 -860 0 0 0.3 0.3 {}
+T {Bias: 10 uA into IBN (from brisqm_bias) -> nfet 3:4:1 -> 13.3 uA through the 256-unit pfet diode (PG) and 3.33 uA = 64 I_LSB sunk from SUM} 0 -860 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MN0[2:0] L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -730 0 1 {name=l1 lab=IBN}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l2 lab=IBN}
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 20 -700 0 1 {name=l4 lab=VSSA}
 T {MN0: IBN diode, 3 x 2/8
 (3.33 uA each); L = 8 for
 lambda, Vov ~ 0.15 V} -40 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -700 0 0 {name=MN1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -700 0 0 {name=MN1[3:0] L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -730 0 1 {name=l5 lab=PG}
 C {devices/lab_pin.sym} 280 -700 0 0 {name=l6 lab=IBN}
 C {devices/lab_pin.sym} 320 -670 0 1 {name=l7 lab=VSSA}
@@ -69,55 +69,55 @@ C {devices/lab_pin.sym} 1520 -700 0 1 {name=l24 lab=VSSA}
 T {MSX: closes the diode
 (X0 to PG) when PD = 0;
 nfet: PG is 0.4-0.7 V} 1460 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -700 0 0 {name=MD[63:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -700 0 0 {name=MD[255:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -670 0 1 {name=l25 lab=X0}
 C {devices/lab_pin.sym} 1780 -700 0 0 {name=l26 lab=PG}
-C {devices/lab_pin.sym} 1820 -730 0 1 {name=l27 lab=VDDA}
+C {devices/lab_pin.sym} 1820 -730 0 1 {name=l27 lab=DT[255:0]}
 C {devices/lab_pin.sym} 1820 -700 0 1 {name=l28 lab=VDDA}
-T {MD: diode of 64 units (same
-0.5/20 as MU, exact ratio);
-64 not 16: PG tau ~0.4 us} 1760 -640 0 0 0.2 0.2 {}
-T {Unit sources: pfet_01v8 0.5/20 at 52 nA, one instance per unit (bit i = 2^i units): 10 um2 each gives sigma(I) ~ 1.4 % per unit (20 seeds x 7, tt_mm), so sigma of the 63 -> 64 step ~ 0.16 LSB; L = 20 um (the model's longest bin) keeps the output slope ~ 0.1 %/100 mV; saturated for drains up to 1.3 V at ss, -40 C, 1.62 V} 0 -520 0 0 0.25 0.25 {}
+T {MD: diode of 256 units (the same
+0.5/20 stack as MU, 52 nA each);
+256: PG settles by the first strobe} 1760 -640 0 0 0.2 0.2 {}
+T {Unit sources: two pfet_01v8 0.5/20 in series at 52 nA (MUi below, MUiT above), one pair per unit (bit i = 2^i pairs): a single 0.5/20 sits near weak inversion, where a wider device gains as much gm/I as it loses sigma(Vth), so the 63 -> 64 step reached 0.53 LSB (20 seeds x 3, dac_dnl); the 0.5/40 stack runs in stronger inversion and gives 0.21 LSB worst; L = 20 um is the model's longest bin; saturated for drains up to 1.3 V at ss, -40 C, 1.62 V} 0 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MU0 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l29 lab=B0}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l30 lab=PG}
-C {devices/lab_pin.sym} 20 -430 0 1 {name=l31 lab=VDDA}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l31 lab=UT0}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l32 lab=VDDA}
 T {bit 0: 1 unit} -40 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MU1[1:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -370 0 1 {name=l33 lab=B1}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l34 lab=PG}
-C {devices/lab_pin.sym} 320 -430 0 1 {name=l35 lab=VDDA}
+C {devices/lab_pin.sym} 320 -430 0 1 {name=l35 lab=UT1[1:0]}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=l36 lab=VDDA}
 T {bit 1: 2 units} 260 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MU2[3:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l37 lab=B2}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l38 lab=PG}
-C {devices/lab_pin.sym} 620 -430 0 1 {name=l39 lab=VDDA}
+C {devices/lab_pin.sym} 620 -430 0 1 {name=l39 lab=UT2[3:0]}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l40 lab=VDDA}
 T {bit 2: 4 units} 560 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MU3[7:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -370 0 1 {name=l41 lab=B3}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l42 lab=PG}
-C {devices/lab_pin.sym} 920 -430 0 1 {name=l43 lab=VDDA}
+C {devices/lab_pin.sym} 920 -430 0 1 {name=l43 lab=UT3[7:0]}
 C {devices/lab_pin.sym} 920 -400 0 1 {name=l44 lab=VDDA}
 T {bit 3: 8 units} 860 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MU4[15:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l45 lab=B4}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l46 lab=PG}
-C {devices/lab_pin.sym} 1220 -430 0 1 {name=l47 lab=VDDA}
+C {devices/lab_pin.sym} 1220 -430 0 1 {name=l47 lab=UT4[15:0]}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l48 lab=VDDA}
 T {bit 4: 16 units} 1160 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=MU5[31:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -370 0 1 {name=l49 lab=B5}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l50 lab=PG}
-C {devices/lab_pin.sym} 1520 -430 0 1 {name=l51 lab=VDDA}
+C {devices/lab_pin.sym} 1520 -430 0 1 {name=l51 lab=UT5[31:0]}
 C {devices/lab_pin.sym} 1520 -400 0 1 {name=l52 lab=VDDA}
 T {bit 5: 32 units} 1460 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MU6[63:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -370 0 1 {name=l53 lab=B6}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l54 lab=PG}
-C {devices/lab_pin.sym} 1820 -430 0 1 {name=l55 lab=VDDA}
+C {devices/lab_pin.sym} 1820 -430 0 1 {name=l55 lab=UT6[63:0]}
 C {devices/lab_pin.sym} 1820 -400 0 1 {name=l56 lab=VDDA}
 T {bit 6 (MSB): 64 units} 1760 -340 0 0 0.2 0.2 {}
 T {Steering: pfet_01v8_lvt 1/0.35, gate at 0 when on, so the bit node sits just above SUMI (about 0.95 V) or a lvt Vsg above DMP; low Vt keeps the units' drains below 1.3 V at ss_cold. Units are cascoded by these switches: the switch size does not set the current} 0 -230 0 0 0.25 0.25 {}
@@ -477,3 +477,43 @@ C {devices/capa.sym} 2000 2100 0 0 {name=CWPDB m=1 value=8f lvs_ignore=open}
 C {devices/lab_pin.sym} 2000 2070 0 1 {name=lw22a lab=PDB}
 C {devices/lab_pin.sym} 2000 2130 0 1 {name=lw22b lab=VSSA}
 T {CWPDB: MSX, MSD gates across the block, about 80 um} 2020 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -820 0 0 {name=MDT[255:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -790 0 1 {name=l900 lab=DT[255:0]}
+C {devices/lab_pin.sym} 1780 -820 0 0 {name=l901 lab=PG}
+C {devices/lab_pin.sym} 1820 -850 0 1 {name=l902 lab=VDDA}
+C {devices/lab_pin.sym} 1820 -820 0 1 {name=l903 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -520 0 0 {name=MU0T L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -490 0 1 {name=l904 lab=UT0}
+C {devices/lab_pin.sym} -20 -520 0 0 {name=l905 lab=PG}
+C {devices/lab_pin.sym} 20 -550 0 1 {name=l906 lab=VDDA}
+C {devices/lab_pin.sym} 20 -520 0 1 {name=l907 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -520 0 0 {name=MU1T[1:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -490 0 1 {name=l908 lab=UT1[1:0]}
+C {devices/lab_pin.sym} 280 -520 0 0 {name=l909 lab=PG}
+C {devices/lab_pin.sym} 320 -550 0 1 {name=l910 lab=VDDA}
+C {devices/lab_pin.sym} 320 -520 0 1 {name=l911 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -520 0 0 {name=MU2T[3:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -490 0 1 {name=l912 lab=UT2[3:0]}
+C {devices/lab_pin.sym} 580 -520 0 0 {name=l913 lab=PG}
+C {devices/lab_pin.sym} 620 -550 0 1 {name=l914 lab=VDDA}
+C {devices/lab_pin.sym} 620 -520 0 1 {name=l915 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -520 0 0 {name=MU3T[7:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -490 0 1 {name=l916 lab=UT3[7:0]}
+C {devices/lab_pin.sym} 880 -520 0 0 {name=l917 lab=PG}
+C {devices/lab_pin.sym} 920 -550 0 1 {name=l918 lab=VDDA}
+C {devices/lab_pin.sym} 920 -520 0 1 {name=l919 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -520 0 0 {name=MU4T[15:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -490 0 1 {name=l920 lab=UT4[15:0]}
+C {devices/lab_pin.sym} 1180 -520 0 0 {name=l921 lab=PG}
+C {devices/lab_pin.sym} 1220 -550 0 1 {name=l922 lab=VDDA}
+C {devices/lab_pin.sym} 1220 -520 0 1 {name=l923 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -520 0 0 {name=MU5T[31:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -490 0 1 {name=l924 lab=UT5[31:0]}
+C {devices/lab_pin.sym} 1480 -520 0 0 {name=l925 lab=PG}
+C {devices/lab_pin.sym} 1520 -550 0 1 {name=l926 lab=VDDA}
+C {devices/lab_pin.sym} 1520 -520 0 1 {name=l927 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -520 0 0 {name=MU6T[63:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -490 0 1 {name=l928 lab=UT6[63:0]}
+C {devices/lab_pin.sym} 1780 -520 0 0 {name=l929 lab=PG}
+C {devices/lab_pin.sym} 1820 -550 0 1 {name=l930 lab=VDDA}
+C {devices/lab_pin.sym} 1820 -520 0 1 {name=l931 lab=VDDA}

@@ -5,8 +5,9 @@
 * current is into SUM, held at vdd/2
 .option num_threads=1
 * gear and tight tolerances: with trap and default tolerances the transient current into SUM drifts
-* by tens of nA for microseconds after the wake-up although every node has settled (numerical)
-.option method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17
+* by tens of nA for microseconds after the wake-up although every node has settled (numerical);
+* abstol 1e-14 stops at the wake-up edge on the 256-unit diode
+.option method=gear reltol=1e-5 abstol=1e-13 chgtol=1e-16
 
 
 VDDA vdda 0 {vdd}
