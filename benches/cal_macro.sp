@@ -30,21 +30,21 @@ CVREF  vref   vssa   {cvref}
 .control
 set num_threads=1
 * one analysis only: d_cosim starts Icarus once a run
-tran 5n 12u 0 10n
+tran 5n 14u 0 10n
 let vhalf = v(vddd)[0] / 2
-meas tran b0 find v(xdut.t0) at=10.9u
-meas tran b1 find v(xdut.t1) at=10.9u
-meas tran b2 find v(xdut.t2) at=10.9u
-meas tran b3 find v(xdut.t3) at=10.9u
-meas tran b4 find v(xdut.t4) at=10.9u
-meas tran b5 find v(xdut.t5) at=10.9u
-meas tran b6 find v(xdut.t6) at=10.9u
+meas tran b0 find v(xdut.t0) at=12.9u
+meas tran b1 find v(xdut.t1) at=12.9u
+meas tran b2 find v(xdut.t2) at=12.9u
+meas tran b3 find v(xdut.t3) at=12.9u
+meas tran b4 find v(xdut.t4) at=12.9u
+meas tran b5 find v(xdut.t5) at=12.9u
+meas tran b6 find v(xdut.t6) at=12.9u
 let code_final = (b0 gt vhalf) + 2 * (b1 gt vhalf) + 4 * (b2 gt vhalf) + 8 * (b3 gt vhalf) + 16 * (b4 gt vhalf) + 32 * (b5 gt vhalf) + 64 * (b6 gt vhalf)
 echo "code_final = $&code_final"
-meas tran vrdy find v(rdy) at=10.9u
+meas tran vrdy find v(rdy) at=12.9u
 let rdy_final = vrdy gt vhalf
 echo "rdy_final = $&rdy_final"
-* EN rising to RDY (low at code 0 or 127)
+* EN rising to RDY (low without a checked code)
 if rdy_final
   meas tran ten_s when v(en)={vhalf} rise=1
   meas tran trdy when v(rdy)={vhalf} rise=1
@@ -58,9 +58,9 @@ meas tran vo64 find v(vo) at=$&tpre
 meas tran vr64 find v(vref) at=$&tpre
 let vo_code64_mv = (vo64 - vr64) * 1e3
 echo "vo_code64_mv = $&vo_code64_mv"
-* release offset, mean 11.5-12 us
+* release offset, mean 13.5-14 us
 let vout = v(vo) - v(vref)
-meas tran vrel avg vout from=11.5u to=12u
+meas tran vrel avg vout from=13.5u to=14u
 let vo_release_mv = vrel * 1e3
 echo "vo_release_mv = $&vo_release_mv"
 

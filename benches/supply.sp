@@ -20,7 +20,7 @@ xin cm vx vy xp xn yp yn brisqm_drive
 * clock and EN: 50 ohm, 1 ns edges
 VCLK   clks   0      PULSE(0 {vddd} 50n 1n 1n 49n 100n)
 RCLK   clks   clk    50
-VEN    ens    0      PWL(0 0 300n 0 301n {vddd} 13u {vddd} 13.001u 0)
+VEN    ens    0      PWL(0 0 300n 0 301n {vddd} 15u {vddd} 15.001u 0)
 REN    ens    en     50
 xdut vdda vssa vddd vssd xp xn yp yn vo vref iref en clk rdy brisqm
 CL     vo     vssa   2p
@@ -29,20 +29,20 @@ CVREF  vref   vssa   {cvref}
 
 .control
 set num_threads=1
-tran 5n 20u 0 10n
+tran 5n 22u 0 10n
 let vhalf = v(vddd)[0] / 2
 meas tran trdy when v(rdy)={vhalf} rise=1
 let rdy_us = (trdy - 300n) * 1e6
 echo "rdy_us = $&rdy_us"
 let idd = -i(vdda)
-meas tran iavg avg idd from=11u to=13u
-meas tran ipd avg idd from=18u to=20u
-meas tran vrefpd find v(vref) at=20u
+meas tran iavg avg idd from=13u to=15u
+meas tran ipd avg idd from=20u to=22u
+meas tran vrefpd find v(vref) at=22u
 * XP pin current
 let ixp = abs(v(xin.xps) - v(xp)) / rdrv_ohm
-meas tran ipk max ixp from=12.9u to=14u
+meas tran ipk max ixp from=14.9u to=16u
 let vddv = v(vdda)[0]
-if trdy lt 11u
+if trdy lt 13u
   let power_mw = iavg * vddv * 1e3
   echo "power_mw = $&power_mw"
 else

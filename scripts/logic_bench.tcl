@@ -20,3 +20,11 @@ if {![regexp -line {^(\d+) passed, (\d+) failed$} $out -> p f]} {
 }
 puts "failures = $f"
 puts "passes = $p"
+
+# noisy comparator: printed figures, no pass or fail of their own
+foreach name {noisy_cases searches_repeated rdy_low checked_code_error_max} {
+    if {![regexp -line "^$name = (\\d+)\$" $out -> v]} {
+        puts stderr "logic_bench: the bench printed no $name"
+        exit 1
+    }
+}

@@ -1,32 +1,80 @@
 //------------------------------------------------------------------------------
-// brisqm_ctrl_tb.sv           self-checking bench of brisqm_ctrl (R3, R9)
+// brisqm_ctrl_tb.sv           self-checking bench of brisqm_ctrl
 //------------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module brisqm_ctrl_tb;
 
-  localparam real TCLK = 100.0;  // 10 MHz
-  localparam int  CYCLES_TO_DONE = 93;  // 3 (sync) + 20 (wake) + 70 (SAR)
+  localparam real TCLK     = 100.0;  // 10 MHz
+  localparam real T_SETTLE = 500.0;  // VO follows a new code after this
+  localparam real T_DECIDE = 50.0;   // comparator decision after STROBE rises
+
+  // cycles from EN rising to the release: 3 (sync) + 20 (wake), then 70 a search and
+  // 10 a check step
+  localparam int CYCLES_CHECKED = 113;  // one search, both check steps
+  localparam int CYCLES_LOCKED  = 233;  // three searches with an unchecked code
+  localparam int CYCLES_MAX     = 400;
+
+  // noisy cases: nulls across one step, decision noise in LSB rms
+  localparam int  NOISY_CASES = 1000;
+  localparam real NOISE_LSB   = 0.3;
+  localparam int  NOISY_SEED  = 1000;
 
   logic       clk = 1'b0;
   logic       clk_run = 1'b0;
   logic       en = 1'b0;
-  logic       cmp;
+  logic       porb = 1'b0;
+  logic       cmp = 1'bx;
   logic       pd, iso, strobe, rdy;
   logic [6:0] trim;
-  real        offset_lsb = 0.0;
   int         n_pass = 0, n_fail = 0;
 
   brisqm_ctrl dut (
-      .clk(clk), .en(en), .porb(1'b1), .cmp(cmp), .pd(pd), .iso(iso), .strobe(strobe), .trim(trim), .rdy(rdy)
+      .clk(clk), .en(en), .porb(porb), .cmp(cmp), .pd(pd), .iso(iso), .strobe(strobe),
+      .trim(trim), .rdy(rdy)
   );
 
   always #(TCLK / 2) if (clk_run) clk = ~clk;
 
   // ---------------------------------------------------------------- plant
-  // VO - VREF = (offset - code) LSB: falls as the code rises (R3)
-  always_comb cmp = (offset_lsb - real'(trim)) > 0.0;
+  // VO - VREF = (offset - code) LSB, falling as the code rises (R3); VO takes a new
+  // code T_SETTLE after it is set, so a strobe before that sees the old one
+  real        offset_lsb = 0.0;
+  logic [6:0] trim_settled = 7'd0;
+  always @(trim) trim_settled <= #(T_SETTLE) trim;
+
+  // ---------------------------------------------------------------- a plant that moves
+  // The offset steps by step_lsb two clocks into each check, as a supply still ramping
+  // would move it, `moves` times in all.
+  int   moves = 0;
+  real  step_lsb = 0.0;
+  event plant_go;
+  always @(plant_go) begin
+    repeat (3 + 20 + 70 + 2) @(posedge clk);
+    for (int i = 0; i < moves; i++) begin
+      offset_lsb = offset_lsb + step_lsb;
+      if (i < moves - 1) repeat (90) @(posedge clk);
+    end
+  end
+
+  // ---------------------------------------------------------------- comparator
+  // CMP is unknown while powered down and from STROBE's rise until its decision, then
+  // holds the decision to the next strobe. The decision takes VO at the rise, with
+  // seeded Gaussian noise of noise_lsb rms.
+  real noise_lsb = 0.0;
+  int  seed = 1;
+  real vo_strobed;
+
+  always @(posedge strobe) begin
+    vo_strobed = offset_lsb - real'(trim_settled)
+               + noise_lsb * real'($dist_normal(seed, 0, 10000)) / 10000.0;
+    cmp = 1'bx;
+    #(T_DECIDE);
+    if (pd === 1'b0) cmp = (vo_strobed > 0.0);
+  end
+
+  always @(pd) if (pd !== 1'b0) cmp = 1'bx;
 
   // ---------------------------------------------------------------- checks
   task automatic check(input bit ok, input string what);
@@ -41,15 +89,24 @@ module brisqm_ctrl_tb;
   endtask
 
   function automatic bit outputs_known();
-    // Reduction XOR is X iff some bit is X or Z.
+    // reduction XOR is X iff some bit is X or Z
     return (^{pd, iso, strobe, trim, rdy}) !== 1'bx;
   endfunction
 
   function automatic bit in_reset();
-    return outputs_known() && pd && iso && !strobe && !rdy;
+    return outputs_known() && pd && iso && !strobe && !rdy && trim == 7'd0;
   endfunction
 
-  // Expected end of the search: floor(offset), clamped to 0..127.
+  // An unknown output at any time after 1 ns fails, reported once a run.
+  int n_unknown = 0;
+  always @(pd, iso, strobe, trim, rdy) begin
+    if ($time >= 1 && !outputs_known()) begin
+      if (n_unknown == 0) check(0, "an output unknown");
+      n_unknown++;
+    end
+  end
+
+  // Expected end of a noise-free search: floor(offset), clamped to 0..127.
   function automatic int expected_code(real off);
     int c;
     if (off <= 0.0) return 0;
@@ -59,74 +116,167 @@ module brisqm_ctrl_tb;
     return c;
   endfunction
 
-  // ---------------------------------------------------------------- one calibration
-  // Run one calibration from EN rising and check the code, RDY and the release.
-  task automatic calibrate(input real off, input string name);
-    int exp_code;
-    offset_lsb = off;
-    exp_code = expected_code(off);
-    @(negedge clk) en = 1'b1;
-    repeat (CYCLES_TO_DONE + 2) @(posedge clk);
-    #1;
-    check(outputs_known() && !pd && !iso && !strobe, {name, ": released, PD = ISO = 0"});
-    check(trim == 7'(exp_code), $sformatf("%s: code %0d, expected %0d", name, trim, exp_code));
-    check(rdy == (exp_code >= 1 && exp_code <= 126),
-          $sformatf("%s: RDY = %b for code %0d", name, rdy, trim));
-    @(negedge clk) en = 1'b0;
-    #1 check(in_reset(), {name, ": EN low resets at once"});
-  endtask
-
-  // Strobes must come once per bit, 10 cycles apart, 7 in all.
   int n_strobes = 0;
   always @(posedge strobe) n_strobes++;
 
-  // ---------------------------------------------------------------- cases
-  int phase_cycle;
-  initial begin
-    // R9: EN low, CLK stopped: every output defined from 1 ns.
-    #1;
-    check(in_reset(), "R9: EN low and no clock, outputs defined at 1 ns");
-    #500;
-    check(in_reset(), "R9: EN low and no clock, still defined at 501 ns");
+  // ---------------------------------------------------------------- one wake-up
+  // to_release: the clocks to ISO falling, CYCLES_MAX if it never does
+  task automatic to_release(output int cycles);
+    cycles = 0;
+    while (iso && cycles < CYCLES_MAX) begin
+      @(posedge clk);
+      cycles++;
+      #1;
+    end
+  endtask
 
-    // EN held low for 3 clocks from t = 0 with the clock running (the datasheet's rule).
+  // wake: EN rises, and the plant starts to move if asked to
+  task automatic wake(output int cycles);
+    n_strobes = 0;
+    @(negedge clk) en = 1'b1;
+    if (moves > 0) -> plant_go;
+    to_release(cycles);
+  endtask
+
+  // After the release: the code, RDY and the strobes stay put for a few clocks, and EN
+  // low resets at once.
+  task automatic hold_then_reset(input int code, input bit ready, input string name);
+    repeat (5) @(posedge clk);
+    #1 check(outputs_known() && !iso && !pd && !strobe && trim == 7'(code) && rdy == ready,
+             {name, ": code and RDY held after the release"});
+    @(negedge clk) en = 1'b0;
+    #1 check(in_reset(), {name, ": EN low resets at once"});
+    repeat (2) @(posedge clk);
+  endtask
+
+  // One noise-free calibration: the code, RDY, the release time and the strobe count.
+  task automatic calibrate(input real off, input string name);
+    int code, cycles, expect_cycles, strobes;
+    bit ready;
+    code          = expected_code(off);
+    ready         = (code >= 1 && code <= 125);
+    expect_cycles = ready ? CYCLES_CHECKED : CYCLES_LOCKED;
+    strobes       = ready ? 9 : 21;
+    offset_lsb    = off;
+    noise_lsb     = 0.0;
+    moves         = 0;
+    wake(cycles);
+    check(cycles == expect_cycles,
+          $sformatf("%s: released after %0d clocks, expected %0d", name, cycles, expect_cycles));
+    check(trim == 7'(code), $sformatf("%s: code %0d, expected %0d", name, trim, code));
+    check(rdy == ready, $sformatf("%s: RDY %b for code %0d", name, rdy, trim));
+    check(n_strobes == strobes, $sformatf("%s: %0d strobes, expected %0d", name, n_strobes,
+                                          strobes));
+    hold_then_reset(code, ready, name);
+  endtask
+
+  // ---------------------------------------------------------------- cases
+  int cycles, phase_cycle, repeats, rdy_low, searches, code_error, code_error_max;
+  initial begin
+    // R9: reset with no clock, EN and PORB low, then EN high and PORB low
+    #1 check(in_reset(), "R9: EN and PORB low, no clock: outputs defined at 1 ns");
+    #99 en = 1'b1;
+    #1 check(in_reset(), "R9: EN high, PORB low, no clock: in reset");
+    #400 check(in_reset(), "R9: EN high, PORB low, no clock: still in reset at 501 ns");
+    en = 1'b0;
+    porb = 1'b1;
+    #1 check(in_reset(), "R9: EN low, PORB high, no clock: in reset");
+
+    // EN held low for 3 clocks from the start of the clock
     clk_run = 1'b1;
     repeat (3) @(posedge clk);
-    check(in_reset(), "EN low for 3 clocks: power-down");
+    #1 check(in_reset(), "EN low for 3 clocks: power-down");
 
-    // R3: a plant whose output falls as the code rises, offsets across the range and both ends.
+    // R3: nulls across the range and both ends; codes outside 1..125 have no check
     calibrate(37.4, "R3 offset 37.4 LSB");
     calibrate(64.6, "R3 offset 64.6 LSB");
-    calibrate(1.5, "R3 offset 1.5 LSB");
-    calibrate(126.5, "R3 offset 126.5 LSB");
+    calibrate(1.5, "R3 offset 1.5 LSB: code 1, the lowest checked");
+    calibrate(125.5, "R3 offset 125.5 LSB: code 125, the highest checked");
     calibrate(100.0, "R3 offset 100.0 LSB (exact)");
+    calibrate(126.5, "R3 offset 126.5 LSB: code 126 has no code + 2, RDY low");
     calibrate(0.3, "R3 offset 0.3 LSB: code 0, RDY low");
     calibrate(-20.0, "R3 offset -20 LSB: code 0, RDY low");
     calibrate(127.9, "R3 offset 127.9 LSB: code 127, RDY low");
     calibrate(300.0, "R3 offset 300 LSB: code 127, RDY low");
 
-    // Strobe count over one calibration.
-    n_strobes = 0;
-    calibrate(50.2, "strobe count run");
-    check(n_strobes == 7, $sformatf("7 strobes in one search (saw %0d)", n_strobes));
+    // a check fails at code + 2, the second search passes
+    offset_lsb = 30.4;
+    noise_lsb = 0.0;
+    moves = 1;
+    step_lsb = 20.3;
+    wake(cycles);
+    check(cycles == CYCLES_CHECKED + 90 && trim == 7'd50 && rdy && n_strobes == 18,
+          $sformatf("check fails at code + 2: a second search ends at 50 after %0d clocks, %0d strobes",
+                    cycles, n_strobes));
+    hold_then_reset(50, 1'b1, "check fails at code + 2");
 
-    // R9: a 30 ns EN-low pulse in the middle of the search restarts it.
+    // a check fails at code - 1 (the code + 2 step is skipped), the second search passes
+    offset_lsb = 80.3;
+    step_lsb = -20.1;
+    wake(cycles);
+    check(cycles == CYCLES_CHECKED + 80 && trim == 7'd60 && rdy && n_strobes == 17,
+          $sformatf("check fails at code - 1: a second search ends at 60 after %0d clocks, %0d strobes",
+                    cycles, n_strobes));
+    hold_then_reset(60, 1'b1, "check fails at code - 1");
+
+    // every check fails: three searches, release with the last code and RDY low
+    offset_lsb = 20.5;
+    moves = 3;
+    step_lsb = 20.0;
+    wake(cycles);
+    check(cycles == 3 + 20 + 3 * 90 && trim == 7'd60 && !rdy && n_strobes == 27,
+          $sformatf("three failed checks: release at code 60 (last search), RDY low, after %0d clocks, %0d strobes",
+                    cycles, n_strobes));
+    hold_then_reset(60, 1'b0, "three failed checks");
+    moves = 0;
+
+    // R9: a 30 ns EN-low pulse in the middle of the search restarts it
     offset_lsb = 81.7;
     @(negedge clk) en = 1'b1;
-    repeat (50) @(posedge clk);  // inside the SAR phase, bit 4 or so
+    repeat (50) @(posedge clk);
     #20 en = 1'b0;
     #1 check(in_reset(), "R9: 30 ns EN-low pulse resets at once");
     #29 en = 1'b1;
-    repeat (CYCLES_TO_DONE - 1) @(posedge clk);
-    #1 check(!rdy && iso, "R9: restart takes the whole sequence again (not done early)");
+    repeat (CYCLES_CHECKED - 1) @(posedge clk);
+    #1 check(!rdy && iso, "R9: restart after EN low takes the whole sequence again");
     repeat (3) @(posedge clk);
-    #1 check(rdy && !iso && trim == 7'd81, $sformatf("R9: restarted search ends at 81 (code %0d)",
-                                                     trim));
+    #1 check(rdy && !iso && trim == 7'd81,
+             $sformatf("R9: restarted search ends at 81 (code %0d)", trim));
     @(negedge clk) en = 1'b0;
+    repeat (2) @(posedge clk);
 
-    // R9: EN toggling in every phase: drop EN for one clock at each cycle from 1 to 94.
+    // PORB falling in the middle of the search, then rising again
+    offset_lsb = 44.2;
+    @(negedge clk) en = 1'b1;
+    repeat (60) @(posedge clk);
+    #20 porb = 1'b0;
+    #1 check(in_reset(), "PORB falling mid-search resets at once");
+    repeat (5) @(posedge clk);
+    #1 check(in_reset(), "PORB low with EN high: held in reset with the clock running");
+    @(negedge clk) porb = 1'b1;
+    repeat (CYCLES_CHECKED - 1) @(posedge clk);
+    #1 check(!rdy && iso, "PORB rising restarts the whole sequence");
+    repeat (3) @(posedge clk);
+    #1 check(rdy && !iso && trim == 7'd44,
+             $sformatf("after PORB low, the search ends at 44 (code %0d)", trim));
+
+    // PORB falling during the check, a 30 ns glitch
+    @(negedge clk) en = 1'b0;
+    repeat (2) @(posedge clk);
+    @(negedge clk) en = 1'b1;
+    repeat (100) @(posedge clk);
+    #20 porb = 1'b0;
+    #1 check(in_reset(), "PORB glitch during the check resets at once");
+    #30 porb = 1'b1;
+    to_release(cycles);
+    check(cycles == CYCLES_CHECKED && rdy && trim == 7'd44,
+          $sformatf("after the PORB glitch, released after %0d clocks at code %0d", cycles, trim));
+    @(negedge clk) en = 1'b0;
+    repeat (2) @(posedge clk);
+
+    // R9: EN low for one clock at every third cycle through the whole sequence
     offset_lsb = 23.2;
-    for (phase_cycle = 1; phase_cycle <= CYCLES_TO_DONE + 1; phase_cycle += 3) begin
+    for (phase_cycle = 1; phase_cycle <= CYCLES_CHECKED + 1; phase_cycle += 3) begin
       @(negedge clk) en = 1'b1;
       repeat (phase_cycle) @(posedge clk);
       #10 en = 1'b0;
@@ -136,12 +286,42 @@ module brisqm_ctrl_tb;
     end
     calibrate(23.2, "R9: after EN toggling at every phase, a clean search");
 
-    // R9: EN low with the clock stopped after a calibration.
+    // R9: EN low with the clock stopped after a calibration
     @(negedge clk) en = 1'b1;
-    repeat (CYCLES_TO_DONE + 2) @(posedge clk);
+    repeat (CYCLES_CHECKED + 2) @(posedge clk);
     clk_run = 1'b0;
     #300 en = 1'b0;
     #1 check(in_reset(), "R9: EN low with CLK stopped resets with no clock");
+    clk_run = 1'b1;
+    repeat (3) @(posedge clk);
+
+    // ---- noisy comparator: figures, not checks
+    repeats = 0;
+    rdy_low = 0;
+    code_error_max = 0;
+    noise_lsb = NOISE_LSB;
+    for (int i = 0; i < NOISY_CASES; i++) begin
+      seed = NOISY_SEED + i;
+      offset_lsb = 50.0 + (real'(i) + 0.5) / real'(NOISY_CASES);
+      wake(cycles);
+      if (cycles >= CYCLES_MAX) check(0, $sformatf("noisy case %0d: no release", i));
+      searches = rdy ? dut.searches + 1 : 3;
+      repeats += searches - 1;
+      if (!rdy) rdy_low++;
+      else begin
+        code_error = int'(trim) - 50;
+        if (code_error < 0) code_error = -code_error;
+        if (code_error > code_error_max) code_error_max = code_error;
+      end
+      @(negedge clk) en = 1'b0;
+      repeat (2) @(posedge clk);
+    end
+    noise_lsb = 0.0;
+    $display("noisy_cases = %0d", NOISY_CASES);
+    $display("noise_lsb_rms = %.2f", NOISE_LSB);
+    $display("searches_repeated = %0d", repeats);
+    $display("rdy_low = %0d", rdy_low);
+    $display("checked_code_error_max = %0d", code_error_max);
 
     // count line read by scripts/logic_bench.tcl
     $display("%0d passed, %0d failed", n_pass, n_fail);
@@ -151,12 +331,12 @@ module brisqm_ctrl_tb;
   end
 
   // ---------------------------------------------------------------- watchdog
-  // A watchdog by count of clock edges, never by time alone.
+  // by count of clock edges, never by time alone
   int edges = 0;
   always @(posedge clk) begin
     edges++;
-    if (edges > 20000) begin
-      $display("FAIL watchdog: bench did not finish in 20000 clocks");
+    if (edges > 500000) begin
+      $display("FAIL watchdog: bench did not finish in 500000 clocks");
       $display("%0d passed, %0d failed", n_pass, n_fail + 1);
       $display("BENCH FAIL");
       $finish;
