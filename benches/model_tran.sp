@@ -54,9 +54,12 @@ let vyp  = v(yp) - v(yn)
 let vout = v(vo) - v(vref)
 let voa  = v(vo)
 wrdata model_tran.txt vyv vxp vyp vout voa
-* pole: Vx to Vo at Vy = 250 mV, from the 1 kHz gain
+* output section: Vx to Vo at Vy = 250 mV, complex, at the pins and from the source
 alter vy dc = 0.25
 ac dec 40 1k 500meg
+let hout = v(vo) - v(vref)
+let hpin = v(xp) - v(xn)
+wrdata model_tran_ac.txt hout hpin
 let g = mag(v(vo) - v(vref))
 let gdb = db(g) - db(g[0])
 meas ac f3db when gdb=-3 fall=1

@@ -1,4 +1,4 @@
-* model_va: the Verilog-A model on the transistor grid
+* model_va: the Verilog-A model on the transistor grid and in ac
 *------------------------------------------------------------------------------
 * model_va.sp               brisqm_va at one corner; run by scripts/model.tcl
 *------------------------------------------------------------------------------
@@ -27,6 +27,8 @@ let vout = v(vo) - v(vref)
 wrdata model_va.txt vyv vout
 alter vy dc = 0.25
 ac dec 40 1k 500meg
+let hout = v(vo) - v(vref)
+wrdata model_va_ac.txt hout
 let g = mag(v(vo) - v(vref))
 let gdb = db(g) - db(g[0])
 meas ac f3db when gdb=-3 fall=1

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# measure.tcl               gain fit, nonlinearity, doubler, wrdata reader
+# measure.tcl               gain fit, nonlinearity, doubler, model fits, wrdata
 #------------------------------------------------------------------------------
 # procs on numbers, no file handling, except read_wrdata
 
@@ -95,6 +95,16 @@ proc measure::_check_lengths {name args} {
         error "$name: needs at least 2 points"
     }
     return $n
+}
+
+# _numbers: an error unless every value is a finite number (Tcl takes "nan" as a double).
+proc measure::_numbers {name values} {
+    foreach v $values {
+        if {![string is double -strict $v] || [string match -nocase *nan* $v] \
+                || [string match -nocase *inf* $v]} {
+            error "$name: not a number: '$v'"
+        }
+    }
 }
 
 # line_fit: least-squares slope and intercept of y = a*x + b.
@@ -352,6 +362,109 @@ proc measure::model_fit {vx vy vo} {
     set oy [expr {$koy / $k}]
     return [dict create k $k ox $ox oy $oy c3 [expr {$kc3 / $k}] \
                 vos [expr {$c0 - $k * $ox * $oy}] rms $rms worst $worst]
+}
+
+# ---------------------------------------------------------------- the output section
+
+# section_fit: a second-order section H(jw) = h0 (1 - jw tz) / (1 + a1 jw - a2 w^2) fitted to
+# a complex response (f in Hz, its real and imaginary parts), as the dict
+# {h0 tz a1 a2 fn q rms}, with fn = 1 / (2 pi sqrt(a2)) and q = sqrt(a2) / a1; tz > 0 is a
+# right-half-plane zero, which stands for the excess delay of the poles above the band. The
+# fit is linear in h0, h0 tz, a1 and a2 on H (1 + a1 jw - a2 w^2) = h0 (1 - jw tz), whose
+# residual over h0 is the complex error relative to the section; rms is that error's rms.
+# Poles that are not a stable second order (a1 or a2 not positive) are an error.
+proc measure::section_fit {f re im} {
+    set n [_check_lengths section_fit $f $re $im]
+    if {$n < 4} {
+        error "section_fit: needs at least 4 frequencies"
+    }
+    _numbers section_fit [concat $f $re $im]
+    set pi 3.14159265358979323846
+    set b0 {}; set b1 {}; set b2 {}; set b3 {}; set y {}
+    # real parts of the equations, then their imaginary parts
+    foreach part {re im} {
+        foreach fi $f hr $re hi $im {
+            if {$fi <= 0} {
+                error "section_fit: frequency $fi is not positive"
+            }
+            set w [expr {2.0 * $pi * $fi}]
+            if {$part eq "re"} {
+                lappend b0 -1.0
+                lappend b1 0.0
+                lappend b2 [expr {-$w * $hi}]
+                lappend b3 [expr {-$w * $w * $hr}]
+                lappend y  [expr {-$hr}]
+            } else {
+                lappend b0 0.0
+                lappend b1 $w
+                lappend b2 [expr {$w * $hr}]
+                lappend b3 [expr {-$w * $w * $hi}]
+                lappend y  [expr {-$hi}]
+            }
+        }
+    }
+    lassign [lsq [list $b0 $b1 $b2 $b3] $y] c rms
+    lassign $c h0 h0tz a1 a2
+    if {$a1 <= 0 || $a2 <= 0} {
+        error "section_fit: not a stable second-order section (a1 = $a1 s, a2 = $a2 s^2)"
+    }
+    return [dict create h0 $h0 tz [expr {$h0tz / $h0}] a1 $a1 a2 $a2 \
+                fn [expr {1.0 / (2.0 * $pi * sqrt($a2))}] q [expr {sqrt($a2) / $a1}] \
+                rms [expr {$rms * sqrt(2.0) / abs($h0)}]]
+}
+
+# band: the points of a response {f re im} with flo <= f <= fhi, as {f re im}; fewer than
+# three is an error.
+proc measure::band {f re im flo fhi} {
+    _check_lengths band $f $re $im
+    set fo {}; set ro {}; set io {}
+    foreach fi $f hr $re hi $im {
+        if {$fi >= $flo && $fi <= $fhi} {
+            lappend fo $fi; lappend ro $hr; lappend io $hi
+        }
+    }
+    if {[llength $fo] < 3} {
+        error "band: [llength $fo] points within $flo..$fhi Hz"
+    }
+    return [list $fo $ro $io]
+}
+
+# response_at: a complex response {f re im} at f0, by straight lines in log f between the
+# two points around it; as {re im}. f must rise, and f0 lie within it.
+proc measure::response_at {f re im f0} {
+    _check_lengths response_at $f $re $im
+    _numbers response_at [concat $f $re $im]
+    set fp ""; set rp ""; set ip ""
+    foreach fi $f hr $re hi $im {
+        if {$fp ne "" && $fi <= $fp} {
+            error "response_at: frequencies do not rise at $fi Hz"
+        }
+        if {$fi >= $f0} {
+            if {$fp eq ""} {
+                if {$fi == $f0} { return [list $hr $hi] }
+                break
+            }
+            set u [expr {log($f0 / $fp) / log($fi / $fp)}]
+            return [list [expr {$rp + $u * ($hr - $rp)}] [expr {$ip + $u * ($hi - $ip)}]]
+        }
+        set fp $fi; set rp $hr; set ip $hi
+    }
+    error "response_at: $f0 Hz lies outside [lindex $f 0]..[lindex $f end] Hz"
+}
+
+# phase_error_deg: the phase of the complex value {re im} model against tran, in degrees
+# within -180..180 (negative when the model lags).
+proc measure::phase_error_deg {model tran} {
+    _numbers phase_error_deg [concat $model $tran]
+    lassign $model mr mi
+    lassign $tran tr ti
+    if {hypot($mr, $mi) == 0 || hypot($tr, $ti) == 0} {
+        error "phase_error_deg: a zero response"
+    }
+    # model times the conjugate of tran
+    set re [expr {$mr * $tr + $mi * $ti}]
+    set im [expr {$mi * $tr - $mr * $ti}]
+    return [expr {atan2($im, $re) * 180.0 / 3.14159265358979323846}]
 }
 
 # ---------------------------------------------------------------- worst of corners

@@ -7,8 +7,13 @@ source [file join [file dirname [info script]] vamodel.tcl]
 namespace eval model {}
 
 # ---- bench constants
-set model::RL     100e3                    ;# load of both decks, ohm
-set model::NGRID  [expr {21 * 5}]          ;# 21 Vx points at 5 Vy steps
+set model::RL      100e3                   ;# load of every deck, ohm
+set model::NGRID   [expr {21 * 5}]         ;# 21 Vx points at 5 Vy steps
+set model::FIN     100e3                   ;# doubler input, as in make tt
+set model::TSTOP   34e-6                   ;# doubler run, as in make tt
+set model::FLO     100e3                   ;# output section fitted over FLO..FHI
+set model::FHI     10e6
+set model::FSTOP   500e6                   ;# last point of both ac runs
 
 # grid: the wrdata file of a grid deck as its columns, checked for its length.
 proc model::grid {file nvec} {
@@ -19,13 +24,21 @@ proc model::grid {file nvec} {
     return $cols
 }
 
+# doubler_k: k_doubler of a doubler record {t vx vo} over two periods from t0.
+proc model::doubler_k {t vx vo t0} {
+    lassign [measure::doubler $t $vx $vo $model::FIN $t0] h2 k
+    return $k
+}
+
 measure::post_main {
     set root   [file normalize [pwd]]
     set dir    [file normalize [measure::env SIGNOFF_DIR]]
     set corner [measure::env SIGNOFF_CORNER]
+    set vddd   [measure::env SIGNOFF_VDDD]
 
-    # ---- transistors
-    set tran [dict get [decks::run {model_tran} $root $dir] model_tran]
+    # ---- transistors: the grid and ac response, and the doubler of make tt
+    set runs [decks::run {model_tran doubler} $root $dir]
+    set tran [dict get $runs model_tran]
     foreach name {pd_v iso_v idd_ma vref_v fp_hz rin_x_ohm rin_y_ohm rout_ohm} {
         set T($name) [decks::need $tran $name model_tran]
     }
@@ -33,23 +46,47 @@ measure::post_main {
         error "model_tran: rout $T(rout_ohm), rin $T(rin_x_ohm), $T(rin_y_ohm) ohm"
     }
     lassign [model::grid [file join $dir model_tran.txt] 5] vxs vys vxp vyp vout voa
-    # the open-circuit output behind rout, for the model's own source
+    lassign [measure::read_wrdata [file join $dir model_tran_ac.txt] 2 $model::FSTOP 1.0 3] \
+        f hr hi xr xi
+    lassign [measure::read_wrdata [file join $dir doubler.txt] 3 $model::TSTOP 1e-9] \
+        dt dvx dvo drdy
+    set t0 [expr {[measure::first_rise $dt $drdy [expr {$vddd / 2.0}]] + 2e-6}]
+    set kt [model::doubler_k $dt $dvx $dvo $t0]
+
+    # ---- fit: the open-circuit output behind rout on the grid
     set vopen {}
     foreach o $vout a $voa { lappend vopen [expr {$o + $T(rout_ohm) * $a / $model::RL}] }
     set p [measure::model_fit $vxp $vyp $vopen]
-    dict set p fp   $T(fp_hz)
     dict set p rout $T(rout_ohm)
     dict set p rin  [expr {($T(rin_x_ohm) + $T(rin_y_ohm)) / 2}]
     set ftran [measure::model_fit $vxs $vys $vout]
 
-    set modfile [vamodel::write [file join $dir brisqm_$corner.mod] brisqm_$corner $p \
-                     {k ox oy c3 vos fp rout rin}]
+    # ---- fit: the output section on the response from the pins, whose zero takes the
+    # excess delay of the poles above the band
+    set pf {}; set pre {}; set pim {}
+    foreach fi $f a $hr b $hi c $xr d $xi {
+        set den [expr {$c * $c + $d * $d}]
+        if {$den == 0} { error "model_tran_ac.txt: no input at $fi Hz" }
+        lappend pf $fi
+        lappend pre [expr {($a * $c + $b * $d) / $den}]
+        lappend pim [expr {($b * $c - $a * $d) / $den}]
+    }
+    set S [measure::section_fit {*}[measure::band $pf $pre $pim $model::FLO $model::FHI]]
+    dict set p fn [dict get $S fn]
+    dict set p q  [dict get $S q]
+    dict set p tz [dict get $S tz]
 
-    # ---- the model on the same grid
+    set modfile [vamodel::write [file join $dir brisqm_$corner.mod] brisqm_$corner $p \
+                     {k ox oy c3 vos fn q tz rout rin}]
+
+    # ---- the model: the same grid and ac, and the same doubler
     set map [list {$OSDI} [vamodel::osdi $root $dir] {$MODEL} $modfile \
                   {$CORNER} $corner {$VREF} $T(vref_v)]
-    set deck [decks::write model_va $root $dir $map 1]
-    set va [dict get [decks::launch [list model_va $deck] $dir] model_va]
+    set decks {}
+    foreach name {model_va model_doubler} {
+        lappend decks $name [decks::write $name $root $dir $map 1]
+    }
+    set va [dict get [decks::launch $decks $dir] model_va]
     set fpm [decks::need $va fp_model_hz model_va]
     lassign [model::grid [file join $dir model_va.txt] 2] mxs mys mout
     foreach a $vxs b $vys c $mxs d $mys {
@@ -60,24 +97,55 @@ measure::post_main {
     set fmod [measure::model_fit $mxs $mys $mout]
     set err 0.0
     foreach a $vout b $mout { set err [expr {max($err, abs($a - $b))}] }
+    lassign [measure::read_wrdata [file join $dir model_va_ac.txt] 1 $model::FSTOP 1.0 3] \
+        mf mr mi
+    if {[llength $mf] != [llength $f]} {
+        error "model_va_ac.txt: [llength $mf] frequencies, model_tran_ac.txt [llength $f]"
+    }
+    foreach fi $f gi $mf {
+        if {abs($fi / $gi - 1.0) > 1e-9} {
+            error "model_va_ac.txt: frequencies differ from model_tran_ac.txt at $gi Hz"
+        }
+    }
+    lassign [measure::read_wrdata [file join $dir model_doubler.txt] 2 $model::TSTOP 1e-9] \
+        mt mvx mvo
+    set km [model::doubler_k $mt $mvx $mvo $t0]
+
+    # phase of Vo from the source, model against transistors
+    foreach f0 {1e6 3e6} tag {1mhz 3mhz} {
+        set phase($tag) [measure::phase_error_deg [measure::response_at $mf $mr $mi $f0] \
+                             [measure::response_at $f $hr $hi $f0]]
+    }
 
     # ---- figures
-    set kt [dict get $ftran k]
-    set km [dict get $fmod k]
     foreach name {pd_v iso_v idd_ma vref_v} { measure::figure $name $T($name) }
-    measure::figure k_tran       $kt
-    measure::figure k_model      $km
-    measure::figure k_error_pct  [expr {100.0 * abs($km - $kt) / abs($kt)}]
-    measure::figure k_fit        [dict get $p k]
-    measure::figure ox_mv        [expr {1e3 * [dict get $p ox]}]
-    measure::figure oy_mv        [expr {1e3 * [dict get $p oy]}]
-    measure::figure c3           [dict get $p c3]
-    measure::figure vos_mv       [expr {1e3 * [dict get $p vos]}]
-    measure::figure fp_mhz       [expr {1e-6 * $T(fp_hz)}]
-    measure::figure fp_model_mhz [expr {1e-6 * $fpm}]
-    measure::figure rout_ohm     $T(rout_ohm)
-    measure::figure rin_kohm     [expr {1e-3 * [dict get $p rin]}]
-    measure::figure fit_rms_mv   [expr {1e3 * [dict get $p rms]}]
-    measure::figure fit_worst_mv [expr {1e3 * [dict get $p worst]}]
-    measure::figure model_err_mv [expr {1e3 * $err}]
+    measure::figure k_tran               $kt
+    measure::figure k_model              $km
+    measure::figure k_error_pct          [expr {100.0 * abs($km - $kt) / abs($kt)}]
+    measure::figure doubler_t0_us        [expr {1e6 * $t0}]
+    measure::figure phase_error_1mhz_deg $phase(1mhz)
+    measure::figure phase_error_3mhz_deg $phase(3mhz)
+    measure::figure fn_mhz               [expr {1e-6 * [dict get $S fn]}]
+    measure::figure q                    [dict get $S q]
+    measure::figure tz_ns                [expr {1e9 * [dict get $S tz]}]
+    measure::figure section_rms_pct      [expr {100.0 * [dict get $S rms]}]
+    measure::figure fp_mhz               [expr {1e-6 * $T(fp_hz)}]
+    measure::figure fp_model_mhz         [expr {1e-6 * $fpm}]
+
+    # DC grid, the fit's own data
+    set kgt [dict get $ftran k]
+    set kgm [dict get $fmod k]
+    measure::figure k_grid_tran          $kgt
+    measure::figure k_grid_model         $kgm
+    measure::figure k_grid_error_pct     [expr {100.0 * abs($kgm - $kgt) / abs($kgt)}]
+    measure::figure k_fit                [dict get $p k]
+    measure::figure ox_mv                [expr {1e3 * [dict get $p ox]}]
+    measure::figure oy_mv                [expr {1e3 * [dict get $p oy]}]
+    measure::figure c3                   [dict get $p c3]
+    measure::figure vos_mv               [expr {1e3 * [dict get $p vos]}]
+    measure::figure rout_ohm             $T(rout_ohm)
+    measure::figure rin_kohm             [expr {1e-3 * [dict get $p rin]}]
+    measure::figure fit_rms_mv           [expr {1e3 * [dict get $p rms]}]
+    measure::figure fit_worst_mv         [expr {1e3 * [dict get $p worst]}]
+    measure::figure model_err_mv         [expr {1e3 * $err}]
 }

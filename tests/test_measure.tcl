@@ -167,6 +167,77 @@ lassign [model_grid 4.0 0 0 0 0 {0.25}] mx my mo
 check "model_fit: one Vy step is singular" [catch {measure::model_fit $mx $my $mo}]
 check "lsq: fewer points than unknowns fails" [catch {measure::lsq {{1 2} {3 4} {5 6}} {1 2}}]
 
+# ---------------------------------------------------------------- output section
+# A second-order section over the model bench's band (100 kHz to 10 MHz, 40 points a
+# decade), h0 (1 - s tz) / (1 + s/(q wn) + s^2/wn^2), with zeros of either sign; a doubled
+# fn must show, and a phase lead (the imaginary part's sign swapped) is no stable section.
+proc section {h0 fn q tz {lead 0}} {
+    set pi 3.14159265358979323846
+    set wn [expr {2.0 * $pi * $fn}]
+    set f {}; set re {}; set im {}
+    for {set i 0} {$i <= 80} {incr i} {
+        set fi [expr {1e5 * pow(10.0, $i / 40.0)}]
+        set w [expr {2.0 * $pi * $fi}]
+        # h0 (1 - j w tz) / (dr + j di)
+        set dr [expr {1.0 - $w * $w / ($wn * $wn)}]
+        set di [expr {$w / ($wn * $q)}]
+        set nr $h0
+        set ni [expr {-$h0 * $w * $tz}]
+        set den [expr {$dr * $dr + $di * $di}]
+        lappend f $fi
+        lappend re [expr {($nr * $dr + $ni * $di) / $den}]
+        lappend im [expr {($lead ? -1.0 : 1.0) * ($ni * $dr - $nr * $di) / $den}]
+    }
+    return [list $f $re $im]
+}
+foreach {h0 fn q tz} {1.0 8e6 0.6 5e-9  1.0 16e6 0.6 5e-9  -0.99 8e6 1.1 -3e-9  1.0 8e6 0.6 0} {
+    lassign [section $h0 $fn $q $tz] sf sr si
+    set s [measure::section_fit $sf $sr $si]
+    check "section_fit h0=$h0 fn=$fn q=$q tz=$tz" [expr {[near [dict get $s h0] $h0 1e-9] \
+        && abs([dict get $s fn] / $fn - 1.0) < 1e-9 && [near [dict get $s q] $q 1e-9] \
+        && [near [dict get $s tz] $tz 1e-15] && [dict get $s rms] < 1e-9}] $s
+}
+lassign [section 1.0 8e6 0.6 5e-9 1] sf sr si
+check "section_fit: a phase lead is no stable section" [catch {measure::section_fit $sf $sr $si}]
+lassign [section 1.0 8e6 0.6 0] sf sr si
+check "section_fit: a garbled value fails" \
+    [catch {measure::section_fit $sf [lreplace $sr 5 5 0.9x] $si}]
+check "section_fit: a missing value fails" [catch {measure::section_fit $sf [lrange $sr 1 end] $si}]
+check "section_fit: three points fail" \
+    [catch {measure::section_fit [lrange $sf 0 2] [lrange $sr 0 2] [lrange $si 0 2]}]
+lassign [measure::band $sf $sr $si 1e6 3e6] bf br bi
+check "band: 1 to 3 MHz holds 20 points" [expr {[llength $bf] == 20 && [lindex $bf 0] >= 1e6 \
+    && [lindex $bf end] <= 3e6}] "([llength $bf] points)"
+check "band: a band with no points fails" [catch {measure::band $sf $sr $si 20e6 30e6}]
+
+# Response and phase at 1 MHz (on the grid) and at 3 MHz (between points): a section at
+# fn = 8 MHz, q = 0.6 lags by atan2(w/(q wn), 1 - (w/wn)^2).
+foreach f0 {1e6 3e6} {
+    set u [expr {$f0 / 8e6}]
+    set lag [expr {atan2($u / 0.6, 1.0 - $u * $u) * 180.0 / 3.14159265358979323846}]
+    set h [measure::response_at $sf $sr $si $f0]
+    set got [measure::phase_error_deg $h {1.0 0.0}]
+    check "response_at and phase at $f0 Hz" [near $got [expr {-$lag}] 0.02] \
+        "(got $got deg, expected [expr {-$lag}])"
+}
+check "response_at: beyond the response fails" [catch {measure::response_at $sf $sr $si 20e6}]
+check "response_at: falling frequencies fail" \
+    [catch {measure::response_at [lreverse $sf] $sr $si 1e6}]
+check "response_at: a garbled value fails" \
+    [catch {measure::response_at $sf [lreplace $sr 20 20 nan] $si 3e6}]
+
+# Phase error, model against transistors, in both orders: -10 deg against -7 deg is -3 deg.
+set d2r [expr {3.14159265358979323846 / 180.0}]
+set m [list [expr {2.0 * cos(-10 * $d2r)}] [expr {2.0 * sin(-10 * $d2r)}]]
+set t [list [expr {0.5 * cos(-7 * $d2r)}] [expr {0.5 * sin(-7 * $d2r)}]]
+set e1 [measure::phase_error_deg $m $t]
+set e2 [measure::phase_error_deg $t $m]
+check "phase_error_deg: model lagging by 3 deg, both orders" \
+    [expr {[near $e1 -3.0 1e-9] && [near $e2 3.0 1e-9]}] "(got $e1 and $e2)"
+set e3 [measure::phase_error_deg {-1.0 0.01} {-1.0 -0.01}]
+check "phase_error_deg: across -180 deg" [near $e3 [expr {-2.0 * atan(0.01) / $d2r}] 1e-9] "(got $e3)"
+check "phase_error_deg: a zero response fails" [catch {measure::phase_error_deg {0 0} {1 0}}]
+
 # ---------------------------------------------------------------- worst of corners
 foreach {vals sense expect name} {
     {3.9 4.4} min 3.9 "k: smaller of two corners"
