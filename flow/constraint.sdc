@@ -18,13 +18,13 @@ set_input_delay -max 60 -clock clk [get_ports cmp]
 set_input_delay -min 1  -clock clk [get_ports cmp]
 set_input_transition 0.5 [get_ports cmp]
 
-# EN: asynchronous level, no clock relation
+# EN and PORB: asynchronous levels, no clock relation
 # assertion resets every flop and gates the outputs at once; release
 # goes through the two-flop synchroniser, where every other flop holds;
 # the input delay only keeps check_setup quiet
-set_input_delay 0 -clock clk [get_ports en]
-set_false_path -from [get_ports en]
-set_input_transition 0.5 [get_ports en]
+set_input_delay 0 -clock clk [get_ports {en porb}]
+set_false_path -from [get_ports {en porb}]
+set_input_transition 0.5 [get_ports {en porb}]
 
 # ---------------------------------------------------------------- outputs
 # STROBE out within 10 ns, so the comparator keeps its 50 ns
