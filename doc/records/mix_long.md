@@ -1,7 +1,7 @@
 # Long mixing records on the model (make mix-long)
 
 Written by `scripts/mix_long.tcl` from `make mix-long` at commit
-4c3d7a9 with uncommitted changes, 2026-12-25.
+576a4ae with uncommitted changes, 2026-12-25.
 
 ## 1. Conditions
 
@@ -25,10 +25,10 @@ fits them without mismatch, so ox and oy are zero to the fit's precision and the
 and signal feedthrough below sit at the simulator's floor; the feedthrough that mismatch
 brings is bench `feedthrough`'s (each seed's offsets in the model, stretch row vx_feedthrough).
 
-- tt: `.model brisqm_tt brisqm_va k=4.0309864 ox=-4.1173048e-12 oy=1.2774687e-12 c3=-0.10322191 vos=0.0010393695 fp=6040150 rout=31.6471 rin=8927.26`
-- ss_cold: `.model brisqm_ss_cold brisqm_va k=6.8143867 ox=1.5962004e-12 oy=6.1554907e-13 c3=-0.10539069 vos=0.0026266909 fp=4425870 rout=30.0428 rin=9850.09`
-- ss_hot: `.model brisqm_ss_hot brisqm_va k=3.233206 ox=-1.0428981e-12 oy=-1.6664043e-12 c3=-0.16861659 vos=0.0017855493 fp=4360180 rout=38.7601 rin=10471.9`
-- ff_hot: `.model brisqm_ff_hot brisqm_va k=2.594626 ox=-1.6484216e-12 oy=5.2823085e-12 c3=-0.10729424 vos=0.00039770559 fp=8944280 rout=37.0107 rin=7883.72`
+- tt: `.model brisqm_tt brisqm_va k=4.0309864 ox=-4.1173048e-12 oy=1.2774687e-12 c3=-0.10322191 vos=0.0010393695 fn=8420372.2 q=0.52926631 tz=5.7539029e-09 rout=31.6471 rin=8927.26`
+- ss_cold: `.model brisqm_ss_cold brisqm_va k=6.8143867 ox=1.5962004e-12 oy=6.1554907e-13 c3=-0.10539069 vos=0.0026266909 fn=7369776.3 q=0.47227472 tz=4.2355295e-09 rout=30.0428 rin=9850.09`
+- ss_hot: `.model brisqm_ss_hot brisqm_va k=3.233206 ox=-1.0428981e-12 oy=-1.6664043e-12 c3=-0.16861659 vos=0.0017855493 fn=6578046.2 q=0.50407515 tz=6.6592089e-09 rout=38.7601 rin=10471.9`
+- ff_hot: `.model brisqm_ff_hot brisqm_va k=2.594626 ox=-1.6484216e-12 oy=5.2823085e-12 c3=-0.10729424 vos=0.00039770559 fn=9649553.3 q=0.61184416 tz=7.0546071e-09 rout=37.0107 rin=7883.72`
 
 ## 3. Results
 
@@ -37,14 +37,14 @@ dBc; the output's DC term (its offset) is shown, not judged.
 
 | corner | fx × fy (kHz) | k (1/V) | sum tone (dB) | difference tone (dB) | carrier (dBc) | signal (dBc) | largest other spur (dBc) | DC (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10 × 1 | 4.031 | -0.087 pass | -0.089 pass | -152.6 pass | -152.6 pass | -55.7 at 31 kHz, pass | 0.75 |
-| tt | 25 × 1 | 4.031 | -0.088 pass | -0.094 pass | -144.6 pass | -144.6 pass | -55.6 at 76 kHz, pass | 0.75 |
-| ss_cold | 10 × 1 | 6.814 | -0.088 pass | -0.091 pass | -152.1 pass | -152.1 pass | -55.5 at 31 kHz, pass | 2.36 |
-| ss_cold | 25 × 1 | 6.814 | -0.090 pass | -0.096 pass | -144.1 pass | -144.1 pass | -55.4 at 76 kHz, pass | 2.36 |
-| ss_hot | 10 × 1 | 3.233 | -0.141 pass | -0.144 pass | -152.0 pass | -152.0 pass | -51.4 at 31 kHz, pass | 1.44 |
-| ss_hot | 25 × 1 | 3.233 | -0.143 pass | -0.148 pass | -144.0 pass | -144.1 pass | -51.2 at 76 kHz, pass | 1.44 |
-| ff_hot | 10 × 1 | 2.595 | -0.091 pass | -0.093 pass | -153.2 pass | -153.2 pass | -55.4 at 31 kHz, pass | 0.06 |
-| ff_hot | 25 × 1 | 2.595 | -0.092 pass | -0.098 pass | -145.2 pass | -145.2 pass | -55.2 at 76 kHz, pass | 0.06 |
+| tt | 10 × 1 | 4.031 | -0.087 pass | -0.089 pass | -166.8 pass | -166.8 pass | -55.7 at 31 kHz, pass | 0.75 |
+| tt | 25 × 1 | 4.031 | -0.091 pass | -0.096 pass | -145.0 pass | -145.0 pass | -55.6 at 76 kHz, pass | 0.75 |
+| ss_cold | 10 × 1 | 6.814 | -0.089 pass | -0.091 pass | -159.5 pass | -159.5 pass | -55.6 at 31 kHz, pass | 2.36 |
+| ss_cold | 25 × 1 | 6.814 | -0.089 pass | -0.095 pass | -164.1 pass | -164.1 pass | -55.4 at 76 kHz, pass | 2.36 |
+| ss_hot | 10 × 1 | 3.233 | -0.141 pass | -0.143 pass | -189.3 pass | -189.1 pass | -51.4 at 31 kHz, pass | 1.44 |
+| ss_hot | 25 × 1 | 3.233 | -0.145 pass | -0.150 pass | -157.8 pass | -157.8 pass | -51.3 at 76 kHz, pass | 1.44 |
+| ff_hot | 10 × 1 | 2.595 | -0.092 pass | -0.094 pass | -158.1 pass | -158.1 pass | -55.4 at 31 kHz, pass | 0.06 |
+| ff_hot | 25 × 1 | 2.595 | -0.091 pass | -0.097 pass | -166.3 pass | -166.3 pass | -55.2 at 76 kHz, pass | 0.06 |
 
 Misses: none.
 
