@@ -1,7 +1,7 @@
 # Long mixing records on the model (make mix-long)
 
 Written by `scripts/mix_long.tcl` from `make mix-long` at commit
-576a4ae with uncommitted changes, 2026-12-25.
+df99ac8, 2026-12-25.
 
 ## 1. Conditions
 
