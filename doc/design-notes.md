@@ -301,3 +301,33 @@ script and a DRC script for Magic alone were not kept.
   signoff/brisqm.toml feedthrough --corner C --samples 20` (tt, ss_cold, ff_hot) at
   04a8658: equal offsets on all 60 seeds, and oy at code 64 within 0.0001 mV of oy at the
   trimmed code.
+
+## 11. The checked code (brisqm_ctrl and its bench)
+
+- Hazard, checked: with the check, RDY rises 11.25 µs after EN instead of 9.25 µs, while
+  `cal_macro` read the code and RDY at 10.9 µs and `supply` averaged the running power over
+  11–13 µs with RDY required before 11 µs. Both decks now read 2 µs later (cal_macro at
+  12.9 µs and 13.5–14 µs; supply with EN falling at 15 µs, power over 13–15 µs, power-down
+  over 20–22 µs). Run: `signoff sim signoff/brisqm.toml cal --corner tt` (code 64 for a null
+  at 64, RDY high, rdy_us 11.253) and `supply --corner tt` (0.939 mW, 0.0012 µA) at 37bdd4c.
+- Symptom: `tclsh flow/flow.tcl` stopped at OpenSTA's check_setup ("1 input port missing
+  set_input_delay: porb"). Cause: PORB had joined the ports with no constraint. Fix: PORB
+  is constrained as EN is, an asynchronous level with a false path. Run: `tclsh
+  flow/flow.tcl` at 576a4ae.
+- Note: the noisy cases of the bench (1000 wake-ups, nulls spread over one step, 0.3 LSB
+  rms at every decision, seeds 1000 to 1999) gave no repeated search and no lock-out; at
+  0.6 and 1.0 LSB rms, 86 and 327 repeats and 1 and 18 lock-outs, which shows that the
+  noise reaches the decisions. Run: `make logic-bench` at 37bdd4c, and copies of the bench
+  with NOISE_LSB changed (not kept).
+
+## 12. The model's output section and its rows
+
+- Symptom: an all-pole second-order section fitted from 100 kHz to 10 MHz put the model's
+  phase 1.63° ahead of the transistors' at 1 MHz and 2.9° at 3 MHz at tt (rms error of the
+  fit 5%), little margin on the 2° row. Cause: the transistors' response passes −180° near
+  18 MHz, the excess delay of the poles above the band, which two poles cannot follow. Its
+  phase slope at 100 kHz is 41.7 ns against the section's 36.7 ns. Fix: the section takes a
+  zero, (1 − s·tz) / (1 + s/(q·ωn) + s²/ωn²), which is still a linear fit. At tt, tz is
+  5.75 ns, fn 8.42 MHz and q 0.529, with the phase −0.001° off at 1 MHz and −0.18° at 3 MHz
+  (rms 0.28%). Run: `signoff sim signoff/brisqm.toml model --corner tt` at 2c9065c; the
+  all-pole fit ran on a working copy of 37bdd4c, not kept.
