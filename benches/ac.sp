@@ -3,6 +3,7 @@
 * read as V(VO) - V(VREF). bw_mhz is taken from the 1 kHz gain;
 * gain_1k (V/V, k * 0.25 at the corner's k) and peak_db (the largest gain over the 1 kHz
 * gain, a sign of low phase margin) are printed too, with pd_v, iso_v and idd_ma.
+* vx_ft_1mhz (V/V) is the Vx-to-VO transfer at 1 MHz with Vy = 0 (review H7).
 .include netlist/brisqm_analog.spice
 
 VDDA vdda 0 {vdd}
@@ -50,5 +51,12 @@ echo "gain_1k = $&gain_1k"
 echo "peak_db = $&peak_db"
 echo "bw_mhz = $&bw_mhz"
 wrdata ac.txt v(vo)-v(vref)
+
+* Vx feedthrough at Vy = 0
+alter vy dc = 0
+op
+ac lin 1 1meg 1meg
+let vx_ft_1mhz = mag(v(vo) - v(vref))
+echo "vx_ft_1mhz = $&vx_ft_1mhz"
 .endc
 .end
