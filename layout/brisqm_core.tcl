@@ -10,9 +10,9 @@
 set MIR_W     20     ;# mirror finger width
 set MIR_L     3.0    ;# mirror length
 set MIR_NU    2      ;# fingers per side, ABBA
-set CAS_W     20     ;# cascode finger width
+set CAS_W     25     ;# cascode finger width
 set CAS_L     0.5
-set CAS_NF    5
+set CAS_NF    2      ;# fingers per instance, two instances per cascode
 set PSW_W     20     ;# PD switch finger width
 set PSW_NF    5
 set PC_W      20     ;# divider switch finger width
@@ -46,6 +46,7 @@ set NSM {
     MV2   nfet_01v8     5  1   1 VCA  VS1  VCA
     MV4   nfet_01v8     9  1   1 VCAS VS2  VCAS
     MVP   nfet_01v8     1  0.5 1 PD   VSSA VCAS
+    MVM   nfet_01v8     1  0.5 1 PD   VSSA VM
 }
 
 # ---------------------------------------------------------------- pitches
@@ -97,6 +98,19 @@ proc tap {kind x1 x2 y} {
     rect m1 [expr {$x1-0.06}] [expr {$y1-0.03}] [expr {$x2+0.06}] [expr {$y2+0.03}]
     rect $c $x1 $y1 $x2 $y2
     rect mcon $x1 $y1 $x2 $y2
+}
+# ring: p taps round the box x1 y1 x2 y2, on the strips' centres
+proc ring {x1 y1 x2 y2} {
+    tap p $x1 $x2 $y1
+    tap p $x1 $x2 $y2
+    foreach x [list $x1 $x2] {
+        set a [expr {$x - 0.085}]; set b [expr {$x + 0.085}]
+        rect psd [expr {$a-0.04}] [expr {$y1-0.12}] [expr {$b+0.04}] [expr {$y2+0.12}]
+        rect li $a [expr {$y1-0.08}] $b [expr {$y2+0.08}]
+        rect m1 [expr {$a-0.03}] [expr {$y1-0.06}] [expr {$b+0.03}] [expr {$y2+0.06}]
+        rect psc $a $y1 $b $y2
+        rect mcon $a $y1 $b $y2
+    }
 }
 
 # ---------------------------------------------------------------- kit devices
@@ -261,10 +275,12 @@ proc gate {name s c t {f 0} {dx 0}} {
 # wire: a device's gate and strips, each strip as {track channel}
 proc wire {name gs gc gt strips {f 0} {dx 0}} {
     gate $name $gs $gc $gt $f $dx
+    note $name $gt
     set k 0
     foreach s $strips {
         lassign $s t c
         sd $name $k $c $t
+        note $name $t
         incr k
     }
 }
@@ -274,6 +290,84 @@ proc rpin {name k end c t {dx 0}} {
     set y [resy $name $end]
     via1 $x $y
     drop $x $y $c $t
+    note [list $name $k] $t
+}
+
+# ---------------------------------------------------------------- centroids
+# Every pin drawn is noted against its device (a resistor row's stripe counts as one
+# device), so the checks see the wiring as drawn, not as intended.
+array set PIN {}
+set TOL 0.05   ;# um; one finger moved between members shifts a centroid by half a pitch
+proc note {dev track} {
+    global PIN
+    lappend PIN($dev) [netof $track]
+}
+# spot: centre and gate (or stripe) area of a device
+proc spot {dev} {
+    global M R
+    lassign $dev name k
+    if {$k eq ""} {
+        lassign $M($name) x y w l nf
+        return [list $x $y [expr {$w * $l * $nf}]]
+    }
+    lassign $R($name) x y w l
+    return [list [resx $name $k] $y [expr {$w * $l}]]
+}
+# centroid: area-weighted centre of the devices whose pins reach every net in nets
+proc centroid {nets} {
+    global PIN
+    set sx 0.0; set sy 0.0; set sa 0.0
+    foreach dev [array names PIN] {
+        set hit 1
+        foreach n $nets { if {$n ni $PIN($dev)} { set hit 0 } }
+        if {!$hit} continue
+        lassign [spot $dev] x y a
+        set sx [expr {$sx + $a * $x}]
+        set sy [expr {$sy + $a * $y}]
+        set sa [expr {$sa + $a}]
+    }
+    if {$sa == 0} { return {} }
+    return [list [expr {$sx / $sa}] [expr {$sy / $sa}]]
+}
+# spread: stop when a vector of the list {label {dx dy} ...} leaves their mean by TOL
+proc spread {group vectors} {
+    global TOL
+    set n [expr {[llength $vectors] / 2}]
+    set mx 0.0; set my 0.0
+    foreach {label v} $vectors {
+        lassign $v x y
+        set mx [expr {$mx + $x / $n}]
+        set my [expr {$my + $y / $n}]
+    }
+    foreach {label v} $vectors {
+        lassign $v x y
+        set dx [expr {$x - $mx}]; set dy [expr {$y - $my}]
+        if {hypot($dx, $dy) > $TOL} {
+            error [format "centroid check: %s %s off by %.3f um in x, %.3f um in y" \
+                   $group $label $dx $dy]
+        }
+    }
+}
+# match: the members (each a list of nets) share one centroid. A member with no
+# device is a wiring fault, which LVS reports.
+proc match {group members} {
+    set vectors {}
+    foreach m $members {
+        set c [centroid $m]
+        if {$c ne {}} { lappend vectors [join $m /] $c }
+    }
+    spread $group $vectors
+}
+# halves: every pair {X half} {Y half} sits the same distance apart
+proc halves {group pairs} {
+    set vectors {}
+    foreach {a b} $pairs {
+        lassign [centroid $a] xa ya
+        lassign [centroid $b] xb yb
+        if {$xa eq "" || $xb eq ""} { error "centroid check: $group [join $a /] has no pair" }
+        lappend vectors [lindex $a 0] [list [expr {$xb - $xa}] [expr {$yb - $ya}]]
+    }
+    spread $group $vectors
 }
 
 # ================================================================ floorplan
@@ -285,14 +379,15 @@ set X0 16.0   ;# devices start right of the m4 rails and risers
 
 # ---------------------------------------------------------------- inputs
 chan T 0 {XP XN YP YN GCM VSSA}
-set yMb [chan M -97.5 {MA MB MC MD GCM VSSA SE SEB HE HEB PDE}]
+set yMb [chan M -97.5 {VSSA.0 MA MB VSSA.1 MC MD VSSA GCM SE SEB HE HEB PDE}]
 
 # ---------------------------------------------------------------- averagers
-# A1 B1 C1 D1 D2 C2 B2 A2 between dummies: each midpoint's pair shares the centroid.
+# A1 B1 C1 D1 A2 B2 C2 D2 between dummies. Every divider's X and Y halves sit four
+# pitches apart, so a gradient moves all four midpoints alike and leaves no Vy term.
 set yR  -51.1
 set xAV [expr {$X0 + 4.5 * (5.73 + $RSP) + 5.73 / 2}]
 res RAV 5p73 5.73 87.5 10 $xAV $yR
-foreach k {1 2 3 4 5 6 7 8} top {XP XN XP XN YP YN YN YP} bot {MA MB MC MD MD MC MB MA} {
+foreach k {1 2 3 4 5 6 7 8} top {XP XN XP XN YP YN YN YP} bot {MA MB MC MD MA MB MC MD} {
     rpin RAV $k t T $top
     rpin RAV $k b M $bot
 }
@@ -316,9 +411,9 @@ foreach k {0 9} {
 }
 
 # ---------------------------------------------------------------- gate switches
-set yS -117.1
+set yS [expr {$yMb - 11.4}]
 set ytS [expr {$yS - 0.6}]
-set yGb [chan G [expr {$ytS - 0.6}] {VDDA VSSA GA GB GC GD}]
+set yGb [chan G [expr {$ytS - 0.6}] {VDDA VSSA GA GB VSSA.1 GC GD VSSA.2}]
 proc srow {name dev w nf x} {
     global yS
     mos $name $dev $w 0.5 $nf $x [expr {$yS + $w / 2.0 + 0.5}]
@@ -361,14 +456,18 @@ foreach {xt t} [list [expr {$X0 - 0.9}] VDDA [expr {$xPe + 0.4}] VDDA \
 # ---------------------------------------------------------------- squarers
 # Two rows of single fingers, dummies at both ends; each squarer has one finger
 # in each row (A B C D over D C B A), so all four share one centroid. Every pin
-# drops into the channel between the rows, gates at mirrored offsets.
+# drops into the channel between the rows, gates at mirrored offsets. A dummy row
+# above and below and a tap ring close the array.
 set UQ  8.4
+set VQ  9.4    ;# row pitch at a dummy row, room for both rows' gate heads
 set xQ  [expr {$X0 + 4.0}]
 set tQ1 [expr {$yGb - 0.6}]
-set yQ1 [expr {$tQ1 - 4.9}]
-set yAb [chan A [expr {$yQ1 - 4.5}] {VSSA GA GB GC GD SA1 SA2 SB1 SB2 VSSA.2}]
+set yQ0 [expr {$tQ1 - 4.9}]
+set yQ1 [expr {$yQ0 - $VQ}]
+set yAb [chan A [expr {$yQ1 - 4.5}] {VSSA GA GB VSSA.1 GC GD VSSA.3 SA1 SA2 SB1 SB2 VSSA.2}]
 set yQ2 [expr {$yAb - 4.5}]
-set tQ2 [expr {$yQ2 - 4.9}]
+set yQ3 [expr {$yQ2 - $VQ}]
+set tQ2 [expr {$yQ3 - 4.9}]
 set SQ(A) {GA SA1}; set SQ(B) {GB SA2}; set SQ(C) {GC SB1}; set SQ(D) {GD SB2}
 foreach i {0 1 2 3 4 5} u1 {- A B C D -} u2 {- D C B A -} {
     set x [expr {$xQ + $i * $UQ}]
@@ -384,13 +483,22 @@ foreach i {0 1 2 3 4 5} u1 {- A B C D -} u2 {- D C B A -} {
         wire Q2$i t A $g [list "$d A" {VSSA.2 A}] 0 1.5
     }
 }
-set xQe [expr {$xQ + 5 * $UQ + 4.4}]
-foreach yt [list $tQ1 $tQ2] {
-    tap p [expr {$xQ - 4.4}] $xQe $yt
+
+# dummy rows: gates and strips strapped on m1 to the ring beside them; a tap bar
+# under channel A keeps the inner rows within 15 um of a tap
+set xQe [expr {$xQ + 5 * $UQ + 4.9}]
+foreach i {0 1 2 3 4 5} {
+    set x [expr {$xQ + $i * $UQ}]
+    mos Q0$i nfet_01v8_lvt 7.4 7.1 1 $x $yQ0
+    mos Q3$i nfet_01v8_lvt 7.4 7.1 1 $x $yQ3
 }
+rect m1 [expr {$xQ - 3.81}] [expr {$yQ0 + 3.0}] [expr {$xQe - 4.9 + 3.81}] $tQ1
+rect m1 [expr {$xQ - 3.81}] [expr {$yQ3 - 3.0}] [expr {$xQe - 4.9 + 3.81}] $tQ2
+ring [expr {$xQ - 4.9}] $tQ2 $xQe $tQ1
+tap p [expr {$xQ - 4.9}] $xQe [expr {($yQ1 + $yQ2) / 2.0}]
 foreach xt [list [expr {$xQ - 4.3}] [expr {$xQe - 0.1}]] {
     via1 $xt $tQ1
-    drop $xt $tQ1 G VSSA
+    drop $xt $tQ1 G VSSA.2
     via1 $xt $tQ2
     drop $xt $tQ2 A VSSA.2
 }
@@ -478,18 +586,20 @@ proc rail {x w taps} {
         extend $c $t [expr {$x - 0.5}]
     }
 }
-rail 1.2 2.0 {T VSSA M VSSA G VSSA A VSSA A VSSA.2 L VSSA}
+rail 1.2 2.0 {T VSSA M VSSA.0 M VSSA.1 M VSSA G VSSA G VSSA.1 G VSSA.2
+              A VSSA A VSSA.1 A VSSA.3 A VSSA.2 L VSSA}
 rail 3.6 2.0 {G VDDA L VDDA}
 riser 5.4  T GCM M GCM
 riser 6.2  G GA  A GA
 riser 7.0  G GB  A GB
-riser 7.8  G GC  A GC
-riser 8.6  G GD  A GD
-riser 9.4  M SE  L SE
-riser 10.2 M SEB L SEB
-riser 11.0 M HE  L HE
-riser 11.8 M HEB L HEB
-riser 12.6 M PDE L PDE
+riser 7.8  G VSSA.1 A VSSA.1
+riser 8.6  G GC  A GC
+riser 9.4  G GD  A GD
+riser 10.2 M SE  L SE
+riser 11.0 M SEB L SEB
+riser 11.8 M HE  L HE
+riser 12.6 M HEB L HEB
+riser 13.4 M PDE L PDE
 
 # ================================================================ mirror region
 # Channel P on top with the pmos row under it, channel N in the gap between the
@@ -502,10 +612,20 @@ proc devrow {devs x yt c} {
     global GAP
     foreach {n d w l nf g s dr} $devs {
         set x [expr {$x + [halfw $nf $l]}]
-        mos $n $d $w $l $nf $x [expr {$yt - $w / 2.0 - 0.5}]
-        set st {}
-        for {set k 0} {$k <= $nf} {incr k} { lappend st [list [expr {$k % 2 ? $dr : $s}] $c] }
-        wire $n t $c $g $st
+        set y [expr {$yt - $w / 2.0 - 0.5}]
+        mos $n $d $w $l $nf $x $y
+        if {$g eq $s && $s eq $dr} {
+            # a dummy: strips and gate strapped on m1 at the top, one drop, because
+            # short fingers would put their vias closer than via2 spacing on one track
+            gate $n t $c $g
+            note $n $g
+            rect m1 [expr {[stripx $n 0] - 0.115}] [expr {$y + $w / 2.0 - 0.5}] \
+                    [expr {[stripx $n $nf] + 0.115}] [expr {$y + $w / 2.0 + 0.39}]
+        } else {
+            set st {}
+            for {set k 0} {$k <= $nf} {incr k} { lappend st [list [expr {$k % 2 ? $dr : $s}] $c] }
+            wire $n t $c $g $st
+        }
         set x [expr {$x + [halfw $nf $l] + $GAP}]
     }
     return [expr {$x - $GAP}]
@@ -571,10 +691,15 @@ proc mirror_region {xr ytop} {
     set yNb [chan N [clear [expr {$ybot - 1.4}] 21] {SA1 SA2 SB1 SB2 SUM DN VCAS VSSA RA VG VMR
                                                     RT IBN PD VM GCM VS1 VS2 VCA VPB CZ}]
     set yt  [expr {$yNb - 1.2}]
-    set cas {}
-    foreach n {MKA1 MKA2 MKB1 MKB2} s {SA1 SA2 SB1 SB2} dr {SUM SUM DN DN} {
-        lappend cas $n nfet_01v8_lvt $CAS_W $CAS_L $CAS_NF VCAS $s $dr
+    # cascodes A1 A2 B1 B2 B2 B1 A2 A1 between dummies, one centroid for all four
+    set cas [list MKD0 nfet_01v8_lvt $CAS_W $CAS_L 1 VSSA VSSA VSSA]
+    set i 1
+    foreach u {A1 A2 B1 B2 B2 B1 A2 A1} {
+        lassign [dict get {A1 {SA1 SUM} A2 {SA2 SUM} B1 {SB1 DN} B2 {SB2 DN}} $u] s dr
+        lappend cas MK${u}_$i nfet_01v8_lvt $CAS_W $CAS_L $CAS_NF VCAS $s $dr
+        incr i
     }
+    lappend cas MKD9 nfet_01v8_lvt $CAS_W $CAS_L 1 VSSA VSSA VSSA
     set x   [devrow [concat $cas $NSM] $xd $yt N]
     set xc0 [expr {$xd - 0.6}]
     set xc1 [expr {$x + 0.6}]
@@ -654,6 +779,24 @@ set XR 82.0
 set BANDS [list -97.5 $yMb [expr {$yQ1 - 4.5}] $yAb [expr {$yLP - 5.3}] $yLb]
 mirror_region $XR [expr {$yS + 11.3}]
 
+# ---------------------------------------------------------------- shields
+# Each VSSA shield runs the length of the signal pairs beside it.
+proc shield {c t over} {
+    global TX
+    foreach o $over {
+        lassign $TX($c,$o) a b
+        extend $c $t $a
+        extend $c $t $b
+    }
+}
+shield M VSSA.0 {MA MB}
+shield M VSSA.1 {MA MB MC MD}
+shield M VSSA   {MC MD}
+shield G VSSA.1 {GA GB GC GD}
+shield G VSSA.2 {GC GD}
+shield A VSSA.1 {GA GB GC GD}
+shield A VSSA.3 {GC GD SA1 SA2 SB1 SB2}
+
 # ---------------------------------------------------------------- names
 tracks
 foreach t {XP XN YP YN} { name_track T $t 1 }
@@ -671,6 +814,12 @@ foreach {n x c} {VSSA 1.2 T VDDA 3.6 G} {
 
 # ================================================================ finish
 if {[check_m2]} { error "brisqm_core: m2 of different nets meet" }
+
+# matched groups
+match squarers {{GA SA1} {GB SA2} {GC SB1} {GD SB2}}
+halves averager {{MA XP} {MA YP} {MB XN} {MB YN} {MC XP} {MC YN} {MD XN} {MD YP}}
+match mirror {{VG DN} {VG SUM}}
+match cascodes {{VCAS SA1} {VCAS SA2} {VCAS SB1} {VCAS SB2}}
 select top cell
 set out [expr {[info exists env(OUT)] ? $env(OUT) : "build/layout"}]
 file mkdir $out
