@@ -378,8 +378,9 @@ snap internal
 set X0 16.0   ;# devices start right of the m4 rails and risers
 
 # ---------------------------------------------------------------- inputs
+# midpoints and gates run as opposite-phase pairs (MC MD, MA MB) between VSSA shields
 chan T 0 {XP XN YP YN GCM VSSA}
-set yMb [chan M -97.5 {VSSA.0 MA MB VSSA.1 MC MD VSSA GCM SE SEB HE HEB PDE}]
+set yMb [chan M -97.5 {VSSA.0 MC MD VSSA.1 MA MB VSSA GCM SE SEB HE HEB PDE}]
 
 # ---------------------------------------------------------------- averagers
 # A1 B1 C1 D1 A2 B2 C2 D2 between dummies. Every divider's X and Y halves sit four
@@ -425,7 +426,10 @@ foreach c {A B C D} {
     wire MS${c}P t M SEB [list "G$c G" "M$c M" "G$c G" "M$c M" "G$c G"]
     set x [expr {$x + [halfw 4 0.5] + $GAP + [halfw 1 0.5]}]
     srow MH${c}P pfet_01v8_lvt 2 1 $x
-    wire MH${c}P t M HEB [list "GCM M" "G$c G"]
+    # B and D mirrored: each pair's pattern repeats, and GB never faces GC
+    set shunt [list "GCM M" "G$c G"]
+    if {$c in {B D}} { set shunt [lreverse $shunt] }
+    wire MH${c}P t M HEB $shunt
     set x [expr {$x + [halfw 1 0.5] + $GAP}]
 }
 set xPe [expr {$x - $GAP + 0.3}]
@@ -464,7 +468,7 @@ set xQ  [expr {$X0 + 4.0}]
 set tQ1 [expr {$yGb - 0.6}]
 set yQ0 [expr {$tQ1 - 4.9}]
 set yQ1 [expr {$yQ0 - $VQ}]
-set yAb [chan A [expr {$yQ1 - 4.5}] {VSSA GA GB VSSA.1 GC GD VSSA.3 SA1 SA2 SB1 SB2 VSSA.2}]
+set yAb [chan A [expr {$yQ1 - 4.5}] {VSSA GA GB VSSA.1 GC GD VSSA.3 SA1 SA2 VSSA.4 SB1 SB2 VSSA.2}]
 set yQ2 [expr {$yAb - 4.5}]
 set yQ3 [expr {$yQ2 - $VQ}]
 set tQ2 [expr {$yQ3 - 4.9}]
@@ -587,19 +591,21 @@ proc rail {x w taps} {
     }
 }
 rail 1.2 2.0 {T VSSA M VSSA.0 M VSSA.1 M VSSA G VSSA G VSSA.1 G VSSA.2
-              A VSSA A VSSA.1 A VSSA.3 A VSSA.2 L VSSA}
+              A VSSA A VSSA.1 A VSSA.3 A VSSA.4 A VSSA.2 L VSSA}
 rail 3.6 2.0 {G VDDA L VDDA}
 riser 5.4  T GCM M GCM
+# gate pairs on m4, a VSSA shield after each
 riser 6.2  G GA  A GA
 riser 7.0  G GB  A GB
 riser 7.8  G VSSA.1 A VSSA.1
 riser 8.6  G GC  A GC
 riser 9.4  G GD  A GD
-riser 10.2 M SE  L SE
-riser 11.0 M SEB L SEB
-riser 11.8 M HE  L HE
-riser 12.6 M HEB L HEB
-riser 13.4 M PDE L PDE
+riser 10.2 G VSSA.2 A VSSA.3
+riser 11.0 M SE  L SE
+riser 11.8 M SEB L SEB
+riser 12.6 M HE  L HE
+riser 13.4 M HEB L HEB
+riser 14.2 M PDE L PDE
 
 # ================================================================ mirror region
 # Channel P on top with the pmos row under it, channel N in the gap between the
@@ -688,13 +694,14 @@ proc mirror_region {xr ytop} {
     }
 
     # channel N, nmos row: cascodes, then the OTA and the VCAS generator
-    set yNb [chan N [clear [expr {$ybot - 1.4}] 21] {SA1 SA2 SB1 SB2 SUM DN VCAS VSSA RA VG VMR
+    set yNb [chan N [clear [expr {$ybot - 1.4}] 22] {SA1 SA2 VSSA.1 SB1 SB2 SUM DN VCAS VSSA RA VG VMR
                                                     RT IBN PD VM GCM VS1 VS2 VCA VPB CZ}]
     set yt  [expr {$yNb - 1.2}]
-    # cascodes A1 A2 B1 B2 B2 B1 A2 A1 between dummies, one centroid for all four
+    # cascodes A1 B1 B2 A2 A2 B2 B1 A1 between dummies: one centroid for all four,
+    # and SA1 meets SB1 as often as SA2 meets SB2, so both pairs couple alike
     set cas [list MKD0 nfet_01v8_lvt $CAS_W $CAS_L 1 VSSA VSSA VSSA]
     set i 1
-    foreach u {A1 A2 B1 B2 B2 B1 A2 A1} {
+    foreach u {A1 B1 B2 A2 A2 B2 B1 A1} {
         lassign [dict get {A1 {SA1 SUM} A2 {SA2 SUM} B1 {SB1 DN} B2 {SB2 DN}} $u] s dr
         lappend cas MK${u}_$i nfet_01v8_lvt $CAS_W $CAS_L $CAS_NF VCAS $s $dr
         incr i
@@ -750,8 +757,9 @@ proc mirror_region {xr ytop} {
 
     # risers: the rest of the core at the left edge, then P to N over the switches
     set i 0
-    foreach {c t r} {M GCM N A SA1 N A SA2 N A SB1 N A SB2 N A VSSA N L PD P L PDB P L VDDA P} {
-        riser [expr {$xr + 0.6 + 0.8 * $i}] $c $t $r $t
+    foreach {c t r u} {M GCM N GCM  A SA1 N SA1  A SA2 N SA2  A VSSA.4 N VSSA.1  A SB1 N SB1
+                       A SB2 N SB2  A VSSA N VSSA  L PD P PD  L PDB P PDB  L VDDA P VDDA} {
+        riser [expr {$xr + 0.6 + 0.8 * $i}] $c $t $r $u
         incr i
     }
     set i 0
@@ -789,13 +797,15 @@ proc shield {c t over} {
         extend $c $t $b
     }
 }
-shield M VSSA.0 {MA MB}
+shield M VSSA.0 {MC MD}
 shield M VSSA.1 {MA MB MC MD}
-shield M VSSA   {MC MD}
+shield M VSSA   {MA MB}
 shield G VSSA.1 {GA GB GC GD}
 shield G VSSA.2 {GC GD}
 shield A VSSA.1 {GA GB GC GD}
 shield A VSSA.3 {GC GD SA1 SA2 SB1 SB2}
+shield A VSSA.4 {SA1 SA2 SB1 SB2}
+shield N VSSA.1 {SA1 SA2 SB1 SB2}
 
 # ---------------------------------------------------------------- names
 tracks
