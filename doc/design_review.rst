@@ -173,3 +173,27 @@ test or run.
    * - M4 the mixing record's spectrum needs coherent sampling
      - ``make mix-long``: 2^15 samples over 20 ms at an exact fixed step, rectangular window; Vx and Vy read back from the same spectrum within 0.01 dB (design notes, records).
      - Clean clone of 4c3d7a9: 8 records, no miss; tones within 0.15 dB of k·Ax·Ay/2, largest spur -51.2 dBc.
+
+5. Review of the signed-off macro: the core layout (H6-H8)
+==============================================================================
+
+The findings of the signed-off macro's review that concern the drawn core; each with
+its test or run. Commits 85eee36 (the ``ac`` bench's new figure on the layout as it was)
+and da79f9d (the revised layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - finding
+     - test or run
+     - result
+   * - H6 averager stripes A B C D D C B A put each divider's X and Y halves 1 to 7 pitches apart
+     - Stripes A B C D A B C D. The layout script's centroid check ``halves averager`` requires every divider's Y half to sit at the same offset from its X half, and stops ``make layout`` otherwise.
+     - Every offset is four pitches (24.8 µm). A scratch copy with the old order stopped with "centroid check: averager MA off by 18.630 um in x".
+   * - H7 alternating-phase midpoint and gate tracks make a Vx feedthrough
+     - Midpoint, gate and squarer-drain tracks as opposite-phase pairs between VSSA shields, on m3 and on the m4 risers. Bench ``ac`` prints ``vx_ft_1mhz``, \|V(VO) − V(VREF)\| / Vx at 1 MHz with Vy = 0 on the extracted core.
+     - ``signoff sim signoff/brisqm.toml ac --corner tt``: 1.30e-3 V/V at 85eee36, 4.35e-5 V/V at da79f9d (design notes, the layout revision).
+   * - H8 nothing checks placement; cascodes not interdigitated; no dummy rows or tap ring at the squarers; VM floating in PD
+     - Centroid checks of the squarers, the averager halves, the mirror and the cascodes, from the devices as placed and wired (tolerance 0.05 µm). Cascodes A1 B1 B2 A2 A2 B2 B1 A1 between dummies; a dummy row above and below the squarers, a tap ring and a tap bar; MVM (1/0.5, gate PD) from VM to VSSA in the schematic and the layout. Planted slip ``squarer_finger_swap`` (the lower row typed C D B A) as a command fault of ``signoff/core.toml``.
+     - ``signoff run signoff/core.toml`` at da79f9d: SIGNOFF PASS, DRC and LVS clean, faults 2 of 2, the slip caught with "centroid check: squarers GC/SB1 off by -4.200 um in x"; with the squarer check commented out the slip passes DRC and LVS. Area 33,460 µm² (27,995 before).

@@ -333,6 +333,7 @@ proc centroid {nets} {
 proc spread {group vectors} {
     global TOL
     set n [expr {[llength $vectors] / 2}]
+    if {$n == 0} { error "centroid check: $group has no device drawn" }
     set mx 0.0; set my 0.0
     foreach {label v} $vectors {
         lassign $v x y

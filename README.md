@@ -87,10 +87,12 @@ closing line "123 passed, 0 failed", 17 minutes 36 seconds. Each table was writt
 `scripts/results_table.tcl` from that run's `spec/values.csv`. The same run gave, at tt,
 the doubler of `make tt`: k_doubler = 3.954 /V and h2_ratio_db = -6.11 dB.
 
-The drawn core, 27,995 µm² (`make layout-png` from `layout/brisqm_core.tcl`): the averager
-and GCM resistor rows at the top, the squarer array with its dummies below them, the
-control logic at the bottom left, and the mirror, OTA, cascodes and VCAS generator on the
-right with the Miller capacitor above.
+The drawn core (`make layout-png` from `layout/brisqm_core.tcl`): the averager and GCM
+resistor rows at the top, the squarer array with its dummy rows and tap ring below them,
+the control logic at the bottom left, and the mirror, OTA, cascodes and VCAS generator on
+the right with the Miller capacitor above. The tables above are from run C, before the
+layout revision of design review H6 to H8 (27,995 µm²). The revised core is 33,460 µm²
+and signs off alone (`signoff run signoff/core.toml`, SIGNOFF PASS, faults 2 of 2).
 
 ![brisqm_core layout](doc/brisqm_core_layout.png)
 

@@ -20,7 +20,7 @@ Features:
 - Offset calibration at every wake-up: 7-bit current DAC, comparator, successive
   approximation in synthesisable logic; output offset after calibration ≤ 8 mV.
 - Power-down: every analog block off, gates at VSSA, under 1 µA.
-- Drawn and extracted multiplier core (Magic), 27,995 µm².
+- Drawn and extracted multiplier core (Magic), 33,460 µm².
 
 ## 2. Block diagram
 
@@ -134,7 +134,8 @@ From `signoff run signoff/brisqm.toml` (a sign-off step of `make check`) at comm
 <!-- corners brisqm end -->
 
 logic_bench and the flow's three rows run once and are listed under tt (section 9);
-core_area, 27,995 µm², is the drawn core's bounding box (section 10).
+core_area is the drawn core's bounding box: 27,995 µm² in the run of these tables,
+33,460 µm² after the layout revision of section 10.
 
 ### 5.2 The drawn core alone
 
@@ -292,17 +293,28 @@ is the EN synchroniser's flop-to-flop path at the fast library.
 
 The multiplier core is drawn by `layout/brisqm_core.tcl` (Magic, the kit's device
 generators, every wire drawn by the script) and checked by `signoff/core.toml`: Magic and
-KLayout DRC, netgen LVS against the xschem netlist, and extraction. Its area is 27,995 µm².
-The squarers are common-centroid in two rows with dummies; the averager and GCM resistor
-rows and the mirror (ABBA) have dummies; the OTA pair sits side by side. Every bench of
-the macro simulates the core's extraction (capacitance) with the other four blocks'
-schematics.
+KLayout DRC, netgen LVS against the xschem netlist, and extraction. Its area is 33,460 µm².
+Every bench of the macro simulates the core's extraction (capacitance) with the other
+four blocks' schematics. The matched groups are placed as follows.
+
+| group | placement |
+|---|---|
+| squarers | one finger of each in each of two rows, A B C D over D C B A, dummy fingers at the row ends, a dummy row above and below, a substrate tap ring |
+| averagers | stripes A B C D A B C D between dummies, so every divider's X and Y halves sit four pitches apart |
+| cascodes | A1 B1 B2 A2 A2 B2 B1 A1 between dummies |
+| mirror | D A B B A D (D: dummy) |
+
+The midpoint, gate and squarer-drain tracks run as opposite-phase pairs between VSSA
+shields. The layout script computes each group's centroid from the devices as placed and
+wired and stops on a mismatch larger than 0.05 µm. The Vx-to-VO transfer at 1 MHz with
+Vy = 0 (`vx_ft_1mhz` of bench `ac`, tt) is 4.35e-5 V/V, against 1.30e-3 before the revision.
 
 ![Figure 6. The drawn core](brisqm_core_layout.png)
 
 Figure 6. brisqm_core (`make layout-png`): averager and GCM resistor rows at the top, the
-squarer array below them, the control logic at the bottom left, and the mirror, OTA,
-cascodes and VCAS generator on the right with the Miller capacitor above.
+squarer array with its dummy rows and tap ring below them, the control logic at the bottom
+left, and the mirror, OTA, cascodes and VCAS generator on the right with the Miller
+capacitor above.
 
 ## 11. Not met
 

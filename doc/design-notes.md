@@ -301,3 +301,42 @@ script and a DRC script for Magic alone were not kept.
   signoff/brisqm.toml feedthrough --corner C --samples 20` (tt, ss_cold, ff_hot) at
   04a8658: equal offsets on all 60 seeds, and oy at code 64 within 0.0001 mV of oy at the
   trimmed code.
+
+## 11. brisqm_core layout revision (review H6, H7, H8)
+
+The averager stripes run A B C D A B C D, the midpoint, gate and squarer-drain tracks run
+as opposite-phase pairs between VSSA shields, the cascodes are interdigitated with
+dummies, the squarer array has a dummy row above and below and a tap ring, and VM has a
+pull-down in PD (MVM, schematic and layout). The script computes the centroid of every
+matched group from the devices as placed and wired, and stops `make layout` on a
+mismatch. Checked with `make layout`, `signoff run signoff/core.toml --only drc,lvs`, the
+`ac` bench's `vx_ft_1mhz` and, at each commit, `signoff run signoff/core.toml`.
+
+- Symptom: Magic met2.2 and via2.2 at the cascode row's dummies. Cause: the three pins of
+  a 0.5 µm dummy finger drop to one track 0.395 µm apart. Fix: a dummy's strips and gate
+  are strapped on m1 at the top and drop once. Run: `signoff run signoff/core.toml --only
+  drc,lvs`.
+- Symptom: Magic LU.2 (n-diffusion over 15 µm from a p-tap) on the two inner squarer rows.
+  Cause: the dummy rows put the ring's top and bottom strips 18 µm from them. Fix: a tap
+  bar under channel A, between the rows. Run: the same.
+- Hazard, checked: the centroid check groups devices by the nets of their pins, and the
+  planted slip `mirror_drain_slip` leaves the mirror's SUM group empty. A member with no
+  device is left to LVS, so that slip still builds and still fails offset_nominal.
+  Run: `make -s layout` on a copy with the patch (GDS written); with the planted
+  `squarer_finger_swap` it stops with "centroid check: squarers GC/SB1 off by -4.200 um".
+  The same copy with the squarer check commented out passes DRC and LVS.
+- Symptom: with the midpoint and gate pairs shielded, `vx_ft_1mhz` fell from 1.30e-3 only
+  to 1.94e-4. Cause: the squarer drains SA2 and SB1 sat side by side in channels A and N
+  (11.8 fF extracted, against 0.4 fF for SA1 and SB2). Fix: a VSSA shield between the two
+  drain pairs in both channels and between their risers: 6.94e-5.
+- Symptom: feedthrough is a sum of small imbalances of either sign, so single changes
+  moved it both ways. Runs of `signoff sim signoff/brisqm.toml ac --corner tt`: cascodes
+  A1 B1 B2 A2 A2 B2 B1 A1 (SA1 meets SB1 as often as SA2 meets SB2) alone gave 9.21e-5;
+  with the C pair on top of the midpoint channel, the pmos shunts of B and D mirrored (GB
+  no longer faces GC) and a VSSA riser after each gate pair, 4.35e-5 (kept). The squarer
+  rows B C A D over D A C B gave 1.08e-4 and the cascodes A1 A2 B1 B2 B2 B1 A2 A1 with the
+  rest 1.18e-4; neither was kept. The extraction still shows MB–MC at 1.29 fF against
+  MA–MD at 0.48 fF: in A B C D A B C D the B and C stripes are neighbours twice, D and A
+  once.
+- The core grew from 27,995 to 33,460 µm², mostly from the two dummy rows (9.4 µm each
+  over the left column) and eight shield tracks.
