@@ -178,8 +178,9 @@ test or run.
 ==============================================================================
 
 The findings of the signed-off macro's review that concern the drawn core; each with
-its test or run. Commits 85eee36 (the ``ac`` bench's new figure on the layout as it was)
-and da79f9d (the revised layout).
+its test or run. Commits 85eee36 (the ``ac`` bench's new figure on the layout as it was),
+da79f9d (the revised layout) and 28d34e2 (its centroid check made to stop on a group with
+no device drawn, the same GDS).
 
 .. list-table::
    :header-rows: 1
@@ -196,4 +197,7 @@ and da79f9d (the revised layout).
      - ``signoff sim signoff/brisqm.toml ac --corner tt``: 1.30e-3 V/V at 85eee36, 4.35e-5 V/V at da79f9d (design notes, the layout revision).
    * - H8 nothing checks placement; cascodes not interdigitated; no dummy rows or tap ring at the squarers; VM floating in PD
      - Centroid checks of the squarers, the averager halves, the mirror and the cascodes, from the devices as placed and wired (tolerance 0.05 µm). Cascodes A1 B1 B2 A2 A2 B2 B1 A1 between dummies; a dummy row above and below the squarers, a tap ring and a tap bar; MVM (1/0.5, gate PD) from VM to VSSA in the schematic and the layout. Planted slip ``squarer_finger_swap`` (the lower row typed C D B A) as a command fault of ``signoff/core.toml``.
-     - ``signoff run signoff/core.toml`` at da79f9d: SIGNOFF PASS, DRC and LVS clean, faults 2 of 2, the slip caught with "centroid check: squarers GC/SB1 off by -4.200 um in x"; with the squarer check commented out the slip passes DRC and LVS. Area 33,460 µm² (27,995 before).
+     - ``signoff run signoff/core.toml`` at da79f9d and at 28d34e2: SIGNOFF PASS, DRC and LVS clean, faults 2 of 2, the slip caught with "centroid check: squarers GC/SB1 off by -4.200 um in x"; with the squarer check commented out the slip passes DRC and LVS. Area 33,460 µm² (27,995 before).
+   * - H6-H8 the macro's rows on the revised core
+     - ``signoff sim signoff/brisqm.toml BENCH --corner C`` at da79f9d, the core extracted: ``dc``, ``ac``, ``coreop``, ``mirror``, ``cm``, ``supply`` and ``offset --samples 0`` at tt; ``coreop`` at ss_hot, ff_hot and ff_hot with VDDA at 1.62 V; ``dc`` and ``ac`` at ss_hot; ``mirror``, ``ac`` and ``supply`` at ff_hot.
+     - Against run C: nonlinearity 0.2665 % at tt (0.2666) and 0.4330 % at ss_hot (0.4336); bandwidth 6.04 MHz at tt (6.04) and 4.358 MHz at ss_hot (4.36); cm_shift 0.575 mV (0.575); core_headroom 105.6 mV at tt (105.5), 71.28 mV at ss_hot (71.18), 108.7 mV at ff_hot, 60.42 mV at ff_hot and 1.62 V (60.4); mirror_stability 63.4° at tt (64.35) and 54.8° at ff_hot (55.88); offset_nominal 2.005 mV (2.005); pd_current 0.173 µA at ff_hot (0.173); active_power 0.939 mW at tt (0.9387). In power-down VM sits at 2 µV (a copy of the ff_hot ``supply`` deck run by plain ngspice).
