@@ -180,7 +180,7 @@ test or run.
 The findings of the signed-off macro's review that concern the drawn core; each with
 its test or run. Commits 85eee36 (the ``ac`` bench's new figure on the layout as it was),
 da79f9d (the revised layout) and 28d34e2 (its centroid check made to stop on a group with
-no device drawn, the same GDS).
+no device drawn, the same geometry).
 
 .. list-table::
    :header-rows: 1
