@@ -9,9 +9,17 @@ CELLS      := brisqm_core brisqm_tia brisqm_dac brisqm_comp brisqm_bias
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 SIGNOFF    := signoff
 CONFIG     := signoff/brisqm.toml
+# one sign-off configuration for each locked limits file
+CONFIGS    := $(patsubst %.limits.toml,%.toml,$(wildcard signoff/*.limits.toml))
+MACRO_SCH  := build/macro/brisqm_analog.spice
 
 .PHONY: netlist
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(MACRO_SCH)
+
+# the analog macro's schematic for signoff/macro.toml: its leaves and the upper level
+$(MACRO_SCH): $(NETLISTS) netlist/brisqm_analog.spice
+	@mkdir -p build/macro
+	cat $^ >$@
 
 # xschem writes the top cell's .subckt and .ends as comments; restore them so that
 # the file can be included as it is by the block decks under benches/cells.
@@ -57,9 +65,8 @@ corners: netlist logic-sim layout
 # ---------------------------------------------------------------- tests and sign-off
 # make test: the measurements' own tests (synthetic products, bad waveforms).
 # make check: netlists, the layout, the Tcl tests, the Icarus bench, then the whole sign-off
-# of the macro and of the drawn core, then the pending list; the last line counts the
-# tests. Fails on a failed test or on SIGNOFF FAIL or ERROR; SIGNOFF OPEN (all that fails
-# is pending) passes.
+# of every configuration, then the pending list; the last line counts the tests. Fails on
+# a failed test or on SIGNOFF FAIL or ERROR; SIGNOFF OPEN (all that fails is pending) passes.
 .PHONY: test check
 test:
 	@mkdir -p build/tests
@@ -69,11 +76,13 @@ check: netlist logic-sim layout
 	@mkdir -p build/check
 	-tclsh tests/test_measure.tcl >build/check/test.txt 2>&1; cat build/check/test.txt
 	-$(MAKE) --no-print-directory logic-bench >build/check/logic.txt 2>&1; cat build/check/logic.txt
-	-$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/check/brisqm.txt
-	-$(SIGNOFF) run signoff/core.toml 2>&1 | tee build/check/core.txt
+	@for c in $(CONFIGS); do \
+	    test -f $$c || { echo "check: no configuration $$c for its locked limits" >build/check/$$(basename $$c .toml).txt; continue; }; \
+	    $(SIGNOFF) run $$c 2>&1 | tee build/check/$$(basename $$c .toml).txt; \
+	done
 	@echo "---- signoff/pending"; cat signoff/pending
 	tclsh scripts/check_summary.tcl build/check/test.txt build/check/logic.txt \
-	    build/check/brisqm.txt build/check/core.txt
+	    $(CONFIGS:signoff/%.toml=build/check/%.txt)
 
 # ---------------------------------------------------------------- layout
 # make layout: the core drawn by layout/brisqm_core.tcl with the kit's Magic generators.
