@@ -5,7 +5,7 @@
 
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS      := brisqm_core brisqm_tia brisqm_dac brisqm_comp brisqm_bias
+CELLS      := brisqm_core brisqm_tia brisqm_dac brisqm_comp brisqm_bias brisqm_por
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 SIGNOFF    := signoff
 CONFIG     := signoff/brisqm.toml

@@ -1,0 +1,36 @@
+#------------------------------------------------------------------------------
+# powerup.tcl               bench powerup: calibration from a supply ramp
+#------------------------------------------------------------------------------
+# four ngspice runs, two at a time: d_cosim starts Icarus once a run
+source [file join [file dirname [info script]] decks.tcl]
+
+measure::post_main {
+    set root [pwd]
+    set dir [measure::env SIGNOFF_DIR]
+    set figs [decks::run {powerup_a powerup_b} $root $dir]
+    set figs [dict merge $figs [decks::run {powerup_off cal_ref} $root $dir]]
+    set null [decks::need [dict get $figs cal_ref] code_null cal_ref]
+    measure::figure code_null $null
+
+    # each case: its final code, RDY and release
+    set worst 0
+    set ready 1
+    foreach case {a b} {
+        set run [dict get $figs powerup_$case]
+        set code [decks::need $run code_final powerup_$case]
+        set rdy [decks::need $run rdy_final powerup_$case]
+        measure::figure code_$case $code
+        measure::figure rdy_$case $rdy
+        measure::figure release_${case}_us [decks::need $run release_us powerup_$case]
+        if {$rdy} {
+            measure::figure rdy_${case}_after_release_us \
+                [decks::need $run rdy_after_release_us powerup_$case]
+        }
+        set worst [expr {max($worst, abs($code - $null))}]
+        set ready [expr {$ready && $rdy}]
+    }
+    measure::figure code_error_lsb $worst
+    measure::figure rdy_final $ready
+    measure::figure ivdda_vddd_off_ua \
+        [decks::need [dict get $figs powerup_off] ivdda_vddd_off_ua powerup_off]
+}
