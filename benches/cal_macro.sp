@@ -30,7 +30,15 @@ CVREF  vref   vssa   {cvref}
 .control
 set num_threads=1
 * one analysis only: d_cosim starts Icarus once a run
+* operating point with the supplies held: the monitor's timer empty, PORB high; where
+* Newton, gmin and source stepping miss it, a transient op of up to 300 us finds it
+* (design notes, the supply monitor)
+optran 1 1 1 100n 300u 0
 tran 5n 14u 0 10n
+if v(xdut.porb)[0] lt v(vddd)[0] / 2
+  echo "cal_macro: ERROR PORB low at the operating point"
+  quit 1
+end
 let vhalf = v(vddd)[0] / 2
 meas tran b0 find v(xdut.t0) at=12.9u
 meas tran b1 find v(xdut.t1) at=12.9u

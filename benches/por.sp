@@ -58,10 +58,10 @@ echo "vdda_release_1us_v = $&va1"
 echo "vdda_release_20us_v = $&va20"
 echo "vdda_release_200us_v = $&va200"
 
-* PDA high until release (PD at 0 V), low after it
-meas tran pda_before find v(pda1) at=0.5u
+* PDA high with VDDA up and PORB low (PD at 0 V), low after the release
+meas tran pda_before find v(pda1) at=2u
 meas tran pda_after find v(pda1) at=319u
-let pda_ok = (pda_before > vh) & (pda_after < vh)
+let pda_ok = (pda_before gt vh) & (pda_after lt vh)
 echo "pda_follows = $&pda_ok"
 
 * settled VDDA current, both supplies up, mean over the last 20 us

@@ -49,11 +49,14 @@ let tsd = floor((tdn - 450n) / 100n) * 100n + 450n
 meas tran vup find vdiff at=$&tsu
 meas tran vdn find vdiff at=$&tsd
 
-let vos_mv  = (vup + vdn) / 2 * 1e3
+* the row takes the offset's magnitude; its sign is printed beside it
+let vos_signed_mv = (vup + vdn) / 2 * 1e3
+let vos_mv  = abs(vos_signed_mv)
 let hyst_mv = (vup - vdn) * 1e3
 meas tran iavg avg i(vdda) from=1u to=6u
 let idd_ua = -iavg * 1e6
 echo "vos_mv = $&vos_mv"
+echo "vos_signed_mv = $&vos_signed_mv"
 echo "hyst_mv = $&hyst_mv"
 echo "idd_ua = $&idd_ua"
 .endc

@@ -189,6 +189,31 @@ into SUM), so TRIM should be 0 during power-down and the wake phase (scratch cop
 - Symptom: `bias_tb` gave VREF − VDDA/2 = −90 mV at 1.62 V. Cause: the deck compared VREF
   with a fixed 0.9 V. Fix: against half the deck's own VDDA. Run: `make crossings`.
 
+### 5.1 The block's own row dac_dnl (review F5)
+
+`dac_dnl` (≤ 0.5 LSB, 20 samples at tt, ss_cold and ff_hot) runs on the DAC alone with SUM
+held at VDDA/2 (`benches/cells/dac.sp`, `signoff sim signoff/dac.toml dac`). Four recorded
+attempts; the first three ran on working copies before 26de820, not kept.
+
+- Attempt 1. Symptom: units 0.5/20 (W = 1 in the sweep's terms): 0.498 LSB at tt sample 10,
+  run at tt only. Cause: σ(ΔI/I) of one long unit with a 64-unit diode is about 10 %,
+  and the largest step (code 63 → 64) sums 127 of them. Fix tried: wider units.
+- Attempt 2. Symptom: W = 2 gave 0.542 LSB at ss_cold sample 10, a miss. Cause: the units
+  run near weak inversion at 26 nA; a wider unit raises gm/I about as fast as σVth falls,
+  so the current's spread barely moves. Fix tried: a longer channel instead.
+- Attempt 3. Symptom: each unit as two 0.5/20 pfets in series (0.5/40) with the 64-unit
+  diode met the row (0.339 LSB, ss_cold sample 10) but the DAC's wake-up grew to 5.44 µs
+  and the calibration missed by 3 LSB at ss_cold and ss_hot: at the first strobe
+  `vo_code64` stood at −14.5 mV. Cause: PG's gate load doubled while the diode still
+  charged it at 3.33 µA. Fix: a 256-unit diode (MD, MDT: 256 series pairs) at 13.3 µA, so
+  that PG's time constant is back near 0.4 µs.
+- Attempt 4 (kept, 26de820). Run: `signoff sim signoff/dac.toml dac`: 0.159 LSB worst
+  (ss_cold sample 13); `signoff sim signoff/records.toml dac_tb --corner tt`: wake 2.60 µs
+  (2.10 before), 19.8 µA from VDDA (10 µA more, for the diode). The deck's tolerances are
+  abstol 1e-13 and chgtol 1e-16 (at 1e-14 the transient stopped at the wake edge).
+  A calibration at ss_cold on a working copy gave a code error of 1 LSB, as before the
+  change, and `vo_code64` 3.00 mV against the reference's 3.23 mV.
+
 ## 6. brisqm_comp
 
 First cut, sized by hand; `ngspice -b benches/cells/comp_tb.sp` at tt and scratch copies at
