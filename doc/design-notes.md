@@ -395,3 +395,66 @@ mismatch. Checked with `make layout`, `signoff run signoff/core.toml --only drc,
   once.
 - The core grew from 27,995 to 33,460 µm², mostly from the two dummy rows (9.4 µm each
   over the left column) and eight shield tracks.
+
+## 14. The supply monitor and the power-up (review H1, H2, F2-F4)
+
+brisqm_por is on VDDA and always on. A 48-transistor chain of nfets 0.5/20 with their
+gates at VDDA sets a reference I0 (38 to 82 nA at full supply over the corners) into an lvt
+pfet diode, and 0.5/4 copies of it feed the threshold, the Schmitt triggers' pull-ups and
+the timer. The timer capacitor (MIM, 11 × 11 µm, to VDDA) rises with VDDA on a ramp, so
+the monitor starts in reset, and it is emptied by I0/8 once both supplies are good. I0
+grows with VDDA, so on a slow ramp little charge moves near the threshold and the delay
+holds PORB low until VDDA is at least 1.58 V. PDA = PD or not PORB is formed on VDDA, and
+the logic's outputs reach the analog blocks through two inverters on VDDD.
+
+- Symptom: with EN high from t = 0 the logic was never reset (H2), and a search during a
+  VDDA ramp ended with RDY high at a wrong code (H1). Cause: no reset but EN, and a fixed
+  wake time that trusted the supply. Fix: reset = not EN or not PORB, and a checked code
+  (section 11). Run: `signoff sim signoff/brisqm.toml powerup --corner C` at 617a2a2 (both
+  supplies in 5 µs, and VDDD 10 µs after VDDA): the final code equals the nulling code at
+  tt, ss_hot and ff_hot and is one step off at ss_cold (65 for 66), RDY high in all eight
+  power-ups, 11.2 to 11.3 µs after PORB.
+- Symptom: `por` stopped with "RHS invalid" at `pda_follows`. Cause: `>` and `<` in a `let`
+  of the control language. Fix: `gt` and `lt`. Run: `signoff sim signoff/por.toml por`.
+- Symptom: `pda_follows` read 0 at every corner. Cause: it read PDA at 0.5 µs on the 1 µs
+  ramp, with VDDA at 0.9 V, where the monitor's gates are not yet on (PDA follows VDDA
+  from about 1.1 V). Fix: PDA is read at 2 µs, with VDDA up and PORB still low. Below
+  about 1 V no analog block can run. Run: the same.
+- Symptom: `supply` at ff_hot found no RDY, and `cal` failed at ss_cold, ss_hot and ff_hot
+  ("tstb out of interval"), while tt passed. Cause: with the monitor in the macro, the
+  operating point is no longer found by Newton, gmin or source stepping at those corners
+  (the macro alone converges by gmin stepping, the monitor alone directly), and ngspice's
+  fallback, a transient op of 10 µs, ended with the timer still full, so PORB stayed low
+  for about 40 µs of the run. Fix: the decks that hold the supplies (`cal_macro`,
+  `doubler`, `supply`, `wakeup`) set the transient op to 300 µs, longer than the
+  monitor's delay at any corner, and stop with an error if PORB is low at t = 0. Run: a
+  copy of the ff_hot `supply` run with the longer transient op: RDY at 11.25 µs, 1.080 mW,
+  0.360 µA in power-down (monitor included); then `signoff sim signoff/brisqm.toml cal`.
+- The monitor's delay is long: 34 to 61 µs after a 1 µs ramp and 37 to 86 µs after the
+  5 µs ramps of `powerup`. It is set by the 200 µs ramp, on which the threshold (1.18 V
+  at ff_hot) is crossed 40 µs before VDDA reaches 1.58 V. A wake-up from EN never waits
+  for it.
+
+## 15. The blocks' own rows
+
+Each leaf has its configuration (`signoff/CELL.toml`) and a deck under `benches/cells/`
+for its row, run on the schematic until the leaf is drawn.
+
+- `tia_alone_pm`: the loop is broken at FB by a Tian probe; SUM carries 0.30 pF (the
+  extracted core's 190 fF and the DAC's 106 fF at tt) and 330 kΩ to VDDA/2 (the core's
+  3 µS at 1 MHz); VREF comes from a replica of the bias divider through its own
+  resistance with 0 and 10 pF outside (the worse is printed), and a replica of the
+  comparator's preamp pair sits between VO and VREF. Run: `signoff sim signoff/tia.toml
+  tia`: 71.3° tt, 85.6° ss_cold, 59.3° ff_hot.
+- `comp_offset`: a ramp of ±9 mV about VDDA/2 at 0.3 mV a strobe, up and down; the offset
+  is the mean of the two switching points and the hysteresis their difference. Symptom:
+  signoff reported 1.17 mV as the worst of 60 samples while one sample read −2.05 mV.
+  Cause: the deck printed the signed offset, and the row bounds its magnitude. Fix: the
+  deck prints the magnitude as `vos_mv` and the sign beside it. Run: `signoff sim
+  signoff/comp.toml comp` at 617a2a2: 2.05 mV worst (ff_hot sample 1), hysteresis 0.27 to
+  0.58 mV.
+- `bias_current`: each output into a copy of its block's diode. Run: `signoff sim
+  signoff/bias.toml bias`: 1.55 % tt, 4.93 % ss_cold, 1.36 % ff_hot.
+- `por_release`: three monitors on VDDA ramps of 1, 20 and 200 µs with VDDD up. Run:
+  `signoff sim signoff/por.toml por --corner tt,ss_cold,ff_hot`: 1.719, 1.620 and 1.668 V,
+  0.142, 0.104 and 0.177 µA.
