@@ -28,7 +28,7 @@ let vh = v(vddd)[0] / 2
 let n = length(time)
 
 * a ramp that ends with PORB low gives no figure
-if (v(porb1)[n-1] < vh) | (v(porb20)[n-1] < vh) | (v(porb200)[n-1] < vh)
+if (v(porb1)[n-1] lt vh) | (v(porb20)[n-1] lt vh) | (v(porb200)[n-1] lt vh)
   echo "por: ERROR PORB still low at the end of a ramp"
   quit 1
 end
@@ -41,10 +41,10 @@ meas tran va1 find v(vdda1) at=$&t1
 meas tran va20 find v(vdda20) at=$&t20
 meas tran va200 find v(vdda200) at=$&t200
 let release_v = va1
-if va20 < release_v
+if va20 lt release_v
   let release_v = va20
 end
-if va200 < release_v
+if va200 lt release_v
   let release_v = va200
 end
 echo "release_v = $&release_v"

@@ -35,7 +35,7 @@ let vh = vdd_v / 2
 * the monitor must hold PORB low and PDA high all the while
 meas tran porb_max max v(xdut.porb) from=1u to=20u
 meas tran pda_min min v(xdut.pda) from=1u to=20u
-if (porb_max > vh) | (pda_min < vh)
+if (porb_max gt vh) | (pda_min lt vh)
   echo "powerup_off: ERROR PORB rose or PDA fell with VDDD at 0 V"
   quit 1
 end

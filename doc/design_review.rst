@@ -201,3 +201,65 @@ no device drawn, the same geometry).
    * - H6-H8 the macro's rows on the revised core
      - ``signoff sim signoff/brisqm.toml BENCH --corner C`` at da79f9d, the core extracted: ``dc``, ``ac``, ``coreop``, ``mirror``, ``cm``, ``supply`` and ``offset --samples 0`` at tt; ``coreop`` at ss_hot, ff_hot and ff_hot with VDDA at 1.62 V; ``dc`` and ``ac`` at ss_hot; ``mirror``, ``ac`` and ``supply`` at ff_hot.
      - Against run C: nonlinearity 0.2665 % at tt (0.2666) and 0.4330 % at ss_hot (0.4336); bandwidth 6.04 MHz at tt (6.04) and 4.358 MHz at ss_hot (4.36); cm_shift 0.575 mV (0.575); core_headroom 105.6 mV at tt (105.5), 71.28 mV at ss_hot (71.18), 108.7 mV at ff_hot, 60.42 mV at ff_hot and 1.62 V (60.4); mirror_stability 63.4° at tt (64.35) and 54.8° at ff_hot (55.88); offset_nominal 2.005 mV (2.005); pd_current 0.173 µA at ff_hot (0.173); active_power 0.939 mW at tt (0.9387). In power-down VM sits at 2 µV (a copy of the ff_hot ``supply`` deck run by plain ngspice).
+
+6. Review of the signed-off macro: power-up, model and logic bench (H1-H5, H9)
+==============================================================================
+
+The findings of the signed-off macro's review outside the drawn core; each with its test
+or run. Commits 37bdd4c (the checked code and the logic bench), 2c9065c and 576a4ae (the
+model's output section, its rows and its planted slip), 617a2a2 (the supply monitor in the
+macro, the power-up bench, the leaves' rows) and 95959e3 (bench ``kcm``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - finding
+     - test or run
+     - result
+   * - H1 a search during a supply ramp ends with RDY high and a wrong code
+     - Supply monitor ``brisqm_por``: PORB low until VDDA and VDDD are above their thresholds and its delay has passed; the logic's reset is ¬EN ∨ ¬PORB; RDY only on a checked code (F1). Bench ``powerup`` with EN high from t = 0, VDDA and VDDD ramped together in 5 µs, and VDDD 10 µs after VDDA; project rows ``powerup_code`` (≤ 1 LSB from the nulling code) and ``powerup_ready``, every corner.
+     - ``signoff sim signoff/brisqm.toml powerup --corner C`` at 617a2a2: final code against null 64/64 tt, 65/66 ss_cold, 65/65 ss_hot, 64/64 ff_hot in both power-ups; RDY high in all eight, 11.2 to 11.3 µs after PORB; PORB at 37 µs (ff_hot) to 86 µs (ss_hot).
+   * - H2 no reset without an EN edge
+     - As H1: both power-ups hold EN high from t = 0. The logic bench's reset test (no unknown output) covers PORB as well as EN.
+     - As H1. ``make logic-bench`` at 37bdd4c: 128 directed cases pass, reset cases included.
+   * - H3 ``model_k_error`` could not fail
+     - The row compares the model's doubler with the transistors' (the same 100 kHz stimulus as ``make tt``, k from each one's 2f term) at the bench's corner. Planted slip ``model_pole_low`` (the output section's fn ten times low).
+     - ``signoff sim signoff/brisqm.toml model --corner C`` at 2c9065c: 0.0050 % tt, 0.0159 % ss_cold, 0.0147 % ss_hot, 0.0016 % ff_hot; the slip gives 13.72 % (phase −87.5°) and fails the row (576a4ae).
+   * - H4 the model's phase is wrong above 1 MHz
+     - Output section of second order with a zero, fitted to the transistors' complex response from 100 kHz to 10 MHz; project row ``model_phase`` (≤ 2° at 1 MHz, every corner), the 3 MHz figure printed.
+     - Same runs: −0.0009°, −0.101°, −0.111°, +0.056° at 1 MHz and −0.177°, −0.002°, −0.191°, −0.192° at 3 MHz (tt, ss_cold, ss_hot, ff_hot). An all-pole section left 1.63° at 1 MHz (design notes, the model's output section).
+   * - H5 the logic bench sees CMP valid at every instant
+     - The bench's comparator gives CMP unknown from STROBE's rise until its decision time. Planted slip ``cmp_read_early`` (CMP read one clock early).
+     - ``make logic-bench`` at 37bdd4c: 128 cases pass; with the slip 48 of 129 cases fail.
+   * - H9 k moves with the input common mode
+     - Bench ``kcm`` (``signoff/records.toml``): k and nonlinearity at input common modes 0.8, 0.9 and 1.0 V, code 64; the datasheet prints its table.
+     - ``signoff sim signoff/records.toml kcm --corner tt,ss_cold,ss_hot,ff_hot`` at 95959e3: tt 4.128, 3.970, 3.732 /V; ss_cold 7.002, 6.714, 6.244; ss_hot 3.324, 3.166, 2.951; ff_hot 2.650, 2.553, 2.413.
+
+7. Review of the revision (F1-F5)
+==============================================================================
+
+The findings of the revised plan's review; each with its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - finding
+     - test or run
+     - result
+   * - F1 a check at the final code and the code above fails on noise
+     - The check strobes at c − 1 (CMP = 1) and c + 2 (CMP = 0), a guard band of one code; three searches at most, RDY low after three failures. The logic bench's noisy comparator (1000 wake-ups, nulls spread over one step, 0.3 LSB rms, fixed seeds) counts repeats and lock-outs.
+     - ``make logic-bench`` at 37bdd4c: 0 repeats, 0 lock-outs; copies of the bench at 0.6 and 1.0 LSB rms (not kept) gave 86 and 327 repeats and 1 and 18 lock-outs. Wake-up row at 11.41 µs at ss_cold (≤ 12 µs budget for the normal path).
+   * - F2 a monitor delay that waits for VREF deadlocks
+     - The monitor's delay covers the monitor alone (its timer from its own reference); VREF settles in the logic's wake phase after PORB.
+     - The eight power-ups of H1 release and calibrate, RDY 11.2 to 11.3 µs after PORB.
+   * - F3 slow ramps calibrated below the supply range
+     - Locked row ``por_release`` on the monitor alone: the lowest VDDA at which PORB is high over ramps of 1, 20 and 200 µs, no figure if PORB never rises. The datasheet asks slower ramps to raise EN once VDDA is in range.
+     - ``signoff sim signoff/por.toml por --corner tt,ss_cold,ff_hot`` at 617a2a2: 1.719, 1.620, 1.668 V (≥ 1.58 V), PORB high at the end of every ramp.
+   * - F4 a monitor on VDDA alone misses the logic's supply
+     - The monitor watches VDDD too; the analog blocks take PDA = PD ∨ ¬PORB formed on VDDA; the logic's outputs go through buffers on VDDD. VDDD a real node in ``powerup``, ramped in either order; project row ``powerup_vddd_off`` (VDDA current with VDDD at 0 V and EN high, ≤ 1 µA at ff_hot), and the deck fails if PORB rises or PDA falls.
+     - ``powerup`` at 617a2a2: 0.143 µA tt, 0.104 ss_cold, 0.078 ss_hot, 0.350 ff_hot; the power-up with VDDD 10 µs late ends at the null (H1).
+   * - F5 block rows looser than the budget, or blind to their loads
+     - Leaf configurations with their locked rows on the schematic: ``dac_dnl`` ≤ 0.5 LSB (20 samples); ``tia_alone_pm`` with VREF through a replica of the divider and the comparator's preamp pair in place, SUM loaded by the core's and the DAC's capacitance; ``comp_offset`` at VDDA/2; ``por_release`` as in F3.
+     - ``signoff sim signoff/CELL.toml CELL`` at 26de820 (tia, dac, bias) and 617a2a2 (comp, por): dac_dnl 0.159 LSB worst (ss_cold sample 13, the fourth sizing; design notes, the DAC's row); tia_alone_pm 59.3° worst (ff_hot); comp_offset 2.05 mV worst (ff_hot sample 1); bias_current 4.93 % worst (ss_cold). Each stands in ``signoff/pending`` until its leaf is drawn.
