@@ -9,8 +9,10 @@ brisqm multiplies two differential voltages: V(VO) − V(VREF) = k·Vx·Vy with
 k = 4 /V (Vo = Vx·Vy / 0.25 V) at typical and 27 °C, for Vx = XP − XN and Vy = YP − YN
 over ±250 mV at a 0.9 V input common mode, on one 1.8 V supply (1.62 to 1.98 V, −40 to
 85 °C). It serves synchronous demodulation, mixing, frequency doubling and phase
-detection. At every wake-up it calibrates its output offset with a 7-bit trim, then sets
-RDY; EN low powers it down.
+detection. At every wake-up it calibrates its output offset with a 7-bit trim, checks the
+code it found, then sets RDY; EN low powers it down. A supply monitor holds the logic in
+reset and the analog blocks powered down until VDDA and VDDD are both up, so EN may be
+high from power-up.
 
 Features:
 
@@ -19,8 +21,15 @@ Features:
 - Transimpedance output stage, two-stage Miller, RF ≈ 36 kΩ into 2 pF ∥ 100 kΩ.
 - Offset calibration at every wake-up: 7-bit current DAC, comparator, successive
   approximation in synthesisable logic; output offset after calibration ≤ 8 mV.
-- Power-down: every analog block off, gates at VSSA, under 1 µA.
-- Drawn and extracted multiplier core (Magic), 33,460 µm².
+- A checked code: RDY rises only once strobes one code below and two codes above the
+  found code confirm it, with up to three searches.
+- Trim DAC of long-channel units (two 0.5/20 pfets in series each), DNL 0.159 LSB worst
+  over mismatch on its own.
+- Supply monitor on VDDA, always on, watching VDDA and VDDD: reset and power-down until
+  both supplies are good, with no EN edge needed.
+- Power-down: every analog block off, gates at VSSA, under 1 µA with the monitor.
+- Drawn and extracted multiplier core (Magic), 33,460 µm². The other leaves are
+  schematics, each with its own row, pending their layouts.
 
 ## 2. Block diagram
 
@@ -33,7 +42,9 @@ Features:
                 └──────────────────── [core], drawn ─────────────────────────────┘               │  on VREF     ▼
                                             [dac] 7-bit, ±3.33 µA into SUM ──────────────────────┘          [ctrl] SAR
  IREF 20 µA ──► [bias] gated mirror tree, 4 × 10 µA; gated mid-rail divider ──► VREF
- EN, CLK 10 MHz ──► [ctrl] ──► PD, ISO, STROBE, TRIM[6:0], RDY
+ VDDA, VDDD, PD ──► [por] supply monitor on VDDA, always on ──► PORB to [ctrl]
+                    thresholds with hysteresis, then a timer ──► PDA = PD ∨ ¬PORB (on VDDA) to every analog PD pin
+ EN, CLK 10 MHz, PORB ──► [ctrl] reset = ¬EN ∨ ¬PORB ──► buffers on VDDD ──► PD, ISO, STROBE, TRIM[6:0], RDY
 ```
 
 Sign chain: the (Vx−Vy)/4 squarer pair feeds the mirror's diode side, so the core sinks
@@ -41,21 +52,25 @@ Sign chain: the (Vx−Vy)/4 squarer pair feeds the mirror's diode side, so the c
 with k = RF·β/4. DAC codes above 64 source current into SUM, so VO falls as the code
 rises; the comparator's + input is VO, and the search keeps a trial bit iff CMP = 1.
 
+The logic's outputs reach the analog blocks through inverter buffers on VDDD, so a VDDD
+at 0 V gives 0 V at every control input. The monitor forms PDA in the VDDA domain, which
+keeps the analog blocks off while VDDD is missing.
+
 ## 3. Pins
 
 The pins, with the conditions under which the benches measured them.
 
 | pin | dir | level | note |
 |---|---|---|---|
-| VDDA, VSSA | supply | 1.62–1.98 V | all analog blocks; the only supply in the power rows |
-| VDDD, VSSD | supply | = VDDA | logic and bridges |
+| VDDA, VSSA | supply | 1.62–1.98 V | all analog blocks and the supply monitor; the only supply in the power rows |
+| VDDD, VSSD | supply | = VDDA | logic and its output buffers; watched by the supply monitor |
 | XP XN YP YN | in | common mode 0.9 V, ±125 mV each leg | Vx = XP − XN, Vy = YP − YN; driven through 10 Ω each in every bench |
 | VO | out | VREF ± 0.42 V at the largest k (6.7 /V, ss_cold) | drives 2 pF ∥ ≥ 100 kΩ |
 | VREF | out | VDDA/2, 15 kΩ source, 3.6 pF inside | output zero and comparator reference; no DC load; 0 to 10 pF outside |
 | IREF | in | 20 µA into the pin | reference current, from its own source |
-| EN | in | digital | 1 = run; 0 = power-down and reset, asynchronous; hold low ≥ 3 clocks after power-up |
+| EN | in | digital | 1 = run; 0 = power-down and reset, asynchronous; may be high from power-up, since the supply monitor holds the logic in reset |
 | CLK | in | 10 MHz | free-running |
-| RDY | out | digital | 1 once calibrated with the final code inside 1…126 |
+| RDY | out | digital | 1 only on a checked code (section 7.1); stays low after three failed searches |
 
 Figures for the pins, from the clean-clone `.ci/run` at commit 1fe3bc3 (the run of
 section 5) unless a line names another run:
@@ -63,7 +78,8 @@ section 5) unless a line names another run:
 - Input common mode: k and nonlinearity are measured at 0.9 V and at VDDA/2 (`dc`); the
   output shift with the trim fixed is measured over 0.80–1.00 V at 1.8 V, 0.71–1.00 V at
   1.62 V and 0.80–1.09 V at 1.98 V (`cm`, at most 1.31 mV); the squarer and cascode
-  margins only at 0.9 V (`coreop`). No other common mode is stated.
+  margins only at 0.9 V (`coreop`). k and nonlinearity at 0.8, 0.9 and 1.0 V are given
+  in section 3.1.
 - Input resistance: 8.95 kΩ differential at X, seen through the two 10 Ω drivers (tt,
   `dc`; 7.90 to 10.49 kΩ over the corners), each pin loaded by the averagers and the
   common-mode resistors in every mode. A driver's resistance lowers k: 3.970 /V through 10
@@ -71,8 +87,25 @@ section 5) unless a line names another run:
   signoff/records.toml dc --corner tt --at rdrv=10,60` at commit 476927c).
 - Supply sensitivity of the output with Vx = Vy = 0 and the trim fixed: -7.6 to -1.2 mV/V
   (`cm`).
-- Calibration ends 9.25 µs after EN rises (RDY); the output is within 1 % of full scale
-  9.41 µs after EN at the worst corner (`wakeup`).
+- Calibration ends 11.25 µs after EN rises at tt (RDY, rdy_us 11.253 from `signoff sim
+  signoff/brisqm.toml cal --corner tt` at commit 37bdd4c). The output was within 1 % of
+  full scale 9.41 µs after EN at the worst corner (`wakeup`) in the run at commit
+  1fe3bc3, before the check phase of section 7.1 added 2 µs.
+
+### 3.1 Input common mode
+
+k falls about 5 % per 100 mV of input common mode, so the inputs' common mode should be
+held at 0.9 V, or k calibrated at the common mode in use. The table gives k (1/V) and
+the nonlinearity (%FS) at three common modes, calibrated at code 64 (bench `kcm`,
+`benches/kcm.sp`, from `signoff sim signoff/records.toml kcm --corner
+tt,ss_cold,ss_hot,ff_hot` at commit 95959e3).
+
+| corner | k at 0.8 V | k at 0.9 V | k at 1.0 V | nonlinearity at 0.8 V | nonlinearity at 0.9 V | nonlinearity at 1.0 V |
+|---|---|---|---|---|---|---|
+| tt | 4.128 | 3.970 | 3.732 | 0.176 | 0.267 | 0.349 |
+| ss_cold | 7.002 | 6.714 | 6.244 | 0.176 | 0.272 | 0.373 |
+| ss_hot | 3.324 | 3.166 | 2.951 | 0.268 | 0.433 | 0.592 |
+| ff_hot | 2.650 | 2.553 | 2.413 | 0.183 | 0.277 | 0.361 |
 
 ## 4. Operating conditions
 
@@ -97,7 +130,7 @@ The table gives every row of the specification and of the project at each corner
 worst value over that corner's mismatch samples where the row takes them, the span for a
 row with no limit or a band, and "—" where the row does not run at that corner. The
 limits are the locked file's; a stretch row gates nothing. Every row runs on the drawn
-core's extraction with the other four blocks' schematics.
+core's extraction with the other blocks' schematics.
 
 <!-- corners brisqm begin -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
@@ -151,6 +184,37 @@ corners of its locked limits).
 From `signoff run signoff/core.toml` (a sign-off step of `make check`) at commit 1fe3bc3; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- corners core end -->
 
+### 5.3 The blocks alone
+
+Each analog leaf has its own configuration (`signoff/CELL.toml`) with one locked row on
+the block by itself, listed below.
+
+| block | configuration | row | measured |
+|---|---|---|---|
+| brisqm_tia | `signoff/tia.toml` | tia_alone_pm | phase margin with the loop broken at FB, SUM loaded by the core's and the DAC's capacitance, VO by 2 pF, VREF through the bias divider's Thevenin resistance with the comparator's input pair in place |
+| brisqm_dac | `signoff/dac.toml` | dac_dnl | worst DNL over the 127 steps into SUM held at VDDA/2, 20 samples at tt, ss_cold and ff_hot |
+| brisqm_comp | `signoff/comp.toml` | comp_offset | input-referred offset at a reference of VDDA/2, strobed at 10 MHz, 20 samples at tt, ss_cold and ff_hot |
+| brisqm_bias | `signoff/bias.toml` | bias_current | worst deviation of the four outputs from 10 µA, each at its load's voltage |
+| brisqm_por | `signoff/por.toml` | por_release | lowest VDDA at which PORB is high over VDDA ramps of 1, 20 and 200 µs |
+
+Until a leaf is drawn its row runs on the schematic (section 10); the tables below give
+each row at its corners.
+
+<!-- corners tia begin -->
+<!-- corners tia end -->
+
+<!-- corners dac begin -->
+<!-- corners dac end -->
+
+<!-- corners comp begin -->
+<!-- corners comp end -->
+
+<!-- corners bias begin -->
+<!-- corners bias end -->
+
+<!-- corners por begin -->
+<!-- corners por end -->
+
 ## 6. Typical curves
 
 The curves below are one run each of `make curves` at commit d713adb (typical
@@ -177,6 +241,7 @@ k = 3.954 /V from its 2f term, h2 ratio −6.11 dB.
 
 Figure 4. Wake-up with Vx = 250 mV and Vy = 125 mV held on the pins: RDY 9.25 µs after
 EN, the output within 2.5 mV (1 % of full scale) of its final 125.1 mV after 9.36 µs.
+This run predates the check phase of section 7.1, which adds 2 µs before RDY.
 
 ![Figure 5. Output noise density](curves/noise.png)
 
@@ -187,25 +252,46 @@ Figure 5. Output noise density at Vx = Vy = 0, calibration idle: 2.16 µV/√Hz 
 
 ### 7.1 Sequence
 
-The logic runs from CLK at 10 MHz. With EN low every flop is reset and the analog blocks
-are off (PD = 1), the squarer gates pulled to VSSA. When EN rises, the sequence below
-runs; the output is valid once RDY is high.
+The logic runs from CLK at 10 MHz. Its reset is EN low or PORB low, asynchronous: every
+flop is reset and the analog blocks are off (PD = 1), the squarer gates pulled to VSSA.
+Once EN and PORB are both high, the sequence below runs; the output is valid once RDY is
+high.
 
 | phase | clocks | PD | ISO | what happens |
 |---|---|---|---|---|
-| reset | while EN = 0 | 1 | 1 | bias, divider and mirror off; gates at VSSA |
+| reset | while EN = 0 or PORB = 0 | 1 | 1 | bias, divider and mirror off; gates at VSSA |
 | sync | 2 | 1 | 1 | EN through a two-flop synchroniser |
 | wake | 20 | 0 | 1 | bias, VREF and the output stage settle |
 | search | 7 × 10 | 0 | 1 | one trial bit a step, MSB first; STROBE on the 10th clock; the bit is kept iff CMP = 1 |
-| release | — | 0 | 0 | gates reconnected to the pins; RDY = 1 iff the code is inside 1…126 |
+| check | 2 × 10 | 0 | 1 | the found code c checked: a strobe at c − 1 must give CMP = 1, then one at c + 2 must give CMP = 0 |
+| release | — | 0 | 0 | gates reconnected to the pins at the last code; RDY = 1 only on a checked code |
 
-During the search each squarer gate is isolated from its pin and held at the inputs' own
-common mode GCM, so the trim nulls the offset at the operating point of Vx = Vy = 0.
+During the search and the check each squarer gate is isolated from its pin and held at
+the inputs' own common mode GCM, so the trim nulls the offset at the operating point of
+Vx = Vy = 0.
+
+The check leaves a guard band of one code about the null, because a strobe next to the
+null would fail on the comparator's noise alone. A code outside 1…125 fails the check. A
+failed check starts a new search from the MSB, three searches at most; after the third
+failure the gates are released at the last code and RDY stays low. On the normal path
+RDY rises 113 clocks after EN, 11.25 µs at tt (rdy_us 11.253, `signoff sim
+signoff/brisqm.toml cal --corner tt` at commit 37bdd4c).
 
 ### 7.2 Calibration over mismatch
 
-`make cal-mc` (a clean clone of commit 4c3d7a9, `doc/records/cal_mc.md`) ran one whole-macro calibration
-transient for each of the offset bench's 20 seeds at tt, ss_cold and ff_hot: RDY was high
+The trim DAC's units are each two pfet_01v8 0.5/20 in series, fed from a 256-unit diode
+at 13.3 µA (before commit 26de820, single units from a 64-unit diode at 3.33 µA). The
+longer units narrow the spread of the largest step, and the larger diode current keeps
+the wake-up short against the doubled gate load. On its own (`signoff sim
+signoff/dac.toml dac` at commit 26de820) the DAC meets dac_dnl (≤ 0.5 LSB over 20
+samples at tt, ss_cold and ff_hot) at 0.159 LSB worst. At tt (`signoff sim
+signoff/records.toml dac_tb --corner tt`, same commit) its current at code 64 is within
+0.5 LSB of its final value 2.60 µs after wake-up (2.10 µs before), and it draws 19.8 µA,
+10 µA more than before.
+
+`make cal-mc` (a clean clone of commit 4c3d7a9, `doc/records/cal_mc.md`) ran one
+whole-macro calibration transient for each of the offset bench's 20 seeds at tt, ss_cold
+and ff_hot, before the DAC change above and before the check phase: RDY was high
 in all 60; the final code equalled the nulling code in 38 and was one step off in 22;
 the output after release lay between −1.16 and +2.07 mV. The trim range is ±64 steps of
 about 1.8 mV at tt (the largest step 2.57 mV over the seeds); the offset before
@@ -213,10 +299,52 @@ calibration is in section 5 (`offset_before_cal`).
 
 ### 7.3 Power-down
 
-EN = 0 is a level: it forces PD and ISO high and STROBE, TRIM and RDY low at once, with
-or without a clock. The bias mirror tree, the VREF divider, the core's mirror and the
-output stage are gated off, and the squarer gates go to VSSA; the pins stay loaded by the
-averagers. The power-down current is in section 5 (`pd_current`, worst at ff_hot).
+EN = 0 is a level, and so is PORB = 0: either forces PD and ISO high and STROBE, TRIM
+and RDY low at once, with or without a clock. The bias mirror tree, the VREF divider, the
+core's mirror and the output stage are gated off, and the squarer gates go to VSSA; the
+pins stay loaded by the averagers. The power-down current is in section 5 (`pd_current`,
+worst at ff_hot). It now includes the supply monitor, which stays on and draws about
+0.18 µA at ff_hot (section 7.4); the figure of section 5 is from commit 1fe3bc3, before
+the monitor was added.
+
+### 7.4 Supply monitor
+
+brisqm_por is always on (not gated by EN) and supplied from VDDA. PORB is low while VDDA
+or VDDD is under its rising threshold (with hysteresis), and for a timer's delay after both
+are above it. VDDA's threshold comes from device thresholds (a pfet and an nfet diode in
+series, about 1.29 V at tt, 1.56 V at ss_cold and 1.18 V at ff_hot in DC), so the delay
+carries the guarantee: over VDDA ramps from 0 V to the corner's supply in 1, 20 and 200 µs, PORB
+rises only with VDDA at 1.58 V or more, and it always rises. With a slower ramp, EN
+should be raised once VDDA is in range (1.62 V or more).
+
+The analog blocks take PDA = PD ∨ ¬PORB, formed on VDDA, so a VDDD that is off keeps them
+off. A brown-out powers the macro down, and a recovered supply recalibrates.
+
+The monitor alone gave the figures below (bench `por`, `signoff sim signoff/por.toml por
+--corner tt,ss_cold,ff_hot` at commit 617a2a2, schematic). The lowest VDDA at release over
+the three ramps is the row por_release (≥ 1.58 V).
+
+| corner | lowest VDDA at release | PORB rise, 1 µs ramp | 20 µs ramp | 200 µs ramp | monitor current from VDDA |
+|---|---|---|---|---|---|
+| tt | 1.719 V | 43.5 µs | 58.0 µs | 191.0 µs | 0.142 µA |
+| ss_cold | 1.620 V | 61.0 µs | 76.1 µs | 234.8 µs | 0.104 µA |
+| ff_hot | 1.668 V | 34.3 µs | 48.3 µs | 168.5 µs | 0.177 µA |
+
+PORB rise times are counted from t = 0, the start of the ramp.
+
+The whole macro was powered up with EN high from t = 0 (bench `powerup`, `signoff sim
+signoff/brisqm.toml powerup --corner C` at commit 617a2a2). In run A, VDDA and VDDD rise
+together in 5 µs; in run B, VDDA rises in 5 µs and VDDD from 10 to 15 µs. RDY rose
+11.2 to 11.3 µs after PORB in every case, and the table gives the rest. The rows
+powerup_code (≤ 1 LSB) and powerup_ready are met at every corner, and powerup_vddd_off
+(≤ 1 µA, ff_hot) at 0.350 µA.
+
+| corner | PORB rise | final code / nulling code | VDDA current, VDDD at 0 V, EN high |
+|---|---|---|---|
+| tt | 46.5 µs | 64 / 64 | 0.143 µA |
+| ss_cold | 64.2 µs (A), 65.4 µs (B) | 65 / 66 | 0.104 µA |
+| ss_hot | 84.8 µs (A), 86.0 µs (B) | 65 / 65 | 0.078 µA |
+| ff_hot | 37.1 µs | 64 / 64 | 0.350 µA |
 
 ## 8. Behavioural model
 
@@ -226,18 +354,41 @@ extracted, the other blocks schematic). Its equations:
 
     vx = V(XP, XN),  vy = V(YP, YN)
     vi = k·(vx + ox)·(vy + oy) + k·c3·vx·vy·(vx² + vy²) + vos
-    V(p) + τ·dV(p)/dt = vi,  τ = 1/(2π·fp)          output pole
+    V(p) = vi·(1 − s·tz) / (1 + s/(q·ωn) + s²/ωn²),  ωn = 2π·fn      output section
     I(VO → VREF) = (V(VO, VREF) − V(p)) / rout      output resistance
     I(XP → XN) = vx / rin,  I(YP → YN) = vy / rin   input loading
 
+The output section is second order with a zero, fitted to the transistors' complex
+response from Vx to VO between 100 kHz and 10 MHz; the zero takes up the excess delay of
+the poles above that band. At tt it has tz = 5.75 ns, fn = 8.42 MHz and q = 0.529
+(`signoff sim signoff/brisqm.toml model --corner tt` at commit 2c9065c).
+
 `make model` runs bench `model` at the four corners: the transistors on a grid of 21 Vx
-points at five Vy steps over ±250 mV, the pole from `ac`, rin and rout from operating
-points; a least-squares fit gives k, ox, oy, c3 and vos; the compiled model then runs on
-the same grid. It leaves `build/model/brisqm.osdi` and `build/model/brisqm_CORNER.mod`;
-a deck loads them with `pre_osdi build/model/brisqm.osdi` and instantiates
+points at five Vy steps over ±250 mV, their complex response for the output section, rin
+and rout from operating points; a least-squares fit gives k, ox, oy, c3 and vos. The
+compiled model and the transistors then run the same 100 kHz doubler as `make tt` at the
+bench's corner, and model_k_error compares the k of the two doublers' 2f terms. `make
+model` leaves `build/model/brisqm.osdi` and `build/model/brisqm_CORNER.mod`; a deck loads
+them with `pre_osdi build/model/brisqm.osdi` and instantiates
 `Nmul xp xn yp yn vo vref brisqm_CORNER`.
 
-The parameters below are from `make model` on a clean clone of commit 4c3d7a9. k_tran
+The model's rows, from `signoff sim signoff/brisqm.toml model --corner C` at commit
+4a6464e, are given below. The phase error is the model's phase against the transistors'
+from Vx to VO at Vy = 250 mV and code 64, and model_phase is the project's row on it
+(|phase error at 1 MHz| ≤ 2°).
+
+| corner | model_k_error | phase error at 1 MHz | phase error at 3 MHz |
+|---|---|---|---|
+| tt | 0.0050 % | −0.0009° | −0.177° |
+| ss_cold | 0.0159 % | −0.101° | −0.002° |
+| ss_hot | 0.0147 % | −0.111° | −0.191° |
+| ff_hot | 0.0016 % | +0.056° | −0.192° |
+
+The planted fault model_pole_low of `signoff/brisqm.toml` (the section's fn ten times
+low) fails model_k_error at 13.72 %, with a phase error of −87.5°.
+
+The parameters below are from `make model` on a clean clone of commit 4c3d7a9, when the
+output section was a single pole; fp is that run's pole, taken from bench `ac`. k_tran
 and k_model are the k of the same five-term fit of the transistors' and the model's
 outputs on the grid (the column k is the model's parameter, fitted to the output behind rout);
 the model error is the largest difference of the two outputs over the grid.
@@ -254,24 +405,33 @@ mismatch seed's ox and oy from the transistors (the feedthrough of Vx at Vy = 0 
 trimmed code, and the Vy slope at Vx = 0) and runs the model with them, calibrated, at
 Vx = 250 mV and 100 kHz, Vy = 0: the stretch row `vx_feedthrough` in section 5.
 
-`make mix-long` (`doc/records/mix_long.md`) runs the fitted model through 20 ms records of
-Vx = 250 mV at 10 kHz and at 25 kHz times Vy = 250 mV at 1 kHz at each corner: the sum and
-difference tones lie within 0.15 dB of k·Ax·Ay/2 (the cubic term), the largest other
-spur is at most −51.2 dBc (the third-order product at ss_hot), no record misses.
+`make mix-long` (`doc/records/mix_long.md`, commit df99ac8, with the second-order output
+section) runs the fitted model through 20 ms records of Vx = 250 mV at 10 kHz and at
+25 kHz times Vy = 250 mV at 1 kHz at each corner: the sum and difference tones lie within
+0.15 dB of k·Ax·Ay/2 (the cubic term), the largest other spur is at most −51.3 dBc (the
+third-order product at ss_hot), no record misses.
 
 ![Figure 7. Output spectrum of the model, tt, 10 kHz × 1 kHz](records/mix_long_spectrum.png)
 
 Figure 7. Output spectrum of the tt model, Vx at 10 kHz times Vy at 1 kHz (`make
-mix-long`, commit 4c3d7a9): the sum and difference tones at 11 and 9 kHz, and the
+mix-long`, commit df99ac8): the sum and difference tones at 11 and 9 kHz, and the
 cubic term's products at 7, 13, 29 and 31 kHz, near −56 dBc.
 
 ## 9. Calibration logic
 
-`rtl/brisqm_ctrl.sv` (SystemVerilog) holds the sequencer and the search. Its Icarus bench
-(`rtl/tb/brisqm_ctrl_tb.sv`, row `logic_bench`) closes the loop around a plant that
-stands in for the analog path and checks every final code against the ideal search, RDY,
-the reset state with no clock (every output defined, no unknown) and EN falling in each
-phase.
+`rtl/brisqm_ctrl.sv` (SystemVerilog) holds the sequencer, the search and the check. Its
+Icarus bench (`rtl/tb/brisqm_ctrl_tb.sv`, row `logic_bench`) closes the loop around a
+plant that stands in for the analog path and checks every final code against the ideal
+search, RDY, the reset state with no clock (every output defined, no unknown), and EN
+and PORB falling in each phase. The plant's comparator gives an unknown CMP from
+STROBE's rise until its decision time, so a search that reads CMP early fails.
+
+`make logic-bench` at commit 37bdd4c passed all 128 directed cases. Its seeded noisy
+cases (1000 wake-ups, nulls spread over one step, 0.3 LSB rms of decision noise, seeds
+1000 to 1999) gave no repeated search and no lock-out (RDY low). Copies of the bench at
+0.6 and 1.0 LSB rms, not kept, gave 86 and 327 repeats and 1 and 18 lock-outs. The
+planted slip cmp_read_early (CMP read one clock early) fails the bench, in 48 of 129
+cases.
 
 `make logic` runs that bench and the stock OpenROAD flow on sky130_fd_sc_hd
 (`flow/config.mk`, constraint `flow/constraint.sdc` for the 10 MHz clock, driver
@@ -289,13 +449,17 @@ below; bench `flow` in the run of section 5 gave the same worst slacks.
 with no routing DRC or antenna violations, in a 70 × 70 µm block. The tightest hold path
 is the EN synchroniser's flop-to-flop path at the fast library.
 
+PORB is constrained as EN is, an asynchronous level with a false path. With the check and
+PORB in the logic, `tclsh flow/flow.tcl` at commit 576a4ae gave a worst setup slack of
+6.48 ns and a worst hold slack of 0.109 ns, with no violations.
+
 ## 10. Layout
 
 The multiplier core is drawn by `layout/brisqm_core.tcl` (Magic, the kit's device
 generators, every wire drawn by the script) and checked by `signoff/core.toml`: Magic and
 KLayout DRC, netgen LVS against the xschem netlist, and extraction. Its area is 33,460 µm².
 Every bench of the macro simulates the core's extraction (capacitance) with the other
-four blocks' schematics. The matched groups are placed as follows.
+five blocks' schematics. The matched groups are placed as follows.
 
 | group | placement |
 |---|---|
@@ -316,6 +480,12 @@ squarer array with its dummy rows and tap ring below them, the control logic at 
 left, and the mirror, OTA, cascodes and VCAS generator on the right with the Miller
 capacitor above.
 
+The other leaves (TIA, DAC, comparator, bias and supply monitor) are still schematics.
+Each has its own configuration, `signoff/CELL.toml`, with its row on the schematic
+(section 5.3), and waits for its layout. `signoff/macro.toml` holds the analog macro
+brisqm_analog as one schematic of its leaves; its row macro_nonlinearity is not built
+yet.
+
 ## 11. Not met
 
 One row of the specification is not met; it is a stretch row, which gates nothing.
@@ -331,7 +501,12 @@ fall only as 1/√β. The attempts gave 312 µV (squarers at four times the area
 specification's values); none was kept. The row stays in `signoff/pending` with its
 figure.
 
+The five leaves' rows (section 5.3) are met on their schematics but stand in
+`signoff/pending` until the leaves are drawn, because signoff fails a row on a cell with
+no layout. The assembled macro's row macro_nonlinearity is not built.
+
 Limits of the benches, stated: every macro row runs on the drawn core's extraction with
-the other four blocks' schematics (signoff names such a row "schematic"); the input
-common mode is characterised at 0.9 V and VDDA/2 only (section 3); the model is fitted
-without mismatch, and the mismatch enters it only through bench `feedthrough`.
+the other blocks' schematics (signoff names such a row "schematic"); the input common
+mode is characterised at 0.8, 0.9 and 1.0 V and at VDDA/2 (sections 3 and 3.1); the
+model is fitted without mismatch, and the mismatch enters it only through bench
+`feedthrough`.
