@@ -3,10 +3,13 @@
 brisqm is a SKY130 hard macro: a four-quadrant quarter-square voltage multiplier,
 Vo = Vx·Vy / 0.25 V (k = 4 /V at typical), for ±250 mV differential inputs at the
 specification's 0.9 V common mode, on a 1.8 V supply (1.62 to 1.98 V, −40 to 85 °C). It
-calibrates its output offset with a 7-bit trim at every wake-up and has a power-down. It
+calibrates its output offset with a 7-bit trim at every wake-up, checks the code before
+it sets RDY, and has a power-down. A supply monitor on VDDA, watching VDDA and VDDD,
+holds the logic in reset and the analog blocks off until both supplies are good. It
 serves synchronous demodulation, mixing, frequency doubling and phase detection. The
-multiplier core is drawn (Magic) and extracted; the other blocks are schematics. The
-datasheet is [doc/datasheet.md](doc/datasheet.md).
+multiplier core is drawn (Magic) and extracted. The other leaves (TIA, DAC, comparator,
+bias and supply monitor) are still schematics, each with its own sign-off configuration
+and row, pending their layouts. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ```
  XP XN YP YN ──► averagers ──► gate switches ──► squarers ──► cascodes ──► regulated ──SUM──► [tia] ──► VO
@@ -17,13 +20,17 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
                 └──────────────────── [core], drawn ─────────────────────────────┘               │  on VREF     ▼
                                             [dac] 7-bit, ±3.33 µA into SUM ──────────────────────┘          [ctrl] SAR
  IREF 20 µA ──► [bias] gated mirror tree, 4 × 10 µA; gated mid-rail divider ──► VREF
- EN, CLK 10 MHz ──► [ctrl] ──► PD, ISO, STROBE, TRIM[6:0], RDY
+ VDDA, VDDD, PD ──► [por] supply monitor on VDDA, always on ──► PORB to [ctrl]
+                    thresholds with hysteresis, then a timer ──► PDA = PD ∨ ¬PORB (on VDDA) to every analog PD pin
+ EN, CLK 10 MHz, PORB ──► [ctrl] reset = ¬EN ∨ ¬PORB ──► buffers on VDDD ──► PD, ISO, STROBE, TRIM[6:0], RDY
 ```
 
 Sign chain: the (Vx−Vy)/4 squarer pair feeds the mirror's diode side, so the core sinks
 β·Vx·Vy/4 from SUM; the inverting transimpedance stage gives V(VO) − V(VREF) = +k·Vx·Vy
 with k = RF·β/4. DAC codes above 64 source current into SUM, so VO falls as the code rises;
-the comparator's + input is VO, and the search keeps a trial bit iff CMP = 1.
+the comparator's + input is VO, and the search keeps a trial bit iff CMP = 1. The logic's
+outputs reach the analog blocks through buffers on VDDD, and the analog blocks take PDA,
+formed on VDDA, so a missing VDDD keeps them off.
 
 ## 1. Results
 
@@ -81,6 +88,28 @@ The drawn core alone (`signoff/core.toml`: DRC, LVS, extraction and one row):
 From `signoff run signoff/core.toml` (a sign-off step of `make check`) at commit 1fe3bc3; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results core end -->
 
+Each leaf alone (`signoff/tia.toml`, `dac.toml`, `comp.toml`, `bias.toml`, `por.toml`,
+one row each, on the schematic until the leaf is drawn) and the assembled analog macro
+(`signoff/macro.toml`, row macro_nonlinearity, not built yet):
+
+<!-- results tia begin -->
+<!-- results tia end -->
+
+<!-- results dac begin -->
+<!-- results dac end -->
+
+<!-- results comp begin -->
+<!-- results comp end -->
+
+<!-- results bias begin -->
+<!-- results bias end -->
+
+<!-- results por begin -->
+<!-- results por end -->
+
+<!-- results macro begin -->
+<!-- results macro end -->
+
 The tables come from `.ci/run` (that is `make check`) on a clean clone at commit 1fe3bc3
 with an empty HOME: brisqm SIGNOFF PASS (spec 22 of 22, faults 7 of 7), core SIGNOFF PASS,
 closing line "123 passed, 0 failed", 17 minutes 36 seconds. Each table was written by
@@ -112,10 +141,11 @@ make check    # netlists, layout, the measurements' tests, the logic's bench, si
 - ngspice 45 with d_cosim and Icarus Verilog's `ivlng` bridge, Icarus Verilog 13, xschem,
   Magic, netgen, KLayout, Tcl 8.6, and the sky130A kit under `$PDK_ROOT`.
 
-Other targets: `make corners` (the doubler at every corner and the offset bench over its
-seeds), `make layout`, `make pex` (DRC, LVS, extraction and the extracted core's bench: all of
+Other targets: `make netlist` (the leaves' netlists and the assembled analog macro's),
+`make corners` (the doubler at every corner and the offset bench over its seeds),
+`make layout`, `make pex` (DRC, LVS, extraction and the extracted core's bench: all of
 `signoff/core.toml`),
-`make layout-png`, `make test`, `make logic-bench`, `make netlist`, and the records outside
+`make layout-png`, `make test`, `make logic-bench`, and the records outside
 CI: `make cal-mc`, `make crossings`, `make ideal-switch`, `make curves` (the typical curves
 under `doc/curves/`), `make mix-long` (the model's mixing records; needs `make model`), with
 pages under `doc/records/`. `make model` fits the Verilog-A model `model/brisqm.va` at the
@@ -125,19 +155,24 @@ OpenROAD flow.
 
 ## 3. Pins and characteristics
 
-The pins, operating conditions, per-corner characteristics, typical curves, calibration,
-the model, the logic's flow and the layout are in the datasheet,
+The pins, input common mode, operating conditions, per-corner characteristics, typical
+curves, calibration, the supply monitor, the model, the logic's flow and the layout are in
+the datasheet,
 [doc/datasheet.md](doc/datasheet.md).
 
 ## 4. Files
 
-`xschem/` leaf cells (core, tia, dac, comp, bias) · `netlist/` upper levels
+`xschem/` leaf cells (core, tia, dac, comp, bias, por) · `netlist/` upper levels
 (`brisqm_analog.spice`, `brisqm.spice`) · `layout/` the core's Magic script and its
 picture's generator · `rtl/` calibration logic and its bench · `flow/` the logic's
 OpenROAD flow (configuration, constraints, driver script) · `model/` the Verilog-A model ·
-`benches/` sign-off decks and their input drivers (`inputs.spice`), `benches/cells/` one
-deck per leaf cell · `scripts/` measurements (Tcl), post scripts, command benches and
-record writers · `tests/` their tests and planted faults · `signoff/` configurations
-(`brisqm.toml`, `core.toml`, `records.toml`), locked limits and the pending list · `doc/`
-the datasheet, review table (`design_review.rst`), design notes, records, attempts, the
-typical curves (`doc/curves/`, with their gnuplot scripts) and the layout picture.
+`benches/` sign-off decks and their input drivers (`inputs.spice`), with the supply
+monitor's `por.sp` and the power-up decks `powerup_*.sp` · `benches/cells/` each leaf's
+row deck (`tia.sp`, `dac.sp`, `comp.sp`, `bias.sp`) beside its `_tb` deck · `scripts/`
+measurements (Tcl), post scripts, command benches and record writers · `tests/` their
+tests and planted faults · `signoff/` configurations (`brisqm.toml`, `core.toml`,
+`tia.toml`, `dac.toml`, `comp.toml`, `bias.toml`, `por.toml`, `macro.toml`,
+`records.toml`), the locked `*.limits.toml` and the pending list; `make check` runs every
+configuration here that has a locked limits file · `doc/` the datasheet, review table
+(`design_review.rst`), design notes, records, attempts, the typical curves
+(`doc/curves/`, with their gnuplot scripts) and the layout picture.
