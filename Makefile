@@ -65,8 +65,9 @@ corners: netlist logic-sim layout
 # ---------------------------------------------------------------- tests and sign-off
 # make test: the measurements' own tests (synthetic products, bad waveforms).
 # make check: netlists, the layout, the Tcl tests, the Icarus bench, then the whole sign-off
-# of every configuration, then the pending list; the last line counts the tests. Fails on
-# a failed test or on SIGNOFF FAIL or ERROR; SIGNOFF OPEN (all that fails is pending) passes.
+# of every configuration (run side by side, each into its own file), then the pending list;
+# the last line counts the tests. Fails on a failed test or on SIGNOFF FAIL or ERROR;
+# SIGNOFF OPEN (all that fails is pending) passes.
 .PHONY: test check
 test:
 	@mkdir -p build/tests
@@ -77,9 +78,11 @@ check: netlist logic-sim layout
 	-tclsh tests/test_measure.tcl >build/check/test.txt 2>&1; cat build/check/test.txt
 	-$(MAKE) --no-print-directory logic-bench >build/check/logic.txt 2>&1; cat build/check/logic.txt
 	@for c in $(CONFIGS); do \
-	    test -f $$c || { echo "check: no configuration $$c for its locked limits" >build/check/$$(basename $$c .toml).txt; continue; }; \
-	    $(SIGNOFF) run $$c 2>&1 | tee build/check/$$(basename $$c .toml).txt; \
-	done
+	    n=build/check/$$(basename $$c .toml).txt; \
+	    if test -f $$c; then $(SIGNOFF) run $$c >$$n 2>&1 & \
+	    else echo "check: no configuration $$c for its locked limits" >$$n; fi; \
+	done; wait
+	@for c in $(CONFIGS); do cat build/check/$$(basename $$c .toml).txt; done
 	@echo "---- signoff/pending"; cat signoff/pending
 	tclsh scripts/check_summary.tcl build/check/test.txt build/check/logic.txt \
 	    $(CONFIGS:signoff/%.toml=build/check/%.txt)

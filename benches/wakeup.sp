@@ -32,7 +32,7 @@ set num_threads=1
 * operating point with the supplies held: the monitor's timer empty, PORB high; where
 * Newton, gmin and source stepping miss it, a transient op of up to 300 us finds it
 * (design notes, the supply monitor)
-optran 1 1 1 100n 300u 0
+optran 1 1 1 1u 300u 0
 tran 5n 25u 0 10n
 if v(xdut.porb)[0] lt v(vddd)[0] / 2
   echo "wakeup: ERROR PORB low at the operating point"

@@ -1,14 +1,13 @@
 #------------------------------------------------------------------------------
 # powerup.tcl               bench powerup: calibration from a supply ramp
 #------------------------------------------------------------------------------
-# four ngspice runs, two at a time: d_cosim starts Icarus once a run
+# four ngspice runs side by side
 source [file join [file dirname [info script]] decks.tcl]
 
 measure::post_main {
     set root [pwd]
     set dir [measure::env SIGNOFF_DIR]
-    set figs [decks::run {powerup_a powerup_b} $root $dir]
-    set figs [dict merge $figs [decks::run {powerup_off cal_ref} $root $dir]]
+    set figs [decks::run {powerup_a powerup_b powerup_off cal_ref} $root $dir]
     set null [decks::need [dict get $figs cal_ref] code_null cal_ref]
     measure::figure code_null $null
 

@@ -69,15 +69,15 @@ C {devices/lab_pin.sym} 1520 -700 0 1 {name=l24 lab=VSSA}
 T {MSX: closes the diode
 (X0 to PG) when PD = 0;
 nfet: PG is 0.4-0.7 V} 1460 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -700 0 0 {name=MD[255:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -700 0 0 {name=MD L=20 W=0.5 nf=1 mult=256 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -670 0 1 {name=l25 lab=X0}
 C {devices/lab_pin.sym} 1780 -700 0 0 {name=l26 lab=PG}
-C {devices/lab_pin.sym} 1820 -730 0 1 {name=l27 lab=DT[255:0]}
+C {devices/lab_pin.sym} 1820 -730 0 1 {name=l27 lab=DT}
 C {devices/lab_pin.sym} 1820 -700 0 1 {name=l28 lab=VDDA}
-T {MD: diode of 256 units (the same
-0.5/20 stack as MU, 52 nA each);
+T {MD over MDT: diode of 256 units (the same
+0.5/20 stack as MU, 52 nA each), as mult=256;
 256: PG settles by the first strobe} 1760 -640 0 0 0.2 0.2 {}
-T {Unit sources: two pfet_01v8 0.5/20 in series at 52 nA (MUi below, MUiT above), one pair per unit (bit i = 2^i pairs): a single 0.5/20 sits near weak inversion, where a wider device gains as much gm/I as it loses sigma(Vth), so the 63 -> 64 step reached 0.53 LSB (20 seeds x 3, dac_dnl); the 0.5/40 stack runs in stronger inversion and gives 0.21 LSB worst; L = 20 um is the model's longest bin; saturated for drains up to 1.3 V at ss, -40 C, 1.62 V} 0 -520 0 0 0.25 0.25 {}
+T {Unit sources: two pfet_01v8 0.5/20 in series at 52 nA (MUi below, MUiT above), one pair per unit (bit i = 2^i pairs): a single 0.5/20 sits near weak inversion, where a wider device gains as much gm/I as it loses sigma(Vth), so the 63 -> 64 step reached 0.53 LSB (20 seeds x 3, dac_dnl); the 0.5/40 stack runs in stronger inversion and gives 0.16 LSB worst; L = 20 um is the model's longest bin; saturated for drains up to 1.3 V at ss, -40 C, 1.62 V} 0 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MU0 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l29 lab=B0}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l30 lab=PG}
@@ -477,8 +477,8 @@ C {devices/capa.sym} 2000 2100 0 0 {name=CWPDB m=1 value=8f lvs_ignore=open}
 C {devices/lab_pin.sym} 2000 2070 0 1 {name=lw22a lab=PDB}
 C {devices/lab_pin.sym} 2000 2130 0 1 {name=lw22b lab=VSSA}
 T {CWPDB: MSX, MSD gates across the block, about 80 um} 2020 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -820 0 0 {name=MDT[255:0] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -790 0 1 {name=l900 lab=DT[255:0]}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -820 0 0 {name=MDT L=20 W=0.5 nf=1 mult=256 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -790 0 1 {name=l900 lab=DT}
 C {devices/lab_pin.sym} 1780 -820 0 0 {name=l901 lab=PG}
 C {devices/lab_pin.sym} 1820 -850 0 1 {name=l902 lab=VDDA}
 C {devices/lab_pin.sym} 1820 -820 0 1 {name=l903 lab=VDDA}

@@ -213,6 +213,12 @@ attempts; the first three ran on working copies before 26de820, not kept.
   abstol 1e-13 and chgtol 1e-16 (at 1e-14 the transient stopped at the wake edge).
   A calibration at ss_cold on a working copy gave a code error of 1 LSB, as before the
   change, and `vo_code64` 3.00 mV against the reference's 3.23 mV.
+- Symptom: `.ci/run` grew from about 18 to over 60 minutes with the supply monitor and this
+  DAC. Cause, in part: the diode was 512 instances, in every transient of the macro.
+  Fix: MD and MDT are one instance each with mult = 256; the kit's mismatch model divides
+  σVth by √(L·W·mult), so the diode keeps the statistics of 256 units, and the units
+  stay separate instances. Run: `signoff sim signoff/records.toml dac_tb --corner tt`:
+  19.806 µA, wake 2.596 µs, the same as before.
 
 ## 6. brisqm_comp
 
@@ -429,7 +435,10 @@ the logic's outputs reach the analog blocks through two inverters on VDDD.
   `doubler`, `supply`, `wakeup`) set the transient op to 300 µs, longer than the
   monitor's delay at any corner, and stop with an error if PORB is low at t = 0. Run: a
   copy of the ff_hot `supply` run with the longer transient op: RDY at 11.25 µs, 1.080 mW,
-  0.360 µA in power-down (monitor included); then `signoff sim signoff/brisqm.toml cal`.
+  0.360 µA in power-down (monitor included); then `signoff sim signoff/brisqm.toml cal
+  --corner ss_cold,ss_hot,ff_hot` at 617a2a2: codes 65 for a null at 66, 65 for 65 and 64
+  for 64, RDY high at 11.253 µs in each; `supply --corner ff_hot`: the same 0.360 µA and
+  1.080 mW; `wakeup --corner ss_cold`: 11.41 µs.
 - The monitor's delay is long: 34 to 61 µs after a 1 µs ramp and 37 to 86 µs after the
   5 µs ramps of `powerup`. It is set by the 200 µs ramp, on which the threshold (1.18 V
   at ff_hot) is crossed 40 µs before VDDA reaches 1.58 V. A wake-up from EN never waits
