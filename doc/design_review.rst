@@ -15,6 +15,11 @@ result. Runs are named once here and by letter below.
   flow and their benches: brisqm SIGNOFF PASS (spec 22 of 22, faults 7 of 7), core
   SIGNOFF PASS, closing line 123 passed, 0 failed, 17 minutes 36 seconds. Every figure
   of run B's rows is the same, line for line, in its ``spec/values.csv``.
+- **Run D**: ``.ci/run`` on a clean clone at commit 6dca7fd, with the supply monitor, the
+  checked code, the model's second-order section, the revised core and every leaf's own
+  configuration: brisqm SIGNOFF PASS (spec 26 of 26, faults 9 of 9), core SIGNOFF PASS
+  (faults 2 of 2), tia, dac, comp, bias, por and macro SIGNOFF OPEN (each only on its
+  pending row), closing line 185 passed, 0 failed, 32 minutes 40 seconds.
 - **Run M**: ``make model`` and ``signoff sim signoff/brisqm.toml feedthrough --corner C
   --samples 20`` (C = tt, ss_cold, ff_hot) at commit 04a8658.
 - **Records**: ``make crossings`` and ``make ideal-switch`` at commit 476927c, written to
@@ -219,19 +224,19 @@ macro, the power-up bench, the leaves' rows) and 95959e3 (bench ``kcm``).
      - result
    * - H1 a search during a supply ramp ends with RDY high and a wrong code
      - Supply monitor ``brisqm_por``: PORB low until VDDA and VDDD are above their thresholds and its delay has passed; the logic's reset is ¬EN ∨ ¬PORB; RDY only on a checked code (F1). Bench ``powerup`` with EN high from t = 0, VDDA and VDDD ramped together in 5 µs, and VDDD 10 µs after VDDA; project rows ``powerup_code`` (≤ 1 LSB from the nulling code) and ``powerup_ready``, every corner.
-     - ``signoff sim signoff/brisqm.toml powerup --corner C`` at 617a2a2: final code against null 64/64 tt, 65/66 ss_cold, 65/65 ss_hot, 64/64 ff_hot in both power-ups; RDY high in all eight, 11.2 to 11.3 µs after PORB; PORB at 37 µs (ff_hot) to 86 µs (ss_hot).
+     - ``signoff sim signoff/brisqm.toml powerup --corner C`` at 617a2a2: final code against null 64/64 tt, 65/66 ss_cold, 65/65 ss_hot, 64/64 ff_hot in both power-ups; RDY high in all eight, 11.2 to 11.3 µs after PORB; PORB at 37 µs (ff_hot) to 86 µs (ss_hot). Run D: the same figures; powerup_code 1 LSB at ss_cold, 0 elsewhere.
    * - H2 no reset without an EN edge
      - As H1: both power-ups hold EN high from t = 0. The logic bench's reset test (no unknown output) covers PORB as well as EN.
      - As H1. ``make logic-bench`` at 37bdd4c: 128 directed cases pass, reset cases included.
    * - H3 ``model_k_error`` could not fail
      - The row compares the model's doubler with the transistors' (the same 100 kHz stimulus as ``make tt``, k from each one's 2f term) at the bench's corner. Planted slip ``model_pole_low`` (the output section's fn ten times low).
-     - ``signoff sim signoff/brisqm.toml model --corner C`` at 2c9065c: 0.0050 % tt, 0.0159 % ss_cold, 0.0147 % ss_hot, 0.0016 % ff_hot; the slip gives 13.72 % (phase −87.5°) and fails the row (576a4ae).
+     - ``signoff sim signoff/brisqm.toml model --corner C`` at 2c9065c: 0.0050 % tt, 0.0159 % ss_cold, 0.0147 % ss_hot, 0.0016 % ff_hot; the slip gives 13.72 % (phase −87.5°) and fails the row (576a4ae). Run D: 0.0076, 0.0169, 0.0183, 0.0010 %; the slip caught by model_k_error, 23.8 % at ss_hot.
    * - H4 the model's phase is wrong above 1 MHz
      - Output section of second order with a zero, fitted to the transistors' complex response from 100 kHz to 10 MHz; project row ``model_phase`` (≤ 2° at 1 MHz, every corner), the 3 MHz figure printed.
-     - Same runs: −0.0009°, −0.101°, −0.111°, +0.056° at 1 MHz and −0.177°, −0.002°, −0.191°, −0.192° at 3 MHz (tt, ss_cold, ss_hot, ff_hot). An all-pole section left 1.63° at 1 MHz (design notes, the model's output section).
+     - Same runs: −0.0009°, −0.101°, −0.111°, +0.056° at 1 MHz and −0.177°, −0.002°, −0.191°, −0.192° at 3 MHz (tt, ss_cold, ss_hot, ff_hot). An all-pole section left 1.63° at 1 MHz (design notes, the model's output section). Run D: +0.0005°, −0.100°, −0.111°, +0.058° at 1 MHz.
    * - H5 the logic bench sees CMP valid at every instant
      - The bench's comparator gives CMP unknown from STROBE's rise until its decision time. Planted slip ``cmp_read_early`` (CMP read one clock early).
-     - ``make logic-bench`` at 37bdd4c: 128 cases pass; with the slip 48 of 129 cases fail.
+     - ``make logic-bench`` at 37bdd4c: 128 cases pass; with the slip 48 of 129 cases fail. Run D: the slip caught by logic_bench (48 cases).
    * - H9 k moves with the input common mode
      - Bench ``kcm`` (``signoff/records.toml``): k and nonlinearity at input common modes 0.8, 0.9 and 1.0 V, code 64; the datasheet prints its table.
      - ``signoff sim signoff/records.toml kcm --corner tt,ss_cold,ss_hot,ff_hot`` at 95959e3: tt 4.128, 3.970, 3.732 /V; ss_cold 7.002, 6.714, 6.244; ss_hot 3.324, 3.166, 2.951; ff_hot 2.650, 2.553, 2.413.
@@ -250,16 +255,41 @@ The findings of the revised plan's review; each with its test or run.
      - result
    * - F1 a check at the final code and the code above fails on noise
      - The check strobes at c − 1 (CMP = 1) and c + 2 (CMP = 0), a guard band of one code; three searches at most, RDY low after three failures. The logic bench's noisy comparator (1000 wake-ups, nulls spread over one step, 0.3 LSB rms, fixed seeds) counts repeats and lock-outs.
-     - ``make logic-bench`` at 37bdd4c: 0 repeats, 0 lock-outs; copies of the bench at 0.6 and 1.0 LSB rms (not kept) gave 86 and 327 repeats and 1 and 18 lock-outs. Wake-up row at 11.41 µs at ss_cold (≤ 12 µs budget for the normal path).
+     - ``make logic-bench`` at 37bdd4c and run D: 0 repeats, 0 lock-outs; copies of the bench at 0.6 and 1.0 LSB rms (not kept) gave 86 and 327 repeats and 1 and 18 lock-outs. Wake-up row at 11.41 µs at ss_cold in run D (≤ 12 µs budget for the normal path).
    * - F2 a monitor delay that waits for VREF deadlocks
      - The monitor's delay covers the monitor alone (its timer from its own reference); VREF settles in the logic's wake phase after PORB.
      - The eight power-ups of H1 release and calibrate, RDY 11.2 to 11.3 µs after PORB.
    * - F3 slow ramps calibrated below the supply range
      - Locked row ``por_release`` on the monitor alone: the lowest VDDA at which PORB is high over ramps of 1, 20 and 200 µs, no figure if PORB never rises. The datasheet asks slower ramps to raise EN once VDDA is in range.
-     - ``signoff sim signoff/por.toml por --corner tt,ss_cold,ff_hot`` at 617a2a2: 1.719, 1.620, 1.668 V (≥ 1.58 V), PORB high at the end of every ramp.
+     - ``signoff sim signoff/por.toml por --corner tt,ss_cold,ff_hot`` at 617a2a2 and run D: 1.719, 1.620, 1.668 V (≥ 1.58 V), PORB high at the end of every ramp.
    * - F4 a monitor on VDDA alone misses the logic's supply
      - The monitor watches VDDD too; the analog blocks take PDA = PD ∨ ¬PORB formed on VDDA; the logic's outputs go through buffers on VDDD. VDDD a real node in ``powerup``, ramped in either order; project row ``powerup_vddd_off`` (VDDA current with VDDD at 0 V and EN high, ≤ 1 µA at ff_hot), and the deck fails if PORB rises or PDA falls.
-     - ``powerup`` at 617a2a2: 0.143 µA tt, 0.104 ss_cold, 0.078 ss_hot, 0.350 ff_hot; the power-up with VDDD 10 µs late ends at the null (H1).
+     - ``powerup`` at 617a2a2 and run D: 0.143 µA tt, 0.104 ss_cold, 0.078 ss_hot, 0.350 ff_hot; pd_current 0.355 µA at ff_hot with the monitor (run D); the power-up with VDDD 10 µs late ends at the null (H1).
    * - F5 block rows looser than the budget, or blind to their loads
      - Leaf configurations with their locked rows on the schematic: ``dac_dnl`` ≤ 0.5 LSB (20 samples); ``tia_alone_pm`` with VREF through a replica of the divider and the comparator's preamp pair in place, SUM loaded by the core's and the DAC's capacitance; ``comp_offset`` at VDDA/2; ``por_release`` as in F3.
-     - ``signoff sim signoff/CELL.toml CELL`` at 26de820 (tia, dac, bias) and 617a2a2 (comp, por): dac_dnl 0.159 LSB worst (ss_cold sample 13, the fourth sizing; design notes, the DAC's row); tia_alone_pm 59.3° worst (ff_hot); comp_offset 2.05 mV worst (ff_hot sample 1); bias_current 4.93 % worst (ss_cold). Each stands in ``signoff/pending`` until its leaf is drawn.
+     - Run D: dac_dnl 0.327 LSB worst (ss_cold sample 10; 0.159 LSB at 26de820 before the diode became one instance, design notes, the DAC's row); tia_alone_pm 59.3° worst (ff_hot); comp_offset 2.05 mV worst (ff_hot sample 1); bias_current 4.93 % worst (ss_cold); por_release as in F3. Each configuration ends SIGNOFF OPEN only on its row, which stands in ``signoff/pending`` until its leaf is drawn.
+
+8. Findings while building the revision
+==============================================================================
+
+Found in this revision's own runs; each with its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - finding
+     - test or run
+     - result
+   * - B1 with the monitor in the macro, the operating point misses PORB high at ss_cold, ss_hot and ff_hot
+     - The decks that hold the supplies (``cal_macro``, ``doubler``, ``supply``, ``wakeup``) give ngspice's transient op 300 µs, longer than the monitor's delay, and stop with an error if PORB is low at t = 0 (design notes, the supply monitor).
+     - ``signoff sim signoff/brisqm.toml cal`` at 617a2a2: RDY at 11.253 µs at every corner. Run D: bench notes say which operating points came from the transient op; every row met.
+   * - B2 ``.ci/run`` took over 60 minutes
+     - The DAC's 256-unit diode as one instance of mult 256 (the kit's mismatch scales with √mult); the configurations run side by side; the power-up's four decks at once.
+     - Run D: 32 minutes 40 seconds.
+   * - B3 the output's supply sensitivity at the slow corners grew to −33.5 mV/V
+     - Printed by bench ``cm`` (no row bounds it); a copy of its ss_hot deck stepped VDDA from 1.52 to 1.72 V.
+     - Open: −30.1 mV/V at ss_cold and −33.5 mV/V at ss_hot in run D (−7.6 at 1fe3bc3), −45 mV/V below 1.62 V and −11 mV/V above 1.67 V at ss_hot; cause not established (design notes, the DAC). Stated in the datasheet's pins section.
+   * - B4 the stretch row vx_feedthrough is missed
+     - Bench ``feedthrough``, 20 samples at tt, ss_cold and ff_hot.
+     - Open, in ``signoff/pending``: −35.9 dBFS at worst in run D (samples 4, 11, 13 and 20 over −40 at every corner), −40.57 at 1fe3bc3; cause not investigated. A stretch row gates nothing.

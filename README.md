@@ -39,43 +39,49 @@ Worst value of each row over its corners (and mismatch samples), and the typical
 In the macro's run every bench simulates the drawn core's extraction (capacitance only)
 with the other blocks' schematics, which signoff reports as "schematic": it names a row
 "layout" only when every block of its netlist is drawn. Rows after `core_area` are the
-project's own. Both configurations end SIGNOFF PASS; the one row not met, the stretch row
-output_noise (which gates nothing), is listed with its figure and its three recorded
-attempts in `signoff/pending`.
+project's own. brisqm and core end SIGNOFF PASS. Two stretch rows, which gate nothing,
+are not met and stand in `signoff/pending` with their figures: output_noise, after three
+recorded attempts, and vx_feedthrough. Each leaf's configuration ends SIGNOFF OPEN only on
+its row, met on the schematic and pending its layout, and `signoff/macro.toml` on its row
+not built yet.
 
 <!-- results begin -->
 | row | limit | worst | where | tt | netlist |
 |---|---|---|---|---|---|
-| offset_after_cal | ≤ 8 mV | 4.461 | ff_hot sample 19 | 4.313 | schematic |
-| cal_code_error | ≤ 1 LSB | 1 | ss_hot | 0 | schematic |
-| nonlinearity | ≤ 3 %FS | 0.4336 | ss_hot | 0.2666 | schematic |
-| bandwidth | ≥ 2 MHz | 4.36 | ss_hot | 6.04 | schematic |
-| wakeup | ≤ 20 us | 9.411 | ss_cold | 9.361 | schematic |
-| pd_current | ≤ 1 uA | 0.173 | ff_hot | — | schematic |
-| active_power | ≤ 1.8 mW | 0.9387 | tt | 0.9387 | schematic |
+| offset_after_cal | ≤ 8 mV | 4.343 | ff_hot sample 19 | 4.217 | schematic |
+| cal_code_error | ≤ 1 LSB | 1 | ss_cold | 0 | schematic |
+| nonlinearity | ≤ 3 %FS | 0.4329 | ss_hot | 0.2665 | schematic |
+| bandwidth | ≥ 2 MHz | 4.361 | ss_hot | 6.041 | schematic |
+| wakeup | ≤ 20 us | 11.41 | ss_cold | 11.36 | schematic |
+| pd_current | ≤ 1 uA | 0.3546 | ff_hot | — | schematic |
+| active_power | ≤ 1.8 mW | 0.9566 | tt | 0.9566 | schematic |
 | function_tt | 3.8 … 4.2 1/V | 3.954 | all | 3.954 | schematic |
 | function_corners | 2 … 8 1/V | 2.544 … 6.678 | all | 3.954 | schematic |
-| tia_stability | ≥ 45 deg | 61.23 | ff_hot | 73.41 | schematic |
+| tia_stability | ≥ 45 deg | 61.23 | ff_hot | 73.44 | schematic |
 | logic_bench | ≤ 0 cases | 0 | tt | 0 | configured |
-| flow_setup_slack | ≥ 0 ns | 6.527 | tt | 6.527 | configured |
+| flow_setup_slack | ≥ 0 ns | 6.483 | tt | 6.483 | configured |
 | flow_hold_slack | ≥ 0 ns | 0.109 | tt | 0.109 | configured |
 | flow_violations | ≤ 0 count | 0 | tt | 0 | configured |
-| model_k_error | ≤ 3 % | 1.582e-06 | ss_hot | 6.407e-8 | schematic |
-| vx_feedthrough | ≤ -40 (stretch) dBFS | -40.57 | ff_hot sample 1 | -41.16 | schematic |
-| output_noise | ≤ 200 (stretch) uV | 389.4 | tt | 389.4 | schematic |
+| model_k_error | ≤ 3 % | 0.0183 | ss_hot | 0.007599 | schematic |
+| vx_feedthrough | ≤ -40 (stretch) dBFS | -35.93 | ff_hot sample 11 | -36.23 | schematic |
+| output_noise | ≤ 200 (stretch) uV | 388.6 | tt | 388.6 | schematic |
 | k | reported, 1/V | 2.553 … 6.713 | all | 3.97 | schematic |
-| offset_before_cal | reported, mV | -52.9 … 42.6 | all | -38.37 … 28.72 | schematic |
-| doubler_h2 | reported, dB | -9.944 … -1.551 | all | -6.11 | schematic |
-| core_area | reported, um2 | 27995 | all | — | configured |
+| offset_before_cal | reported, mV | -53.48 … 49.31 | all | -38.64 … 33.01 | schematic |
+| doubler_h2 | reported, dB | -9.944 … -1.551 | all | -6.109 | schematic |
+| core_area | reported, um2 | 33460 | all | — | configured |
 | cm_shift | ≤ 4 mV | 1.314 | ss_cold | 0.5753 | schematic |
-| core_headroom | ≥ 50 mV | 71.18 | ss_hot | 105.5 | schematic |
-| core_headroom_low_supply | ≥ 50 mV | 60.4 | ff_hot vdd=1.62 | — | schematic |
-| mirror_stability | ≥ 45 deg | 55.88 | ff_hot | 64.35 | schematic |
-| offset_nominal | ≤ 8 mV | 2.005 | tt | 2.005 | schematic |
+| core_headroom | ≥ 50 mV | 71.28 | ss_hot | 105.6 | schematic |
+| core_headroom_low_supply | ≥ 50 mV | 60.42 | ff_hot vdd=1.62 | — | schematic |
+| mirror_stability | ≥ 45 deg | 54.81 | ff_hot | 63.39 | schematic |
+| offset_nominal | ≤ 8 mV | 2.001 | tt | 2.001 | schematic |
 | calibrated_ready | ≥ 1 flag | 1 | tt | 1 | schematic |
 | model_k_tt | 3.8 … 4.2 1/V | 4.012 | all | 4.012 | schematic |
+| model_phase | -2 … 2 deg | -0.1109 … 0.05802 | all | 0.0004818 | schematic |
+| powerup_code | ≤ 1 LSB | 1 | ss_cold | 0 | schematic |
+| powerup_ready | ≥ 1 flag | 1 | tt | 1 | schematic |
+| powerup_vddd_off | ≤ 1 uA | 0.3502 | ff_hot | — | schematic |
 
-From `signoff run signoff/brisqm.toml` (a sign-off step of `make check`) at commit 1fe3bc3; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/brisqm.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results end -->
 
 The drawn core alone (`signoff/core.toml`: DRC, LVS, extraction and one row):
@@ -83,9 +89,9 @@ The drawn core alone (`signoff/core.toml`: DRC, LVS, extraction and one row):
 <!-- results core begin -->
 | row | limit | worst | where | tt | netlist |
 |---|---|---|---|---|---|
-| core_nonlinearity | ≤ 3 %FS | 0.2731 | ss_cold | 0.265 | layout |
+| core_nonlinearity | ≤ 3 %FS | 0.2731 | ff_hot | 0.2649 | layout |
 
-From `signoff run signoff/core.toml` (a sign-off step of `make check`) at commit 1fe3bc3; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/core.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results core end -->
 
 Each leaf alone (`signoff/tia.toml`, `dac.toml`, `comp.toml`, `bias.toml`, `por.toml`,
@@ -93,35 +99,64 @@ one row each, on the schematic until the leaf is drawn) and the assembled analog
 (`signoff/macro.toml`, row macro_nonlinearity, not built yet):
 
 <!-- results tia begin -->
+| row | limit | worst | where | tt | netlist |
+|---|---|---|---|---|---|
+| tia_alone_pm | ≥ 45 deg | 59.31 | ff_hot | 71.28 | schematic |
+
+From `signoff run signoff/tia.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results tia end -->
 
 <!-- results dac begin -->
+| row | limit | worst | where | tt | netlist |
+|---|---|---|---|---|---|
+| dac_dnl | ≤ 0.5 LSB | 0.3275 | ss_cold sample 10 | 0.2978 | schematic |
+
+From `signoff run signoff/dac.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results dac end -->
 
 <!-- results comp begin -->
+| row | limit | worst | where | tt | netlist |
+|---|---|---|---|---|---|
+| comp_offset | ≤ 4.8 mV | 2.054 | ff_hot sample 1 | 1.264 | schematic |
+
+From `signoff run signoff/comp.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results comp end -->
 
 <!-- results bias begin -->
+| row | limit | worst | where | tt | netlist |
+|---|---|---|---|---|---|
+| bias_current | ≤ 10 % | 4.928 | ss_cold | 1.55 | schematic |
+
+From `signoff run signoff/bias.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results bias end -->
 
 <!-- results por begin -->
+| row | limit | worst | where | tt | netlist |
+|---|---|---|---|---|---|
+| por_release | ≥ 1.58 V | 1.62 | ss_cold | 1.719 | schematic |
+
+From `signoff run signoff/por.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results por end -->
 
 <!-- results macro begin -->
+| row | limit | worst | where | tt | netlist |
+|---|---|---|---|---|---|
+| macro_nonlinearity | ≤ 3 %FS | not measured | | | |
+
+From `signoff run signoff/macro.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results macro end -->
 
-The tables come from `.ci/run` (that is `make check`) on a clean clone at commit 1fe3bc3
-with an empty HOME: brisqm SIGNOFF PASS (spec 22 of 22, faults 7 of 7), core SIGNOFF PASS,
-closing line "123 passed, 0 failed", 17 minutes 36 seconds. Each table was written by
+The tables come from `.ci/run` (that is `make check`) on a clean clone at commit 6dca7fd
+with an empty HOME: brisqm SIGNOFF PASS (spec 26 of 26, faults 9 of 9), core SIGNOFF PASS
+(faults 2 of 2), tia, dac, comp, bias, por and macro SIGNOFF OPEN, closing line "185
+passed, 0 failed", 32 minutes 40 seconds. Each table was written by
 `scripts/results_table.tcl` from that run's `spec/values.csv`. The same run gave, at tt,
 the doubler of `make tt`: k_doubler = 3.954 /V and h2_ratio_db = -6.11 dB.
 
-The drawn core (`make layout-png` from `layout/brisqm_core.tcl`): the averager and GCM
-resistor rows at the top, the squarer array with its dummy rows and tap ring below them,
-the control logic at the bottom left, and the mirror, OTA, cascodes and VCAS generator on
-the right with the Miller capacitor above. The tables above are from run C, before the
-layout revision of design review H6 to H8 (27,995 µm²). The revised core is 33,460 µm²
-and signs off alone (`signoff run signoff/core.toml`, SIGNOFF PASS, faults 2 of 2).
+The drawn core (`make layout-png` from `layout/brisqm_core.tcl`, 33,460 µm²): the averager
+and GCM resistor rows at the top, the squarer array with its dummy rows and tap ring below
+them, the control logic at the bottom left, and the mirror, OTA, cascodes and VCAS
+generator on the right with the Miller capacitor above.
 
 ![brisqm_core layout](doc/brisqm_core_layout.png)
 

@@ -23,7 +23,7 @@ Features:
   approximation in synthesisable logic; output offset after calibration ≤ 8 mV.
 - A checked code: RDY rises only once strobes one code below and two codes above the
   found code confirm it, with up to three searches.
-- Trim DAC of long-channel units (two 0.5/20 pfets in series each), DNL 0.159 LSB worst
+- Trim DAC of long-channel units (two 0.5/20 pfets in series each), DNL 0.33 LSB worst
   over mismatch on its own.
 - Supply monitor on VDDA, always on, watching VDDA and VDDD: reset and power-down until
   both supplies are good, with no EN edge needed.
@@ -72,7 +72,7 @@ The pins, with the conditions under which the benches measured them.
 | CLK | in | 10 MHz | free-running |
 | RDY | out | digital | 1 only on a checked code (section 7.1); stays low after three failed searches |
 
-Figures for the pins, from the clean-clone `.ci/run` at commit 1fe3bc3 (the run of
+Figures for the pins, from the clean-clone `.ci/run` at commit 6dca7fd (the run of
 section 5) unless a line names another run:
 
 - Input common mode: k and nonlinearity are measured at 0.9 V and at VDDA/2 (`dc`); the
@@ -85,12 +85,14 @@ section 5) unless a line names another run:
   common-mode resistors in every mode. A driver's resistance lowers k: 3.970 /V through 10
   Ω and 3.884 /V through 60 Ω on each pin at tt, −0.044 % of k per ohm (`signoff sim
   signoff/records.toml dc --corner tt --at rdrv=10,60` at commit 476927c).
-- Supply sensitivity of the output with Vx = Vy = 0 and the trim fixed: -7.6 to -1.2 mV/V
-  (`cm`).
-- Calibration ends 11.25 µs after EN rises at tt (RDY, rdy_us 11.253 from `signoff sim
-  signoff/brisqm.toml cal --corner tt` at commit 37bdd4c). The output was within 1 % of
-  full scale 9.41 µs after EN at the worst corner (`wakeup`) in the run at commit
-  1fe3bc3, before the check phase of section 7.1 added 2 µs.
+- Supply sensitivity of the output with Vx = Vy = 0 and the trim fixed, over ±50 mV about
+  the corner's supply (`cm`): −2.9 mV/V at tt, −1.2 mV/V at ff_hot, −30.1 mV/V at ss_cold
+  and −33.5 mV/V at ss_hot (−7.6 mV/V at most in the run at commit 1fe3bc3). At ss_hot the
+  slope is −45 mV/V from 1.57 to 1.62 V and −11 mV/V from 1.67 to 1.72 V (a copy of that
+  run's `cm` deck), so a macro calibrated at 1.62 V holds its offset less well when the
+  supply falls than when it rises.
+- Calibration ends 11.25 µs after EN rises at every corner (RDY); the output is within
+  1 % of full scale 11.41 µs after EN at the worst corner, ss_cold (`wakeup`).
 
 ### 3.1 Input common mode
 
@@ -135,40 +137,43 @@ core's extraction with the other blocks' schematics.
 <!-- corners brisqm begin -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| offset_after_cal | ≤ 8 | mV | 4.313 | 3.821 | — | 4.461 |
-| cal_code_error | ≤ 1 | LSB | 0 | 0 | 1 | 0 |
-| nonlinearity | ≤ 3 | %FS | 0.2666 | 0.2721 | 0.4336 | 0.352 |
-| bandwidth | ≥ 2 | MHz | 6.04 | 4.426 | 4.36 | 8.944 |
-| wakeup | ≤ 20 | us | 9.361 | 9.411 | 9.406 | 9.331 |
-| pd_current | ≤ 1 | uA | — | — | — | 0.173 |
-| active_power | ≤ 1.8 | mW | 0.9387 | — | — | — |
+| offset_after_cal | ≤ 8 | mV | 4.217 | 3.696 | — | 4.343 |
+| cal_code_error | ≤ 1 | LSB | 0 | 1 | 0 | 0 |
+| nonlinearity | ≤ 3 | %FS | 0.2665 | 0.2717 | 0.4329 | 0.3521 |
+| bandwidth | ≥ 2 | MHz | 6.041 | 4.425 | 4.361 | 8.946 |
+| wakeup | ≤ 20 | us | 11.36 | 11.41 | 11.41 | 11.32 |
+| pd_current | ≤ 1 | uA | — | — | — | 0.3546 |
+| active_power | ≤ 1.8 | mW | 0.9566 | — | — | — |
 | function_tt | 3.8 … 4.2 | 1/V | 3.954 | — | — | — |
-| function_corners | 2 … 8 | 1/V | 3.954 | 6.678 | 3.142 | 2.544 |
-| tia_stability | ≥ 45 | deg | 73.41 | 88.06 | 79.58 | 61.23 |
+| function_corners | 2 … 8 | 1/V | 3.954 | 6.678 | 3.143 | 2.544 |
+| tia_stability | ≥ 45 | deg | 73.44 | 88.12 | 79.63 | 61.23 |
 | logic_bench | ≤ 0 | cases | 0 | — | — | — |
-| flow_setup_slack | ≥ 0 | ns | 6.527 | — | — | — |
+| flow_setup_slack | ≥ 0 | ns | 6.483 | — | — | — |
 | flow_hold_slack | ≥ 0 | ns | 0.109 | — | — | — |
 | flow_violations | ≤ 0 | count | 0 | — | — | — |
-| model_k_error | ≤ 3 | % | 6.407e-08 | 1.225e-07 | 1.582e-06 | 1.099e-06 |
-| vx_feedthrough | ≤ -40 (stretch) | dBFS | -41.16 | -41.74 | — | -40.57 |
-| output_noise | ≤ 200 (stretch) | uV | 389.4 | — | — | — |
-| k | reported | 1/V | 3.97 | 6.713 | 3.165 | 2.553 |
-| offset_before_cal | reported | mV | -38.37 … 28.72 | -52.9 … 42.6 | — | -29.68 … 21.65 |
-| doubler_h2 | reported | dB | -6.11 | -1.551 | -8.095 | -9.944 |
-| cm_shift | ≤ 4 | mV | 0.5753 | 1.314 | 0.83 | 1.052 |
-| core_headroom | ≥ 50 | mV | 105.5 | 102.5 | 71.18 | 108.7 |
-| core_headroom_low_supply | ≥ 50 | mV | — | — | — | 60.4 |
-| mirror_stability | ≥ 45 | deg | 64.35 | 74.64 | 65.01 | 55.88 |
-| offset_nominal | ≤ 8 | mV | 2.005 | — | — | — |
+| model_k_error | ≤ 3 | % | 0.007599 | 0.01692 | 0.0183 | 0.00101 |
+| vx_feedthrough | ≤ -40 (stretch) | dBFS | -36.23 | -36.52 | — | -35.93 |
+| output_noise | ≤ 200 (stretch) | uV | 388.6 | — | — | — |
+| k | reported | 1/V | 3.97 | 6.713 | 3.166 | 2.553 |
+| offset_before_cal | reported | mV | -38.64 … 33.01 | -53.48 … 49.31 | — | -29.34 … 24.49 |
+| doubler_h2 | reported | dB | -6.109 | -1.551 | -8.094 | -9.944 |
+| cm_shift | ≤ 4 | mV | 0.5753 | 1.314 | 0.8302 | 1.052 |
+| core_headroom | ≥ 50 | mV | 105.6 | 102.6 | 71.28 | 108.7 |
+| core_headroom_low_supply | ≥ 50 | mV | — | — | — | 60.42 |
+| mirror_stability | ≥ 45 | deg | 63.39 | 73.81 | 64.15 | 54.81 |
+| offset_nominal | ≤ 8 | mV | 2.001 | — | — | — |
 | calibrated_ready | ≥ 1 | flag | 1 | 1 | 1 | 1 |
 | model_k_tt | 3.8 … 4.2 | 1/V | 4.012 | — | — | — |
+| model_phase | -2 … 2 | deg | 0.0004818 | -0.1001 | -0.1109 | 0.05802 |
+| powerup_code | ≤ 1 | LSB | 0 | 1 | 0 | 0 |
+| powerup_ready | ≥ 1 | flag | 1 | 1 | 1 | 1 |
+| powerup_vddd_off | ≤ 1 | uA | — | — | — | 0.3502 |
 
-From `signoff run signoff/brisqm.toml` (a sign-off step of `make check`) at commit 1fe3bc3; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/brisqm.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- corners brisqm end -->
 
 logic_bench and the flow's three rows run once and are listed under tt (section 9);
-core_area is the drawn core's bounding box: 27,995 µm² in the run of these tables,
-33,460 µm² after the layout revision of section 10.
+core_area is the drawn core's bounding box, 33,460 µm².
 
 ### 5.2 The drawn core alone
 
@@ -179,9 +184,9 @@ corners of its locked limits).
 <!-- corners core begin -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| core_nonlinearity | ≤ 3 | %FS | 0.265 | 0.2731 | — | 0.273 |
+| core_nonlinearity | ≤ 3 | %FS | 0.2649 | 0.2728 | — | 0.2731 |
 
-From `signoff run signoff/core.toml` (a sign-off step of `make check`) at commit 1fe3bc3; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/core.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- corners core end -->
 
 ### 5.3 The blocks alone
@@ -201,18 +206,43 @@ Until a leaf is drawn its row runs on the schematic (section 10); the tables bel
 each row at its corners.
 
 <!-- corners tia begin -->
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| tia_alone_pm | ≥ 45 | deg | 71.28 | 85.55 | — | 59.31 |
+
+From `signoff run signoff/tia.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- corners tia end -->
 
 <!-- corners dac begin -->
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| dac_dnl | ≤ 0.5 | LSB | 0.2978 | 0.3275 | — | 0.277 |
+
+From `signoff run signoff/dac.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- corners dac end -->
 
 <!-- corners comp begin -->
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| comp_offset | ≤ 4.8 | mV | 1.264 | 0.884 | — | 2.054 |
+
+From `signoff run signoff/comp.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- corners comp end -->
 
 <!-- corners bias begin -->
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| bias_current | ≤ 10 | % | 1.55 | 4.928 | — | 1.355 |
+
+From `signoff run signoff/bias.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- corners bias end -->
 
 <!-- corners por begin -->
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| por_release | ≥ 1.58 | V | 1.719 | 1.62 | — | 1.668 |
+
+From `signoff run signoff/por.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- corners por end -->
 
 ## 6. Typical curves
@@ -283,8 +313,10 @@ The trim DAC's units are each two pfet_01v8 0.5/20 in series, fed from a 256-uni
 at 13.3 µA (before commit 26de820, single units from a 64-unit diode at 3.33 µA). The
 longer units narrow the spread of the largest step, and the larger diode current keeps
 the wake-up short against the doubled gate load. On its own (`signoff sim
-signoff/dac.toml dac` at commit 26de820) the DAC meets dac_dnl (≤ 0.5 LSB over 20
-samples at tt, ss_cold and ff_hot) at 0.159 LSB worst. At tt (`signoff sim
+signoff/dac.toml dac` at commit 26de820) the DAC met dac_dnl (≤ 0.5 LSB over 20
+samples at tt, ss_cold and ff_hot) at 0.159 LSB worst. In the run of section 5, with the
+diode drawn as one instance of 256 units (which changes every sample's draws), the worst
+was 0.327 LSB (ss_cold sample 10, section 5.3). At tt (`signoff sim
 signoff/records.toml dac_tb --corner tt`, same commit) its current at code 64 is within
 0.5 LSB of its final value 2.60 µs after wake-up (2.10 µs before), and it draws 19.8 µA,
 10 µA more than before.
@@ -303,9 +335,8 @@ EN = 0 is a level, and so is PORB = 0: either forces PD and ISO high and STROBE,
 and RDY low at once, with or without a clock. The bias mirror tree, the VREF divider, the
 core's mirror and the output stage are gated off, and the squarer gates go to VSSA; the
 pins stay loaded by the averagers. The power-down current is in section 5 (`pd_current`,
-worst at ff_hot). It now includes the supply monitor, which stays on and draws about
-0.18 µA at ff_hot (section 7.4); the figure of section 5 is from commit 1fe3bc3, before
-the monitor was added.
+worst at ff_hot). It includes the supply monitor, which stays on and draws about
+0.18 µA at ff_hot (section 7.4).
 
 ### 7.4 Supply monitor
 
@@ -320,8 +351,8 @@ should be raised once VDDA is in range (1.62 V or more).
 The analog blocks take PDA = PD ∨ ¬PORB, formed on VDDA, so a VDDD that is off keeps them
 off. A brown-out powers the macro down, and a recovered supply recalibrates.
 
-The monitor alone gave the figures below (bench `por`, `signoff sim signoff/por.toml por
---corner tt,ss_cold,ff_hot` at commit 617a2a2, schematic). The lowest VDDA at release over
+The monitor alone gave the figures below (bench `por` on the schematic, in the run of
+section 5: `signoff run signoff/por.toml` in the clean-clone `.ci/run` at commit 6dca7fd). The lowest VDDA at release over
 the three ramps is the row por_release (≥ 1.58 V).
 
 | corner | lowest VDDA at release | PORB rise, 1 µs ramp | 20 µs ramp | 200 µs ramp | monitor current from VDDA |
@@ -332,8 +363,8 @@ the three ramps is the row por_release (≥ 1.58 V).
 
 PORB rise times are counted from t = 0, the start of the ramp.
 
-The whole macro was powered up with EN high from t = 0 (bench `powerup`, `signoff sim
-signoff/brisqm.toml powerup --corner C` at commit 617a2a2). In run A, VDDA and VDDD rise
+The whole macro was powered up with EN high from t = 0 (bench `powerup`, in the same
+run). In run A, VDDA and VDDD rise
 together in 5 µs; in run B, VDDA rises in 5 µs and VDDD from 10 to 15 µs. RDY rose
 11.2 to 11.3 µs after PORB in every case, and the table gives the rest. The rows
 powerup_code (≤ 1 LSB) and powerup_ready are met at every corner, and powerup_vddd_off
@@ -372,20 +403,21 @@ model` leaves `build/model/brisqm.osdi` and `build/model/brisqm_CORNER.mod`; a d
 them with `pre_osdi build/model/brisqm.osdi` and instantiates
 `Nmul xp xn yp yn vo vref brisqm_CORNER`.
 
-The model's rows, from `signoff sim signoff/brisqm.toml model --corner C` at commit
-4a6464e, are given below. The phase error is the model's phase against the transistors'
-from Vx to VO at Vy = 250 mV and code 64, and model_phase is the project's row on it
-(|phase error at 1 MHz| ≤ 2°).
+The model's rows, from bench `model` in the run of section 5 (the clean-clone `.ci/run`
+at commit 6dca7fd), are given below. The phase error is the model's phase against the
+transistors' from Vx to VO at Vy = 250 mV and code 64, and model_phase is the project's
+row on it (|phase error at 1 MHz| ≤ 2°).
 
 | corner | model_k_error | phase error at 1 MHz | phase error at 3 MHz |
 |---|---|---|---|
-| tt | 0.0050 % | −0.0009° | −0.177° |
-| ss_cold | 0.0159 % | −0.101° | −0.002° |
-| ss_hot | 0.0147 % | −0.111° | −0.191° |
-| ff_hot | 0.0016 % | +0.056° | −0.192° |
+| tt | 0.0076 % | +0.0005° | −0.184° |
+| ss_cold | 0.0169 % | −0.100° | −0.010° |
+| ss_hot | 0.0183 % | −0.111° | −0.206° |
+| ff_hot | 0.0010 % | +0.058° | −0.197° |
 
 The planted fault model_pole_low of `signoff/brisqm.toml` (the section's fn ten times
-low) fails model_k_error at 13.72 %, with a phase error of −87.5°.
+low) fails model_k_error in the same run: 23.8 % at ss_hot, and at least 7.4 % at every
+corner.
 
 The parameters below are from `make model` on a clean clone of commit 4c3d7a9, when the
 output section was a single pole; fp is that run's pole, taken from bench `ac`. k_tran
@@ -437,8 +469,8 @@ cases.
 (`flow/config.mk`, constraint `flow/constraint.sdc` for the 10 MHz clock, driver
 `flow/flow.tcl`). The flow repairs at the kit's slow and fast Liberty (CORNERS = slow
 fast); the routed design is then timed with its parasitics in OpenSTA, one library at a
-time, with a 5 % derate. `make logic` on a clean clone of commit 4c3d7a9 gave the table
-below; bench `flow` in the run of section 5 gave the same worst slacks.
+time, with a 5 % derate. `make logic` on a clean clone of commit 4c3d7a9, before the
+check and PORB were added, gave the table below.
 
 | library | setup slack | hold slack |
 |---|---|---|
@@ -451,7 +483,8 @@ is the EN synchroniser's flop-to-flop path at the fast library.
 
 PORB is constrained as EN is, an asynchronous level with a false path. With the check and
 PORB in the logic, `tclsh flow/flow.tcl` at commit 576a4ae gave a worst setup slack of
-6.48 ns and a worst hold slack of 0.109 ns, with no violations.
+6.48 ns and a worst hold slack of 0.109 ns, with no violations, and bench `flow` in the
+run of section 5 gave the same (6.483 ns, 0.109 ns, 0 violations).
 
 ## 10. Layout
 

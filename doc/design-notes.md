@@ -218,7 +218,17 @@ attempts; the first three ran on working copies before 26de820, not kept.
   Fix: MD and MDT are one instance each with mult = 256; the kit's mismatch model divides
   σVth by √(L·W·mult), so the diode keeps the statistics of 256 units, and the units
   stay separate instances. Run: `signoff sim signoff/records.toml dac_tb --corner tt`:
-  19.806 µA, wake 2.596 µs, the same as before.
+  19.806 µA, wake 2.596 µs, the same as before. The diode's single instance draws fewer
+  random numbers, so every sample's units change: in `.ci/run` at 6dca7fd dac_dnl is
+  0.327 LSB worst (ss_cold sample 10), against 0.159 LSB at 26de820.
+- Symptom (not fixed): with the trim fixed, the output's supply sensitivity (`cm`,
+  ±50 mV about the corner's supply) is −30.1 mV/V at ss_cold and −33.5 mV/V at ss_hot in
+  `.ci/run` at 6dca7fd, against −7.6 mV/V at worst at 1fe3bc3. At ss_hot the output moves
+  −45 mV/V from 1.57 to 1.62 V and −11 mV/V from 1.67 to 1.72 V (a copy of that run's
+  `cm` deck with VDDA stepped from 1.52 to 1.72 V), so the loss grows as the supply falls.
+  Cause: not established. The stacked units need more headroom than the single ones, and
+  they are the most likely source at the slow corners; no row bounds this figure. Run:
+  the same.
 
 ## 6. brisqm_comp
 
