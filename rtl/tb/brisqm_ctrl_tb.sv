@@ -149,6 +149,32 @@ module brisqm_ctrl_tb;
     repeat (2) @(posedge clk);
   endtask
 
+  // After a reset in mid-sequence: the whole sequence again, then a release at code
+  task automatic whole_sequence_again(input int code, input string name);
+    repeat (CYCLES_CHECKED - 1) @(posedge clk);
+    #1 check(!rdy && iso, {name, ": the whole sequence runs again"});
+    repeat (3) @(posedge clk);
+    #1 check(rdy && !iso && trim == 7'(code),
+             $sformatf("%s: released at %0d (code %0d)", name, code, trim));
+  endtask
+
+  // A plant whose offset jumps by step after each search: failed checks and new searches
+  task automatic moving_plant(input real off, input real step, input int jumps,
+                              input int expect_cycles, input int code, input bit ready,
+                              input int strobes, input string name);
+    int cycles;
+    offset_lsb = off;
+    noise_lsb  = 0.0;
+    step_lsb   = step;
+    moves      = jumps;
+    wake(cycles);
+    check(cycles == expect_cycles && trim == 7'(code) && rdy == ready && n_strobes == strobes,
+          $sformatf("%s: code %0d, RDY %b after %0d clocks, %0d strobes",
+                    name, trim, rdy, cycles, n_strobes));
+    hold_then_reset(code, ready, name);
+    moves = 0;
+  endtask
+
   // One noise-free calibration: the code, RDY, the release time and the strobe count.
   task automatic calibrate(input real off, input string name);
     int code, cycles, expect_cycles, strobes;
@@ -199,36 +225,13 @@ module brisqm_ctrl_tb;
     calibrate(127.9, "R3 offset 127.9 LSB: code 127, RDY low");
     calibrate(300.0, "R3 offset 300 LSB: code 127, RDY low");
 
-    // a check fails at code + 2, the second search passes
-    offset_lsb = 30.4;
-    noise_lsb = 0.0;
-    moves = 1;
-    step_lsb = 20.3;
-    wake(cycles);
-    check(cycles == CYCLES_CHECKED + 90 && trim == 7'd50 && rdy && n_strobes == 18,
-          $sformatf("check fails at code + 2: a second search ends at 50 after %0d clocks, %0d strobes",
-                    cycles, n_strobes));
-    hold_then_reset(50, 1'b1, "check fails at code + 2");
-
-    // a check fails at code - 1 (the code + 2 step is skipped), the second search passes
-    offset_lsb = 80.3;
-    step_lsb = -20.1;
-    wake(cycles);
-    check(cycles == CYCLES_CHECKED + 80 && trim == 7'd60 && rdy && n_strobes == 17,
-          $sformatf("check fails at code - 1: a second search ends at 60 after %0d clocks, %0d strobes",
-                    cycles, n_strobes));
-    hold_then_reset(60, 1'b1, "check fails at code - 1");
-
-    // every check fails: three searches, release with the last code and RDY low
-    offset_lsb = 20.5;
-    moves = 3;
-    step_lsb = 20.0;
-    wake(cycles);
-    check(cycles == 3 + 20 + 3 * 90 && trim == 7'd60 && !rdy && n_strobes == 27,
-          $sformatf("three failed checks: release at code 60 (last search), RDY low, after %0d clocks, %0d strobes",
-                    cycles, n_strobes));
-    hold_then_reset(60, 1'b0, "three failed checks");
-    moves = 0;
+    // failed checks: a second search passes, or three searches end with RDY low
+    moving_plant(30.4, 20.3, 1, CYCLES_CHECKED + 90, 50, 1'b1, 18,
+                 "check fails at code + 2, a second search ends at 50");
+    moving_plant(80.3, -20.1, 1, CYCLES_CHECKED + 80, 60, 1'b1, 17,
+                 "check fails at code - 1 (code + 2 skipped), a second search ends at 60");
+    moving_plant(20.5, 20.0, 3, 3 + 20 + 3 * 90, 60, 1'b0, 27,
+                 "three failed checks, release at the last search's 60 with RDY low");
 
     // R9: a 30 ns EN-low pulse in the middle of the search restarts it
     offset_lsb = 81.7;
@@ -237,11 +240,7 @@ module brisqm_ctrl_tb;
     #20 en = 1'b0;
     #1 check(in_reset(), "R9: 30 ns EN-low pulse resets at once");
     #29 en = 1'b1;
-    repeat (CYCLES_CHECKED - 1) @(posedge clk);
-    #1 check(!rdy && iso, "R9: restart after EN low takes the whole sequence again");
-    repeat (3) @(posedge clk);
-    #1 check(rdy && !iso && trim == 7'd81,
-             $sformatf("R9: restarted search ends at 81 (code %0d)", trim));
+    whole_sequence_again(81, "R9: restart after EN low");
     @(negedge clk) en = 1'b0;
     repeat (2) @(posedge clk);
 
@@ -254,11 +253,7 @@ module brisqm_ctrl_tb;
     repeat (5) @(posedge clk);
     #1 check(in_reset(), "PORB low with EN high: held in reset with the clock running");
     @(negedge clk) porb = 1'b1;
-    repeat (CYCLES_CHECKED - 1) @(posedge clk);
-    #1 check(!rdy && iso, "PORB rising restarts the whole sequence");
-    repeat (3) @(posedge clk);
-    #1 check(rdy && !iso && trim == 7'd44,
-             $sformatf("after PORB low, the search ends at 44 (code %0d)", trim));
+    whole_sequence_again(44, "PORB rising after PORB low");
 
     // PORB falling during the check, a 30 ns glitch
     @(negedge clk) en = 1'b0;
