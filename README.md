@@ -151,7 +151,10 @@ with an empty HOME: brisqm SIGNOFF PASS (spec 26 of 26, faults 9 of 9), core SIG
 (faults 2 of 2), tia, dac, comp, bias, por and macro SIGNOFF OPEN, closing line "185
 passed, 0 failed", 32 minutes 40 seconds. Each table was written by
 `scripts/results_table.tcl` from that run's `spec/values.csv`. The same run gave, at tt,
-the doubler of `make tt`: k_doubler = 3.954 /V and h2_ratio_db = -6.11 dB.
+the doubler of `make tt`: k_doubler = 3.954 /V and h2_ratio_db = -6.11 dB. `.ci/run` on a
+clean clone at commit 69b8f47 (the logic bench's cases as tasks, and documents) gave the
+same verdicts, every figure of these tables unchanged, and "185 passed, 0 failed" in 31
+minutes 46 seconds.
 
 The drawn core (`make layout-png` from `layout/brisqm_core.tcl`, 33,460 µm²): the averager
 and GCM resistor rows at the top, the squarer array with its dummy rows and tap ring below
