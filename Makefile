@@ -9,8 +9,10 @@ CELLS      := brisqm_core brisqm_tia brisqm_dac brisqm_comp brisqm_bias brisqm_p
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 SIGNOFF    := signoff
 CONFIG     := signoff/brisqm.toml
-# one sign-off configuration for each locked limits file
-CONFIGS    := $(patsubst %.limits.toml,%.toml,$(wildcard signoff/*.limits.toml))
+# every sign-off configuration that make check runs; each locked limits file must have
+# its own here (make check stops otherwise)
+CONFIGS    := signoff/brisqm.toml signoff/core.toml signoff/tia.toml signoff/dac.toml \
+              signoff/comp.toml signoff/bias.toml signoff/por.toml signoff/macro.toml
 MACRO_SCH  := build/macro/brisqm_analog.spice
 
 .PHONY: netlist
@@ -75,12 +77,16 @@ test:
 
 check: netlist logic-sim layout
 	@mkdir -p build/check
+	@for l in signoff/*.limits.toml; do \
+	    case " $(CONFIGS) " in *" $${l%.limits.toml}.toml "*) ;; \
+	    *) echo "check: $${l%.limits.toml}.toml, for $$l, is not in CONFIGS"; exit 1;; esac; \
+	done
 	-tclsh tests/test_measure.tcl >build/check/test.txt 2>&1; cat build/check/test.txt
 	-$(MAKE) --no-print-directory logic-bench >build/check/logic.txt 2>&1; cat build/check/logic.txt
 	@for c in $(CONFIGS); do \
 	    n=build/check/$$(basename $$c .toml).txt; \
 	    if test -f $$c; then $(SIGNOFF) run $$c >$$n 2>&1 & \
-	    else echo "check: no configuration $$c for its locked limits" >$$n; fi; \
+	    else echo "check: no configuration $$c" >$$n; fi; \
 	done; wait
 	@for c in $(CONFIGS); do cat build/check/$$(basename $$c .toml).txt; done
 	@echo "---- signoff/pending"; cat signoff/pending
