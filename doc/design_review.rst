@@ -21,7 +21,8 @@ result. Runs are named once here and by letter below.
   (faults 2 of 2), tia, dac, comp, bias, por and macro SIGNOFF OPEN (each only on its
   pending row), closing line 185 passed, 0 failed, 32 minutes 40 seconds. The same at
   commit 69b8f47 (the logic bench's cases as tasks, and documents): the same verdicts and
-  figures, 31 minutes 46 seconds.
+  figures, 31 minutes 46 seconds; and at a8d1b77 (the Makefile's configurations named one
+  by one), 29 minutes 48 seconds.
 - **Run M**: ``make model`` and ``signoff sim signoff/brisqm.toml feedthrough --corner C
   --samples 20`` (C = tt, ss_cold, ff_hot) at commit 04a8658.
 - **Records**: ``make crossings`` and ``make ideal-switch`` at commit 476927c, written to

@@ -154,7 +154,8 @@ passed, 0 failed", 32 minutes 40 seconds. Each table was written by
 the doubler of `make tt`: k_doubler = 3.954 /V and h2_ratio_db = -6.11 dB. `.ci/run` on a
 clean clone at commit 69b8f47 (the logic bench's cases as tasks, and documents) gave the
 same verdicts, every figure of these tables unchanged, and "185 passed, 0 failed" in 31
-minutes 46 seconds.
+minutes 46 seconds, and again at commit a8d1b77 (the configurations named one by one in
+the Makefile) in 29 minutes 48 seconds.
 
 The drawn core (`make layout-png` from `layout/brisqm_core.tcl`, 33,460 µm²): the averager
 and GCM resistor rows at the top, the squarer array with its dummy rows and tap ring below
