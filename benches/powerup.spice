@@ -1,13 +1,13 @@
 *------------------------------------------------------------------------------
 * powerup.spice             power-up with EN tied high, body of powerup_a and _b
 *------------------------------------------------------------------------------
-* VDDD rises from vddd_on to vddd_on + 5 us; VDDA from 0 to 5 us
+* VDDA rises over ramp from 0; VDDD over ramp from vddd_on
 .include netlist/brisqm.spice
 
 .param cvref=10p
-VDDA   vdda   0      PWL(0 0 5u {vdd})
+VDDA   vdda   0      PWL(0 0 {ramp} {vdd})
 VSSA   vssa   0      0
-VDDD   vddd   0      PWL(0 0 {vddd_on + 1n} 0 {vddd_on + 5u} {vddd})
+VDDD   vddd   0      PWL(0 0 {vddd_on + 1n} 0 {vddd_on + ramp} {vddd})
 VSSD   vssd   0      0
 VIREFS irefs  0      {vdd}
 IIREF  irefs  iref   20u
@@ -28,14 +28,16 @@ CVREF  vref   vssa   {cvref}
 * supplies for the .control section
 .csparam vdd_v = {vdd}
 .csparam vddd_v = {vddd}
+.csparam end_v = {vddd_on + ramp}
 
 .control
 set num_threads=1
-* the monitor's delay (86 us at ss_hot) plus the calibration and a margin; one analysis only
+* the monitor's delay (86 us at ss_hot) plus the calibration and a margin, after the
+* last supply is up; one analysis only
 if vdd_v lt 1.7
-  let tstop = 115u
+  let tstop = end_v + 110u
 else
-  let tstop = 75u
+  let tstop = end_v + 70u
 end
 tran 5n $&tstop 0 10n
 let vhalf = vddd_v / 2

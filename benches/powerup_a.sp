@@ -2,6 +2,6 @@
 *------------------------------------------------------------------------------
 * powerup_a.sp              both supplies in 5 us
 *------------------------------------------------------------------------------
-.param vddd_on=0
+.param vddd_on=0 ramp=5u
 .include benches/powerup.spice
 .end

@@ -2,6 +2,6 @@
 *------------------------------------------------------------------------------
 * powerup_b.sp              VDDD from 10 to 15 us
 *------------------------------------------------------------------------------
-.param vddd_on=10u
+.param vddd_on=10u ramp=5u
 .include benches/powerup.spice
 .end

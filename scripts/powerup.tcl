@@ -1,20 +1,20 @@
 #------------------------------------------------------------------------------
 # powerup.tcl               bench powerup: calibration from a supply ramp
 #------------------------------------------------------------------------------
-# four ngspice runs side by side
+# five ngspice runs side by side
 source [file join [file dirname [info script]] decks.tcl]
 
 measure::post_main {
     set root [pwd]
     set dir [measure::env SIGNOFF_DIR]
-    set figs [decks::run {powerup_a powerup_b powerup_off cal_ref} $root $dir]
+    set figs [decks::run {powerup_a powerup_b powerup_c powerup_off cal_ref} $root $dir]
     set null [decks::need [dict get $figs cal_ref] code_null cal_ref]
     measure::figure code_null $null
 
     # each case: its final code, RDY and release
     set worst 0
     set ready 1
-    foreach case {a b} {
+    foreach case {a b c} {
         set run [dict get $figs powerup_$case]
         set code [decks::need $run code_final powerup_$case]
         set rdy [decks::need $run rdy_final powerup_$case]
