@@ -230,6 +230,80 @@ attempts; the first three ran on working copies before 26de820, not kept.
   they are the most likely source at the slow corners; no row bounds this figure. Run:
   the same.
 
+### 5.2 The sink and the reference over the supply (review G1, K4, K5)
+
+The sink and the reference now hold their currents when the supply moves. Each leg of the
+nfet mirror (MN0 3 legs, MN1 4, MNS 1, 3.33 µA a leg) is a 12/2 nfet under a 60/0.5 lvt
+cascode, both gates on IBN. The cascode's lower Vgs holds the 12/2's drain at 0.14 V
+(ss, −40 °C) to 0.18 V (ff, 85 °C) in every leg, so MN0, MN1 and MNS sit level and
+saturated, whatever PG and SUM do. The 10 µA into IBN comes from a leg of the bias block
+of its own (MN3, MN3C, MS3, MP3D, MP3, MP3C, MPU3). MN3 (2.27/2, gate on IREF) keeps a
+fixed drain near 0.3 V under a 120/1 lvt cascode with its gate on IREF too. The output
+MP3 (lvt 16/2, mirrored from the diode MP3D) keeps a Vsd of Vsg(MP1) − Vsg(MP3C), about
+0.4 V, under MP3C, whose gate sits on PGATE and so follows VDDA. The leg draws 10 µA more
+from VDDA than the single 16/1 output it replaces. The unit sources, the diode and the
+switches are unchanged.
+
+The figures below were run at ce4bd3e; the column before gives the last recorded figure.
+
+| row | figure | worst corner | before | command |
+|---|---|---|---|---|
+| supply_shift (≤ 2 mV) | 0.892 mV (code 96) | ss_cold | — | `signoff sim signoff/brisqm.toml supply_shift --corner C` |
+| dac_headroom (≥ 50 mV) | 69.2 mV (MN1) | ss_hot | — | `signoff sim signoff/brisqm.toml dacop --corner C --at vdd=1.58` |
+| offset_over_supply (≤ 8 mV) | 4.197 mV | ff_hot sample 19 | — | `signoff sim -j 3 signoff/brisqm.toml offset` |
+| offset_after_cal (≤ 8 mV) | 4.390 mV | ff_hot sample 19 | 4.34 | the same |
+| dac_dnl (≤ 0.5 LSB) | 0.289 LSB | ss_cold sample 10 | 0.327 | `signoff sim -j 3 signoff/dac.toml dac` |
+| cal_code_error (≤ 1 LSB) | 0 LSB | ss_cold | 1 | `signoff sim signoff/brisqm.toml cal --corner ss_cold` |
+| calibrated_ready (≥ 1) | 1 | ss_cold | 1 | the same |
+| wakeup (≤ 20 µs) | 11.41 µs | ss_cold | 11.41 µs | `signoff sim signoff/brisqm.toml wakeup --corner ss_cold` |
+| powerup_code (≤ 1 LSB) | 0 LSB | ss_cold | 1 | `signoff sim signoff/brisqm.toml powerup --corner ss_cold` |
+| bias_current (≤ 10 %) | 5.43 % | ff_hot | — | `signoff sim signoff/bias.toml bias --corner C` |
+| pd_current (≤ 1 µA) | 0.358 µA | ff_hot | 0.355 | `signoff sim signoff/brisqm.toml supply --corner ff_hot` |
+
+The `cm` bench's supply sensitivity (±50 mV about the corner's supply, trim fixed) is
+−0.87 mV/V at tt, −2.02 at ss_cold and −1.83 at ss_hot, against −30.1 and −33.5 mV/V at
+the slow corners before (`signoff sim signoff/brisqm.toml cm --corner C`).
+
+`supply_shift` reads the whole analog macro at 1.62 and 1.98 V at every corner: the deck
+starts at the corner's supply, then sets VDDA and the control levels to both ends of the
+range. `dac_headroom` reads replicas of the path's devices (as `coreop` does for the core)
+at codes 0, 64 and 127. The unit sources and the diode are series pairs of 0.5/20 pfets,
+one longer channel, so each pair is read at its drain end; its source end runs in its
+linear region by design. `offset_over_supply` comes from the offset bench: the comparator
+deck also reads its offset at 1.62 and 1.98 V (a 2 µs ramp about the offset at the corner's
+supply), then `benches/offset_supply.sp` runs the search of brisqm_ctrl at each end with
+that offset, holds the code, releases the inputs and reads VO − VREF at both ends. The
+bench takes 29 s a sample at tt, against 24 s before.
+
+- Symptom: the DAC and the bias block alone at ss, −40 °C, SUM held at VDDA/2: from 1.62
+  to 1.98 V the current into SUM moved by 56 nA at code 64 (1.1 LSB) and by 151 nA at code
+  96 (2.9 LSB), 220 nA from 1.58 V. Cause: MN1 (2/8 legs, Vdsat 0.24 V at ss, −40 °C and
+  0.35 V at ss, 85 °C) in triode under PG (0.25 V on 1.58 V), and IB_DAC moving 4.0 %: 2.7 %
+  from the shared mirror (MN2's drain follows PGATE) and 1.2 % from the 16/1 output's own
+  Vsd. Fix: the cascoded legs and the DAC's own bias leg above. Run: a scratch deck of the
+  two cells over 1.58 to 1.98 V at the four corners (not kept); with the fix the largest
+  change from 1.62 to 1.98 V was 24 nA (code 96, ss, −40 °C).
+- Symptom: a wider single sink was not enough: an nfet at 3.33 µA with W/L = 4 (32/8) has
+  a Vdsat of 0.07 V at ss, −40 °C, but its current still moves 1.3 % per 0.2 V of drain
+  voltage, and the same at L = 16 and 20 µm. Cause: in moderate inversion the kit's output
+  conductance follows W/L, not L. Fix: the cascode. Run: scratch decks of one mirror pair
+  (not kept).
+- Symptom: the first bias leg, a wide-swing cascode on both sides of the lvt pfet mirror
+  with the diode side's cascode gate also on PGATE, left that cascode at −126 mV of
+  VDS − vdsat at ff, 85 °C (1.58 V); lvt pfets with their cascode gate on their own diode
+  left the lower device at its Vdsat. Cause: PGATE is a regular pfet's Vsg below VDDA, and
+  that Vsg falls at the fast corner more than the lvt diode's. Fix: a plain diode MP3D and
+  the cascode on the output alone; its Vsd differs from the diode's by a constant that does
+  not move with VDDA. Run: scratch decks (not kept).
+- Symptom: MN3 under a 20/1 cascode had 31 mV of VDS − vdsat at ss, 85 °C on 1.58 V. Cause:
+  any device gated by IREF runs at MN1's inversion (Vdsat 0.28 V there), and its drain was
+  0.31 V. Fix: MN3C 120/1, drain near 0.38 V: 100 mV of margin. Run: scratch deck (not kept).
+- Symptom: the bias block's bench still loads IB_DAC with a copy of the old DAC input
+  (three 2/8 nfets, 0.88 V, against 0.54 to 0.66 V at the new IBN). Cause: the deck is the
+  bias block's and was not changed with the DAC. Fix: none here; the cascoded output reads
+  the same at both loads: 9.49 µA in `dacop` (ss, −40 °C, 1.58 V, IBN at 0.65 V) and 9.49 µA
+  in the bias bench (1.62 V, 0.89 V). Run: the two benches above.
+
 ## 6. brisqm_comp
 
 First cut, sized by hand; `ngspice -b benches/cells/comp_tb.sp` at tt and scratch copies at
