@@ -298,6 +298,12 @@ bench takes 29 s a sample at tt, against 24 s before.
 - Symptom: MN3 under a 20/1 cascode had 31 mV of VDS − vdsat at ss, 85 °C on 1.58 V. Cause:
   any device gated by IREF runs at MN1's inversion (Vdsat 0.28 V there), and its drain was
   0.31 V. Fix: MN3C 120/1, drain near 0.38 V: 100 mV of margin. Run: scratch deck (not kept).
+- Symptom: the DAC's capacitance at SUM rose from 108.6 to 143.3 fF (tt, code 64), above the
+  106 fF that the TIA's own bench assumes. Cause: the drain and overlap of MNSC (60/0.5 lvt).
+  Fix: none needed in the macro: `tia_stability` reads 60.8° at worst (ff_hot) and
+  `bandwidth` 4.39 MHz (ss_hot), `signoff sim -j 2 signoff/brisqm.toml stability ac`. The
+  TIA bench's figure is the TIA block's to update. Run: a scratch AC deck of the DAC alone
+  (not kept).
 - Symptom: the bias block's bench still loads IB_DAC with a copy of the old DAC input
   (three 2/8 nfets, 0.88 V, against 0.54 to 0.66 V at the new IBN). Cause: the deck is the
   bias block's and was not changed with the DAC. Fix: none here; the cascoded output reads
