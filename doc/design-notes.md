@@ -244,11 +244,12 @@ MP3 (lvt 16/2, mirrored from the diode MP3D) keeps a Vsd of Vsg(MP1) − Vsg(MP3
 from VDDA than the single 16/1 output it replaces. The unit sources, the diode and the
 switches are unchanged.
 
-The figures below were run at ce4bd3e; the column before gives the last recorded figure.
+The figures below were run at ce4bd3e; the column before gives the last recorded figure,
+and for `supply_shift` the same bench on a copy with the cells of 24c4634.
 
 | row | figure | worst corner | before | command |
 |---|---|---|---|---|
-| supply_shift (≤ 2 mV) | 0.892 mV (code 96) | ss_cold | — | `signoff sim signoff/brisqm.toml supply_shift --corner C` |
+| supply_shift (≤ 2 mV) | 0.892 mV (code 96) | ss_cold | 6.19 mV (ss_hot) | `signoff sim signoff/brisqm.toml supply_shift --corner C` |
 | dac_headroom (≥ 50 mV) | 69.2 mV (MN1) | ss_hot | — | `signoff sim signoff/brisqm.toml dacop --corner C --at vdd=1.58` |
 | offset_over_supply (≤ 8 mV) | 4.197 mV | ff_hot sample 19 | — | `signoff sim -j 3 signoff/brisqm.toml offset` |
 | offset_after_cal (≤ 8 mV) | 4.390 mV | ff_hot sample 19 | 4.34 | the same |
