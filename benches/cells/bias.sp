@@ -18,12 +18,18 @@ VMT    ib_tia  dt    0
 XDT    dt     dt     vssa   vssa sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 VMD    ib_dac  dd    0
-XDD1   dd     dd     vssa   vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDD2   dd     dd     vssa   vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDD3   dd     dd     vssa   vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDD1C  dd     dd     da     vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=60 nf=6
++ ad=8.7 as=11.6 pd=61.74 ps=82.32
+XDD2C  dd     dd     da     vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=60 nf=6
++ ad=8.7 as=11.6 pd=61.74 ps=82.32
+XDD3C  dd     dd     da     vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=60 nf=6
++ ad=8.7 as=11.6 pd=61.74 ps=82.32
+XDD1   da     dd     vssa   vssa sky130_fd_pr__nfet_01v8 L=2 W=12 nf=1
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+XDD2   da     dd     vssa   vssa sky130_fd_pr__nfet_01v8 L=2 W=12 nf=1
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+XDD3   da     dd     vssa   vssa sky130_fd_pr__nfet_01v8 L=2 W=12 nf=1
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
 VMC    ib_comp dc    0
 XDC    dc     dc     vssa   vssa sky130_fd_pr__nfet_01v8 L=2 W=10 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16

@@ -16,8 +16,8 @@ xdut vdda vssa sum vref vo fb ibn pd brisqm_tia
 VFBPROBE fb   vo     DC 0 AC 0
 IFBPROBE 0    vo     DC 0 AC 0
 
-* SUM: core (extracted) and DAC at SUM, 190 + 106 fF at tt; the core's 3 uS at 1 MHz
-CSUM   sum    vssa   0.30p
+* SUM: core (extracted) and DAC at SUM, 190 + 143 fF at tt; the core's 3 uS at 1 MHz
+CSUM   sum    vssa   0.33p
 RSUM   sum    vmid   330k
 
 * VO: the datasheet's load
