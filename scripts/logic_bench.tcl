@@ -21,10 +21,17 @@ if {![regexp -line {^(\d+) passed, (\d+) failed$} $out -> p f]} {
 puts "failures = $f"
 puts "passes = $p"
 
-# noisy comparator: printed figures, no pass or fail of their own
-foreach name {noisy_cases searches_repeated rdy_low checked_code_error_max} {
-    if {![regexp -line "^$name = (\\d+)\$" $out -> v]} {
+# noisy comparator and check phase: printed figures, no pass or fail of their own
+foreach name {noisy_cases searches_repeated rdy_low checked_code_error_max
+              check_strobes check_strobes_off ready_violations} {
+    if {![regexp -line "^$name = (\\d+)\$" $out -> v($name)]} {
         puts stderr "logic_bench: the bench printed no $name"
         exit 1
     }
+}
+
+# A bench that never saw a check strobe checked no guard band.
+if {$v(check_strobes) == 0} {
+    puts stderr "logic_bench: the bench saw no check strobe"
+    exit 1
 }

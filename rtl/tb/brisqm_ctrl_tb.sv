@@ -119,6 +119,85 @@ module brisqm_ctrl_tb;
   int n_strobes = 0;
   always @(posedge strobe) n_strobes++;
 
+  // ---------------------------------------------------------------- check phase
+  // The bench follows the search from the strobes and the decisions read: the searched
+  // code c is the seventh strobe's code with its bit 0 from CMP. A check strobe must find
+  // TRIM at c - 1, then at c + 2, and RDY may rise only after both checks pass.
+  typedef enum {P_SEARCH, P_LOWER, P_UPPER} phase_t;
+  phase_t     phase = P_SEARCH;
+  int         bits_read = 0;
+  logic [6:0] strobed_code, searched;
+  bit         checked = 1'b0;
+  int         check_strobes = 0, check_strobes_off = 0, ready_violations = 0;
+
+  always @(pd) begin
+    if (pd !== 1'b0) begin
+      phase     = P_SEARCH;
+      bits_read = 0;
+      checked   = 1'b0;
+    end
+  end
+
+  always @(posedge strobe) begin
+    strobed_code = trim;
+    if (phase != P_SEARCH) begin
+      check_strobes++;
+      if (trim !== (phase == P_LOWER ? searched - 7'd1 : searched + 7'd2)) begin
+        check_strobes_off++;
+        if (check_strobes_off <= 5)
+          $display("check strobe at code %0d, searched code %0d, %s step (at %0t)", trim,
+                   searched, phase == P_LOWER ? "lower" : "upper", $time);
+      end
+    end
+  end
+
+  // CMP as the logic reads it, at STROBE's fall; a fall by a reset is no read.
+  always @(negedge strobe) begin : read
+    logic decision;
+    decision = cmp;
+    #1;
+    if (pd === 1'b0) begin
+      case (phase)
+        P_SEARCH: begin
+          bits_read++;
+          if (bits_read == 7) begin
+            bits_read = 0;
+            searched  = {strobed_code[6:1], decision};
+            checked   = 1'b0;
+            if (searched >= 7'd1 && searched <= 7'd125) phase = P_LOWER;
+          end
+        end
+        P_LOWER: phase = (decision === 1'b1) ? P_UPPER : P_SEARCH;
+        default: begin
+          checked = (decision === 1'b0);
+          phase   = P_SEARCH;
+        end
+      endcase
+    end
+  end
+
+  // every clock: RDY high holds ISO and STROBE low and TRIM still, and rose on a checked code
+  logic       rdy_before = 1'b0;
+  logic [6:0] trim_before;
+  always @(negedge clk) begin
+    if (rdy === 1'b1) begin
+      if (iso !== 1'b0 || strobe !== 1'b0 || (rdy_before && trim !== trim_before)
+          || (!rdy_before && !(checked && trim === searched))) begin
+        ready_violations++;
+        if (ready_violations <= 5)
+          $display("RDY high with iso=%b strobe=%b trim=%0d (before %0d), checked %b at %0d (at %0t)",
+                   iso, strobe, trim, trim_before, checked, searched, $time);
+      end
+    end
+    rdy_before  = (rdy === 1'b1);
+    trim_before = trim;
+  end
+
+  int strobes_off_mark = 0, ready_mark = 0;
+  function automatic bit protocol_kept();
+    return check_strobes_off == strobes_off_mark && ready_violations == ready_mark;
+  endfunction
+
   // ---------------------------------------------------------------- one wake-up
   // to_release: the clocks to ISO falling, CYCLES_MAX if it never does
   task automatic to_release(output int cycles);
@@ -132,7 +211,9 @@ module brisqm_ctrl_tb;
 
   // wake: EN rises, and the plant starts to move if asked to
   task automatic wake(output int cycles);
-    n_strobes = 0;
+    n_strobes        = 0;
+    strobes_off_mark = check_strobes_off;
+    ready_mark       = ready_violations;
     @(negedge clk) en = 1'b1;
     if (moves > 0) -> plant_go;
     to_release(cycles);
@@ -144,6 +225,7 @@ module brisqm_ctrl_tb;
     repeat (5) @(posedge clk);
     #1 check(outputs_known() && !iso && !pd && !strobe && trim == 7'(code) && rdy == ready,
              {name, ": code and RDY held after the release"});
+    check(protocol_kept(), {name, ": checks at c - 1 and c + 2, RDY only on a checked code"});
     @(negedge clk) en = 1'b0;
     #1 check(in_reset(), {name, ": EN low resets at once"});
     repeat (2) @(posedge clk);
@@ -197,7 +279,7 @@ module brisqm_ctrl_tb;
   endtask
 
   // ---------------------------------------------------------------- cases
-  int cycles, phase_cycle, repeats, rdy_low, searches, code_error, code_error_max;
+  int cycles, phase_cycle, repeats, rdy_low, searches, code_error, code_error_max, noisy_off;
   initial begin
     // R9: reset with no clock, EN and PORB low, then EN high and PORB low
     #1 check(in_reset(), "R9: EN and PORB low, no clock: outputs defined at 1 ns");
@@ -291,8 +373,9 @@ module brisqm_ctrl_tb;
     repeat (3) @(posedge clk);
 
     // ---- noisy comparator: figures, not checks
-    repeats = 0;
-    rdy_low = 0;
+    repeats   = 0;
+    rdy_low   = 0;
+    noisy_off = 0;
     code_error_max = 0;
     noise_lsb = NOISE_LSB;
     for (int i = 0; i < NOISY_CASES; i++) begin
@@ -300,6 +383,7 @@ module brisqm_ctrl_tb;
       offset_lsb = 50.0 + (real'(i) + 0.5) / real'(NOISY_CASES);
       wake(cycles);
       if (cycles >= CYCLES_MAX) check(0, $sformatf("noisy case %0d: no release", i));
+      if (!protocol_kept()) noisy_off++;
       searches = rdy ? dut.searches + 1 : 3;
       repeats += searches - 1;
       if (!rdy) rdy_low++;
@@ -312,11 +396,21 @@ module brisqm_ctrl_tb;
       repeat (2) @(posedge clk);
     end
     noise_lsb = 0.0;
+    check(noisy_off == 0, $sformatf("noisy cases: %0d of %0d with a check off c - 1, c + 2 or RDY off a checked code",
+                                    noisy_off, NOISY_CASES));
     $display("noisy_cases = %0d", NOISY_CASES);
     $display("noise_lsb_rms = %.2f", NOISE_LSB);
     $display("searches_repeated = %0d", repeats);
     $display("rdy_low = %0d", rdy_low);
     $display("checked_code_error_max = %0d", code_error_max);
+
+    // the whole run, resets and restarts included
+    check(check_strobes_off == 0 && ready_violations == 0,
+          $sformatf("whole run: %0d check strobes off c - 1 or c + 2, %0d clocks of RDY out of line",
+                    check_strobes_off, ready_violations));
+    $display("check_strobes = %0d", check_strobes);
+    $display("check_strobes_off = %0d", check_strobes_off);
+    $display("ready_violations = %0d", ready_violations);
 
     // count line read by scripts/logic_bench.tcl
     $display("%0d passed, %0d failed", n_pass, n_fail);

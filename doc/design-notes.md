@@ -361,6 +361,26 @@ script and a DRC script for Magic alone were not kept.
   noise reaches the decisions. Run: `make logic-bench` at 37bdd4c, and copies of the bench
   with NOISE_LSB changed (not kept).
 
+### 11.1 The check phase in the bench (review G6)
+
+The bench follows each search from the strobes and the decisions that the logic reads.
+The searched code c is the seventh strobe's code with bit 0 taken from CMP; a check
+strobe must find TRIM at c − 1, then at c + 2. At every clock, RDY high must come with
+ISO and STROBE low and TRIM unchanged, and RDY may rise only on a code whose two checks
+passed. Each case is failed by a violation inside it, the noisy cases by one check over
+all 1000, and the whole run (resets and restarts included) by a last check. The bench
+prints the counts of check strobes, of strobes off their code and of clocks with RDY out
+of line, and `logic_bench.tcl` stops when no check strobe was seen.
+
+- On the logic as it is: 144 passed, 0 failed, 2038 check strobes, none off. Run:
+  `signoff sim signoff/brisqm.toml logic --out build/sim/logic`.
+- The planted slip `upper_check_c1` (upper strobe at c + 1): 133 passed, 11 failed, 1193
+  check strobes off; the noisy cases repeat 176 searches and lock out 7 wake-ups, as in
+  the review. A copy with RDY raised by the first failed check and cleared at a lock-out
+  gave 135 passed, 9 failed (1062 clocks of RDY out of line), where the earlier bench gave
+  128 passed. The slips `cmp_read_early` and `keep_bit_inverted` fail 64 and 55 cases.
+  Run: each patch applied to a copy of the tree, `tclsh scripts/logic_bench.tcl`.
+
 ## 12. The model's output section and its rows
 
 - Symptom: an all-pole second-order section fitted from 100 kHz to 10 MHz put the model's
