@@ -20,6 +20,7 @@ set PC_NF     2
 set RCT_SEG   [lrepeat 2 74.5]   ;# VCT to VMR, 149 um
 set RCB_SEG   [lrepeat 2 75]     ;# VMR to VSSA, 150 um
 set RDIV_W    0.69
+set OTA_W     2.5    ;# OTA pair MR1 MR2: four fingers a side, L 1
 set RZ_L      16     ;# Miller zero, 1.41 wide
 set CC_W      20     ;# Miller MIM, square
 
@@ -33,8 +34,6 @@ set PSM {
     MV10  pfet_01v8     4  1   1 VPB  VM   VCAS
 }
 set NSM {
-    MR1   nfet_01v8_lvt 10 1   1 DN   RT   RA
-    MR2   nfet_01v8_lvt 10 1   1 VMR  RT   VG
     MR5   nfet_01v8     10 1   1 IBN  VSSA RT
     MB0   nfet_01v8     10 1   1 IBN  VSSA IBN
     MV5   nfet_01v8     10 1   1 IBN  VSSA VS1
@@ -371,6 +370,53 @@ proc halves {group pairs} {
     spread $group $vectors
 }
 
+# ---------------------------------------------------------------- dummies
+# A matched row is noted as its devices; a device whose drawn pins are all one net is a
+# dummy, any other must be a member of the row's group.
+array set ROW {}
+proc role {group dev members} {
+    global PIN
+    if {[llength [lsort -unique $PIN($dev)]] == 1} { return - }
+    foreach m $members {
+        set hit 1
+        foreach n $m { if {$n ni $PIN($dev)} { set hit 0 } }
+        if {$hit} { return [join $m /] }
+    }
+    error "dummy check: $group [join $dev] is neither a member nor a dummy"
+}
+# dummies: every row of the group, in drawn order, begins and ends with a dummy; returns
+# the rows as roles
+proc dummies {group members} {
+    global ROW
+    set rows {}
+    foreach row $ROW($group) {
+        set xs {}
+        foreach dev $row { lappend xs [list [lindex [spot $dev] 0] $dev] }
+        set roles {}
+        foreach xd [lsort -real -index 0 $xs] { lappend roles [role $group [lindex $xd 1] $members] }
+        foreach end {0 end} side {begins ends} {
+            if {[lindex $roles $end] ne "-"} {
+                error "dummy check: $group row [join [lindex $row 0]] $side with [lindex $roles $end]"
+            }
+        }
+        lappend rows $roles
+    }
+    return $rows
+}
+# ends: every member has as many fingers beside a row's end dummies as every other
+proc ends {group members} {
+    foreach m $members { set n([join $m /]) 0 }
+    foreach roles [dummies $group $members] {
+        set live [lsearch -all -not -exact $roles -]
+        foreach i [list [lindex $live 0] [lindex $live end]] { incr n([lindex $roles $i]) }
+    }
+    foreach m [array names n] {
+        if {$n($m) != $n([join [lindex $members 0] /])} {
+            error "dummy check: $group [join [lsort [lmap {k v} [array get n] {list $k $v}]]] fingers at row ends"
+        }
+    }
+}
+
 # ================================================================ floorplan
 cellname create brisqm_core
 load brisqm_core
@@ -397,6 +443,7 @@ foreach k {0 9} dx {-1.465 2.0} {
     rpin RAV $k t T VSSA $dx
     rpin RAV $k b M VSSA $dx
 }
+set ROW(averager) [list [lmap k {0 1 2 3 4 5 6 7 8 9} {list RAV $k}]]
 
 # ---------------------------------------------------------------- common-mode resistors
 # Each 1.41/170 is two 85 um stripes in series, joined at the bottom.
@@ -471,6 +518,7 @@ set yQ0 [expr {$tQ1 - 4.9}]
 set yQ1 [expr {$yQ0 - $VQ}]
 set yAb [chan A [expr {$yQ1 - 4.5}] {VSSA GA GB VSSA.1 GC GD VSSA.3 SA1 SA2 VSSA.4 SB1 SB2 VSSA.2}]
 set yQ2 [expr {$yAb - 4.5}]
+set Q1 {}; set Q2 {}
 set yQ3 [expr {$yQ2 - $VQ}]
 set tQ2 [expr {$yQ3 - 4.9}]
 set SQ(A) {GA SA1}; set SQ(B) {GB SA2}; set SQ(C) {GC SB1}; set SQ(D) {GD SB2}
@@ -478,6 +526,8 @@ foreach i {0 1 2 3 4 5} u1 {- A B C D -} u2 {- D C B A -} {
     set x [expr {$xQ + $i * $UQ}]
     mos Q1$i nfet_01v8_lvt 7.4 7.1 1 $x $yQ1
     mos Q2$i nfet_01v8_lvt 7.4 7.1 1 $x $yQ2
+    lappend Q1 Q1$i
+    lappend Q2 Q2$i
     if {$u1 eq "-"} {
         wire Q1$i b A VSSA {{VSSA A} {VSSA A}} 0 -1.5
         wire Q2$i t A VSSA.2 {{VSSA.2 A} {VSSA.2 A}} 0 1.5
@@ -488,6 +538,8 @@ foreach i {0 1 2 3 4 5} u1 {- A B C D -} u2 {- D C B A -} {
         wire Q2$i t A $g [list "$d A" {VSSA.2 A}] 0 1.5
     }
 }
+
+set ROW(squarers) [list $Q1 $Q2]
 
 # dummy rows: gates and strips strapped on m1 to the ring beside them; a tap bar
 # under channel A keeps the inner rows within 15 um of a tap
@@ -650,7 +702,7 @@ proc plate {x y c t} {
     extend $c $t $x
 }
 proc mirror_region {xr ytop} {
-    global MIR_W MIR_L MIR_NU CAS_W CAS_L CAS_NF PSW_W PSW_NF PC_W PC_NF PSM NSM
+    global MIR_W MIR_L MIR_NU CAS_W CAS_L CAS_NF PSW_W PSW_NF PC_W PC_NF PSM NSM OTA_W ROW
     global RCT_SEG RCB_SEG RDIV_W RZ_L CC_W RSP GAP
     set xd [expr {$xr + 9.5}]
     foreach w [list $MIR_W $CAS_W $PSW_W $PC_W [hmax $PSM] [hmax $NSM]] {
@@ -680,6 +732,7 @@ proc mirror_region {xr ytop} {
         lappend mir MP$u$i pfet_01v8_lvt $MIR_W $MIR_L 1 $g VM $dr
         incr i
     }
+    set ROW(mirror) [list [lmap {n d w l nf g so dr} $mir {set n}]]
     set x   [devrow [concat $mir $PSM] $x $yt P]
     set xm1 [expr {$x + 1.0}]
     set ybot [expr {$yt - max([hmax $sw], $MIR_W, [hmax $PSM]) - 1.0}]
@@ -708,10 +761,22 @@ proc mirror_region {xr ytop} {
         incr i
     }
     lappend cas MKD9 nfet_01v8_lvt $CAS_W $CAS_L 1 VSSA VSSA VSSA
-    set x   [devrow [concat $cas $NSM] $xd $yt N]
+    set ROW(cascodes) [list [lmap {n d w l nf g so dr} $cas {set n}]]
+    # OTA pair, 1 B B 1 B 1 1 B between dummies (1 = MR1, B = MR2): one centroid, and
+    # each side has one finger beside a row end
+    set ota [list MRD0 nfet_01v8_lvt $OTA_W 1 1 VSSA VSSA VSSA]
+    set i 1
+    foreach u {1 2 2 1 2 1 1 2} {
+        lassign [dict get {1 {DN RA} 2 {VMR VG}} $u] g dr
+        lappend ota MR${u}_$i nfet_01v8_lvt $OTA_W 1 1 $g RT $dr
+        incr i
+    }
+    lappend ota MRD9 nfet_01v8_lvt $OTA_W 1 1 VSSA VSSA VSSA
+    set ROW(ota) [list [lmap {n d w l nf g so dr} $ota {set n}]]
+    set x   [devrow [concat $cas $ota $NSM] $xd $yt N]
     set xc0 [expr {$xd - 0.6}]
     set xc1 [expr {$x + 0.6}]
-    set ybot [expr {$yt - max($CAS_W, [hmax $NSM]) - 1.0}]
+    set ybot [expr {$yt - max($CAS_W, $OTA_W, [hmax $NSM]) - 1.0}]
     foreach yp [list [expr {$yNb - 0.5}] [expr {$ybot - 0.4}]] {
         tap p $xc0 $xc1 $yp
         via1 [expr {$xc0 + 0.1}] $yp
@@ -831,6 +896,14 @@ match squarers {{GA SA1} {GB SA2} {GC SB1} {GD SB2}}
 halves averager {{MA XP} {MA YP} {MB XN} {MB YN} {MC XP} {MC YN} {MD XN} {MD YP}}
 match mirror {{VG DN} {VG SUM}}
 match cascodes {{VCAS SA1} {VCAS SA2} {VCAS SB1} {VCAS SB2}}
+match ota {{DN RT RA} {VMR RT VG}}
+
+# matched rows: end dummies on every one; ends shared alike where the row allows it
+dummies squarers {{GA SA1} {GB SA2} {GC SB1} {GD SB2}}
+dummies averager {{MA XP} {MA YP} {MB XN} {MB YN} {MC XP} {MC YN} {MD XN} {MD YP}}
+dummies mirror {{VG DN} {VG SUM}}
+dummies cascodes {{VCAS SA1} {VCAS SA2} {VCAS SB1} {VCAS SB2}}
+ends ota {{DN RT RA} {VMR RT VG}}
 select top cell
 set out [expr {[info exists env(OUT)] ? $env(OUT) : "build/layout"}]
 file mkdir $out
