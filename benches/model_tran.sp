@@ -17,17 +17,18 @@ VY     vy    0     0
 .include benches/inputs.spice
 xin    cm vx vy xp xn yp yn brisqm_drive
 
-* ideal controls: running, code 64 (R8)
+* ideal controls: running, at the code that the doubler's calibration found ($D6..$D0
+* from model.tcl)
 VPD    pd    0     0
 VISO   iso   0     0
 VSTB   strobe 0    0
-VD0    d0    0     0
-VD1    d1    0     0
-VD2    d2    0     0
-VD3    d3    0     0
-VD4    d4    0     0
-VD5    d5    0     0
-VD6    d6    0     {vdd}
+VD0    d0    0     {$D0 * vdd}
+VD1    d1    0     {$D1 * vdd}
+VD2    d2    0     {$D2 * vdd}
+VD3    d3    0     {$D3 * vdd}
+VD4    d4    0     {$D4 * vdd}
+VD5    d5    0     {$D5 * vdd}
+VD6    d6    0     {$D6 * vdd}
 xdut vdda vssa xp xn yp yn vo vref iref pd iso strobe cmp d0 d1 d2 d3 d4 d5 d6 brisqm_analog
 CL     vo    vssa  2p
 RL     vo    vssa  100k

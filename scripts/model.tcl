@@ -30,15 +30,56 @@ proc model::doubler_k {t vx vo t0} {
     return $k
 }
 
+# dc_term: mean of y over the two periods from t0, by trapezoids with both ends
+# interpolated, as the doubler's own window.
+proc model::dc_term {t y t0} {
+    set t1 [expr {$t0 + 2.0 / $model::FIN}]
+    set tw [list $t0]
+    set yw [list [measure::_interp $t $y $t0]]
+    foreach ti $t yi $y {
+        if {$ti > $t0 && $ti < $t1} { lappend tw $ti; lappend yw $yi }
+    }
+    lappend tw $t1
+    lappend yw [measure::_interp $t $y $t1]
+    if {[llength $tw] < 40} { error "dc_term: only [llength $tw] samples in two periods" }
+    set sum 0.0
+    foreach ta [lrange $tw 0 end-1] tb [lrange $tw 1 end] ya [lrange $yw 0 end-1] yb [lrange $yw 1 end] {
+        set sum [expr {$sum + 0.5 * ($tb - $ta) * ($ya + $yb)}]
+    }
+    return [expr {$sum / ($t1 - $t0)}]
+}
+
 measure::post_main {
     set root   [file normalize [pwd]]
     set dir    [file normalize [measure::env SIGNOFF_DIR]]
     set corner [measure::env SIGNOFF_CORNER]
     set vddd   [measure::env SIGNOFF_VDDD]
 
-    # ---- transistors: the grid and ac response, and the doubler of make tt
-    set runs [decks::run {model_tran doubler} $root $dir]
-    set tran [dict get $runs model_tran]
+    # ---- transistors: the doubler of make tt, then the grid and ac response at the code
+    # that its calibration found, so that the model is the calibrated part. The doubler's
+    # copy also reads the code as its record ends.
+    set deck [decks::write doubler $root $dir]
+    set text [measure::slurp $deck]
+    set read ""
+    foreach b {0 1 2 3 4 5 6} {
+        append read "meas tran code_b$b find v(xdut.t$b) at=33u\necho \"code_b$b = \$&code_b$b\"\n"
+    }
+    set at [string first "\nwrdata doubler.txt " $text]
+    if {$at < 0} { error "$deck: no wrdata doubler.txt line to read the code before" }
+    set text [string replace $text $at $at "\n$read"]
+    set fh [open $deck w]
+    puts -nonewline $fh $text
+    close $fh
+    set cal [dict get [decks::launch [list doubler $deck] $dir] doubler]
+    set code 0
+    set map {}
+    foreach b {0 1 2 3 4 5 6} {
+        set bit [expr {[decks::need $cal code_b$b doubler] > $vddd / 2.0}]
+        incr code [expr {$bit << $b}]
+        lappend map "\$D$b" $bit
+    }
+    set tran [dict get [decks::launch [list model_tran [decks::write model_tran $root $dir $map]] \
+                            $dir] model_tran]
     foreach name {pd_v iso_v idd_ma vref_v fp_hz rin_x_ohm rin_y_ohm rout_ohm} {
         set T($name) [decks::need $tran $name model_tran]
     }
@@ -111,6 +152,10 @@ measure::post_main {
         mt mvx mvo
     set km [model::doubler_k $mt $mvx $mvo $t0]
 
+    # output offset: the DC terms of the two doublers over the same two periods
+    set dct [model::dc_term $dt $dvo $t0]
+    set dcm [model::dc_term $mt $mvo $t0]
+
     # phase of Vo from the source, model against transistors
     foreach f0 {1e6 3e6} tag {1mhz 3mhz} {
         set phase($tag) [measure::phase_error_deg [measure::response_at $mf $mr $mi $f0] \
@@ -119,10 +164,14 @@ measure::post_main {
 
     # ---- figures
     foreach name {pd_v iso_v idd_ma vref_v} { measure::figure $name $T($name) }
+    measure::figure code                 $code
     measure::figure k_tran               $kt
     measure::figure k_model              $km
     measure::figure k_error_pct          [expr {100.0 * abs($km - $kt) / abs($kt)}]
     measure::figure doubler_t0_us        [expr {1e6 * $t0}]
+    measure::figure dc_tran_mv           [expr {1e3 * $dct}]
+    measure::figure dc_model_mv          [expr {1e3 * $dcm}]
+    measure::figure offset_error_mv      [expr {1e3 * abs($dcm - $dct)}]
     measure::figure phase_error_1mhz_deg $phase(1mhz)
     measure::figure phase_error_3mhz_deg $phase(3mhz)
     measure::figure fn_mhz               [expr {1e-6 * [dict get $S fn]}]
