@@ -393,6 +393,31 @@ of line, and `logic_bench.tcl` stops when no check strobe was seen.
   (rms 0.28%). Run: `signoff sim signoff/brisqm.toml model --corner tt` at 2c9065c; the
   all-pole fit ran on a working copy of 37bdd4c, not kept.
 
+### 12.1 The model's output offset (review G8)
+
+Bench `model` prints the DC term of each doubler, the mean of VO − VREF over the two
+periods from which k_doubler is taken (`dc_tran_mv`, `dc_model_mv`), and their
+difference as `offset_error_mv`. The project row model_offset holds it at 0.5 mV or less
+at every corner.
+
+- Symptom: with the model fitted at code 64, offset_error_mv was 0.010 mV at tt and
+  ff_hot but 1.91 mV at ss_cold and 2.08 mV at ss_hot. Cause: the transistors' doubler is
+  calibrated. At the slow corners the output offset at code 64 (vos 3.53 and 3.43 mV)
+  exceeds one DAC step, so the search ends at code 65 and the doubler sits one step below
+  the model. Fix: the bench runs the doubler first, reads its code at 33 µs and takes the
+  grid and the ac response at that code, so the model is the part as calibrated at the
+  bench's corner. The doubler now runs before the grid instead of beside it, about 60 s
+  more a corner. Run: `signoff sim signoff/brisqm.toml model -j 2` on 24c4634 with the DC
+  terms added (before) and at 7130047 (after, with the core of baa8075).
+- After the fix the codes are 64, 65, 65 and 64 at tt, ss_cold, ss_hot and ff_hot, and
+  offset_error_mv is 0.0103, 0.0101, 0.0087 and 0.0099 mV (vos 1.23, 1.67, 1.37 and
+  0.60 mV). model_k_error reads 0.0089, 0.0179, 0.0191 and 0.0023 %, model_k_tt
+  4.0117 /V, and the phase at 1 MHz −0.001°, −0.100°, −0.112° and +0.057°.
+- The planted slip `model_no_offset` (vos left out of the transfer) gives 1.240 mV at tt,
+  and the grid difference `model_err_mv` moves from 0.040 to 1.269 mV; k and the phase do
+  not move. Run: `signoff sim signoff/brisqm.toml model --corner tt` on a copy with the
+  patch.
+
 ## 13. brisqm_core layout revision (review H6, H7, H8)
 
 The averager stripes run A B C D A B C D, the midpoint, gate and squarer-drain tracks run
@@ -431,6 +456,44 @@ mismatch. Checked with `make layout`, `signoff run signoff/core.toml --only drc,
   once.
 - The core grew from 27,995 to 33,460 µm², mostly from the two dummy rows (9.4 µm each
   over the left column) and eight shield tracks.
+
+### 13.1 Dummies and the OTA pair (review G7)
+
+The script notes each matched row as drawn (squarers, averager, mirror, cascodes and the
+OTA pair). A device whose drawn pins are all on one net is a dummy, and any other must
+belong to the row's group. `dummies` stops `make layout` with the group's name unless
+every row, in drawn order, begins and ends with a dummy. `ends` also stops unless every
+member has the same count of fingers beside a row's end dummies.
+
+The OTA pair MR1/MR2 of the regulated mirror was two single 10/1 devices side by side.
+It is now four 2.5/1 fingers a side in the nmos row, in the order 1 2 2 1 2 1 1 2 between
+dummies, and it joins the centroid check as group `ota`. With two members in one row,
+this order is the shortest that gives one centroid and puts one finger of each side
+beside a row end, whereas 1 2 2 1 would put MR1 at both ends.
+
+- Finding, not fixed: `ends` fails every other matched group as drawn. The squarers put A
+  and D beside both row ends (A B C D over D C B A gives 2, 0, 0, 2), the mirror its
+  diode side (D A B B A D gives 2, 0), the cascodes A1 (2, 0, 0, 0), and the averager
+  stripes A·X and D·Y (1 each of 8). A row of four members has two ends, so it cannot
+  share them alike, and a common centroid in two rows of single fingers forces the second
+  row to mirror the first. These groups are held to their end dummies only. Equal shares
+  would need the squarers as four rows of two (A B, C D, D C, B A), the cascodes and the
+  averager in two rows, and the mirror as 1 2 2 1 2 1 1 2. An edge residual on A and D
+  alone gives a Vx term, because A feeds SUM and D feeds DN. Run: copies of the script
+  with `ends` in place of `dummies`, `make layout`.
+- The planted slip `squarer_dummies_inside` (rows A B − − C D over D C − − B A) passes the
+  centroid check, and `make layout` stops with "dummy check: squarers row Q10 begins with
+  GA/SA1". The review's averager case (dummy stripes 4 and 5, members on 0–3 and 6–9)
+  stops with "dummy check: averager row RAV 0 begins with MA/XP". Run: copies of the
+  script, `make -s layout`.
+- The nmos row grew by about 22 µm, and the core's box by 13 %, to 37,933 µm². The mirror
+  loop at tt has a phase margin of 62.4° (63.4° before), loop gain 62.5 dB (61.1 dB),
+  unity gain at 15.6 MHz (16.1 MHz) and DN − SUM at −2.12 mV (−1.71 mV); the worst phase
+  margin over the four corners is 53.8° (ff_hot). Run: `signoff sim signoff/brisqm.toml
+  mirror --corner tt` at baa8075 and at its parent, and `mirror -j 2` at baa8075.
+- Run: `signoff run signoff/core.toml -j 2` at baa8075: DRC, LVS and extraction pass,
+  core_nonlinearity 0.274 %FS at worst (ff_hot), and the faults squarer_finger_swap,
+  swap_switch_gates and squarer_dummies_inside are caught.
 
 ## 14. The supply monitor and the power-up (review H1, H2, F2-F4)
 
