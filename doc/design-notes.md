@@ -491,6 +491,11 @@ beside a row end, whereas 1 2 2 1 would put MR1 at both ends.
   unity gain at 15.6 MHz (16.1 MHz) and DN − SUM at −2.12 mV (−1.71 mV); the worst phase
   margin over the four corners is 53.8° (ff_hot). Run: `signoff sim signoff/brisqm.toml
   mirror --corner tt` at baa8075 and at its parent, and `mirror -j 2` at baa8075.
+- The macro at tt without mismatch, before and after: offset before calibration 0.890
+  and 0.933 mV, offset_nominal 2.001 mV both, cm_shift 0.575 and 0.676 mV; core_headroom
+  105.5 mV and core_headroom_low_supply 96.1 mV after. Run: `signoff sim
+  signoff/brisqm.toml offset --corner tt --samples 0` (and `cm`, `coreop`) at baa8075 and
+  at its parent.
 - Run: `signoff run signoff/core.toml -j 2` at baa8075: DRC, LVS and extraction pass,
   core_nonlinearity 0.274 %FS at worst (ff_hot), and the faults squarer_finger_swap,
   swap_switch_gates and squarer_dummies_inside are caught.
