@@ -372,7 +372,7 @@ module brisqm_ctrl_tb;
     clk_run = 1'b1;
     repeat (3) @(posedge clk);
 
-    // ---- noisy comparator: figures, not checks
+    // ---- noisy comparator: figures, but the check strobes and RDY are judged
     repeats   = 0;
     rdy_low   = 0;
     noisy_off = 0;
