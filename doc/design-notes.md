@@ -482,10 +482,11 @@ beside a row end, whereas 1 2 2 1 would put MR1 at both ends.
   alone gives a Vx term, because A feeds SUM and D feeds DN. Run: copies of the script
   with `ends` in place of `dummies`, `make layout`.
 - The planted slip `squarer_dummies_inside` (rows A B − − C D over D C − − B A) passes the
-  centroid check, and `make layout` stops with "dummy check: squarers row Q10 begins with
-  GA/SA1". The review's averager case (dummy stripes 4 and 5, members on 0–3 and 6–9)
+  centroid check, DRC, LVS and core_nonlinearity with the squarers' dummy check left out,
+  and `make layout` stops with "dummy check: squarers row Q10 begins with GA/SA1". The review's averager case (dummy stripes 4 and 5, members on 0–3 and 6–9)
   stops with "dummy check: averager row RAV 0 begins with MA/XP". Run: copies of the
-  script, `make -s layout`.
+  script, `make -s layout`, and `signoff run signoff/core.toml --only drc,lvs,spec` on the
+  slip's copy.
 - The nmos row grew by about 22 µm, and the core's box by 13 %, to 37,933 µm². The mirror
   loop at tt has a phase margin of 62.4° (63.4° before), loop gain 62.5 dB (61.1 dB),
   unity gain at 15.6 MHz (16.1 MHz) and DN − SUM at −2.12 mV (−1.71 mV); the worst phase
