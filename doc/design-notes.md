@@ -380,7 +380,7 @@ of line, and `logic_bench.tcl` stops when no check strobe was seen.
   gave 135 passed, 9 failed (1062 clocks of RDY out of line), where the earlier bench gave
   128 passed. The slips `cmp_read_early` and `keep_bit_inverted` fail 64 and 55 cases.
   Run: each patch applied to a copy of the tree, `tclsh scripts/logic_bench.tcl`; signoff's
-  own fault runs (`signoff run signoff/brisqm.toml --only faults -j 2` at 4c79067) give
+  own fault runs (`signoff run signoff/brisqm.toml --only faults -j 2` at 7130047) give
   the same 11, 64 and 55 failed cases.
 
 ## 12. The model's output section and its rows
@@ -418,7 +418,7 @@ at every corner.
 - The planted slip `model_no_offset` (vos left out of the transfer) gives 1.240 mV at tt,
   and the grid difference `model_err_mv` moves from 0.040 to 1.269 mV; k and the phase do
   not move. Run: `signoff sim signoff/brisqm.toml model --corner tt` on a copy with the
-  patch. In `signoff run signoff/brisqm.toml --only faults -j 2` at 4c79067 the slip
+  patch. In `signoff run signoff/brisqm.toml --only faults -j 2` at 7130047 the slip
   fails model_offset at all four corners (0.613 to 1.676 mV), and model_pole_low still
   fails model_k_error (7.3 to 23.7 %).
 
