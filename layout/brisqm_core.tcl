@@ -403,8 +403,10 @@ proc dummies {group members} {
     }
     return $rows
 }
-# ends: every member has as many fingers beside a row's end dummies as every other
-proc ends {group members} {
+# ends: every member has as many fingers beside a row's end dummies as every other. A
+# group drawn before this rule (listed 1) is reported, not stopped, and stays on the
+# pending list until it is redrawn.
+proc ends {group members {listed 0}} {
     foreach m $members { set n([join $m /]) 0 }
     foreach roles [dummies $group $members] {
         set live [lsearch -all -not -exact $roles -]
@@ -412,7 +414,10 @@ proc ends {group members} {
     }
     foreach m [array names n] {
         if {$n($m) != $n([join [lindex $members 0] /])} {
-            error "dummy check: $group [join [lsort [lmap {k v} [array get n] {list $k $v}]]] fingers at row ends"
+            set msg "row-end check: $group [join [lsort [lmap {k v} [array get n] {list $k $v}]]] fingers at row ends"
+            if {!$listed} { error $msg }
+            puts "$msg (listed miss)"
+            return
         }
     }
 }
@@ -898,11 +903,12 @@ match mirror {{VG DN} {VG SUM}}
 match cascodes {{VCAS SA1} {VCAS SA2} {VCAS SB1} {VCAS SB2}}
 match ota {{DN RT RA} {VMR RT VG}}
 
-# matched rows: end dummies on every one; ends shared alike where the row allows it
-dummies squarers {{GA SA1} {GB SA2} {GC SB1} {GD SB2}}
-dummies averager {{MA XP} {MA YP} {MB XN} {MB YN} {MC XP} {MC YN} {MD XN} {MD YP}}
-dummies mirror {{VG DN} {VG SUM}}
-dummies cascodes {{VCAS SA1} {VCAS SA2} {VCAS SB1} {VCAS SB2}}
+# matched rows: end dummies on every one, row ends shared alike; the four groups drawn
+# before the row-end rule miss it and are listed
+ends squarers {{GA SA1} {GB SA2} {GC SB1} {GD SB2}} 1
+ends averager {{MA XP} {MA YP} {MB XN} {MB YN} {MC XP} {MC YN} {MD XN} {MD YP}} 1
+ends mirror {{VG DN} {VG SUM}} 1
+ends cascodes {{VCAS SA1} {VCAS SA2} {VCAS SB1} {VCAS SB2}} 1
 ends ota {{DN RT RA} {VMR RT VG}}
 select top cell
 set out [expr {[info exists env(OUT)] ? $env(OUT) : "build/layout"}]
