@@ -73,7 +73,7 @@ meas tran tbof when v(porbbo)=0.2 fall=1 td=20u
 let low1 = vecmin(v(vdda1) + 10 * (v(porb1) lt vh))
 let low20 = vecmin(v(vdda20) + 10 * (v(porb20) lt vh))
 let low200 = vecmin(v(vdda200) + 10 * (v(porb200) lt vh))
-let release_v = vecmin(low1 + low20 + low200 - low20 - low200)
+let release_v = low1
 if low20 lt release_v
   let release_v = low20
 end

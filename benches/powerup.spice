@@ -31,11 +31,11 @@ CVREF  vref   vssa   {cvref}
 
 .control
 set num_threads=1
-* the monitor's delay (86 us at ss_hot) plus the calibration and a margin; one analysis only
+* the monitor's delay (208 us at ss_hot, 100 at tt) plus the calibration and a margin; one analysis only
 if vdd_v lt 1.7
-  let tstop = 115u
+  let tstop = 260u
 else
-  let tstop = 75u
+  let tstop = 140u
 end
 tran 5n $&tstop 0 10n
 let vhalf = vddd_v / 2

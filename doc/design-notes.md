@@ -454,6 +454,93 @@ the logic's outputs reach the analog blocks through two inverters on VDDD.
   at ff_hot) is crossed 40 µs before VDDA reaches 1.58 V. A wake-up from EN never waits
   for it.
 
+### 14.1 Revision of the monitor (review G2, G3, G5, K2, K3)
+
+The VDDA threshold is now a stack of two nfet diodes, each three 0.5/20 devices in series,
+fed from I0 through a limiter of I0/2 (MPL). The decision node C is pulled towards good
+only by a copy of the stack's lower diode, and towards bad by I0/5 from two lvt pfets
+(I0/10 once good, the hysteresis). Without I0 the stack has no current, so C stays bad, and a
+MIM from C to VDDA starts it bad on a fast ramp. Long nfets in moderate inversion move about
+a third as much with temperature as the old pfet and nfet pair at 1.5/1, which is why the
+rising threshold now spans 1.20 to 1.55 V over the corners instead of 0.81 to 1.59 V. The
+copies are 40 to 120 um2, so mismatch moves the trip by millivolts, not by the old 2:1 ratio
+of 0.5/4 devices in weak inversion.
+
+VDDD is compared with X = 0.75 VDDA. X comes from four equal pfet diodes, each in its own
+well, with four equal 10 x 10 um MIMs beside them: the diodes set the ratio at DC, and the
+capacitors hold it while the diodes, at a few pA when cold, take milliseconds to settle. A
+two-stage comparator with a tail of I0/8 gives DOK, and its output is pulled good only by
+the copy of the VDDD side. The timer capacitor now hangs from VSSA and is charged by I0/8
+while both supplies are good; an nfet empties it whenever one is bad, and PORB = NOR(NOK,
+TLOW) falls at once with NOK, before the timer has emptied.
+
+The rows are in `signoff/por.toml`; the static figures come from `benches/por_levels.sp`, the
+release figures from `benches/por.sp`.
+
+- Symptom: the supply-good node rose at 0.81 V at ss_hot on a 2 ms ramp (1.29 tt, 1.56
+  ss_cold, 1.59 ff_cold, 1.19 ff_hot). Cause: the stack (pfet and nfet at 1.5/1) was strong
+  enough to carry I0/8 at 0.8 V when hot, and I0 itself shrinks there. Fix: the long nfet
+  stack above, fed only through I0. Run: `signoff sim signoff/por.toml por_levels --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot` on the old monitor, then on the new one (figures in the
+  table below).
+- Symptom: a first stack of three nfet diodes per element against I0/8 rose at 1.60 V at
+  ss_cold. Cause: the trip current was too large for the cold corners. Fix: the bar made I0/10
+  per pfet (2/20 in place of 2/16). Run: as above, 1.554 V at ss_cold.
+- Symptom: VDDD's thresholds came out at 0.63 to 0.70 of VDDA, 1.08 V at ff_cold. Cause: the
+  comparator's output only fell to the pair's common source (about 0.8 V), so the inverter
+  read it late. Fix: a second stage (MDG into an I0/8 load). Run: as above.
+- Symptom: after that, X sat at 0.70 of VDDA at ff_cold. Cause: X settles through diodes
+  carrying a few pA cold, and the first MIMs (6 x 6 um) did not swamp the wells' capacitance
+  to the substrate. Fix: 10 x 10 um MIMs and a 1/1 input pair; DOK now falls at 0.734 to
+  0.737 of VDDA at every corner. Run: as above.
+- Symptom: a brown-out to 0.9 V left PORB high at every corner. Cause: the pfet that refilled
+  the timer had 0.9 V of gate drive and could not beat the nfet that held T once released.
+  Fix: PORB is gated by NOK directly, the timer is charged from VSSA and emptied by an nfet.
+  An lvt pfet reset tried first leaked as much as I0/8 at ff_hot and held T at 1.71 V, so PORB
+  never rose. Run: `signoff sim signoff/por.toml por --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+  --samples 0`.
+- Symptom: the brown-out released at 1.573 V at ff_hot with a 17 x 17 um timer capacitor.
+  Cause: the lowest threshold (1.20 V) and the fastest timer are at ff_hot, and VDDA climbs
+  only 5.4 mV/us after the dip. Fix: 21 x 21 um. Run: as above, 1.709 V.
+- Symptom: the RC rise with tau = 87 us released at 1.548 V at ff_cold. Cause: the timer is
+  fastest cold and fast (69 us), while VDDA needs about 110 us to climb from the threshold
+  (1.48 V) to 1.58 V. Attempts at ff_cold without mismatch, on copies of the `por` run with
+  tau changed: 60, 55 and 50 us gave 1.568, 1.572 and 1.577 V. The bench holds tau = 40 us,
+  the largest that met the row in every sample (table below), so the EN rule holds for an
+  RC rise that reaches 1.62 V within 92 us at 1.8 V. Meeting tau = 87 us would take a timer
+  about twice as long, which every power-up would wait for.
+- Symptom: the kit's ss model stops on a 0.42/20 nfet ("Pclm is not positive"). Fix: every
+  long nfet is 0.5 um wide.
+
+The static figures below come from `signoff sim signoff/por.toml por_levels --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot` at c0cbab6 (no mismatch). The rising VDDA threshold is the
+supply-good node's rise on a 2 ms ramp, and the VDDD thresholds are DOK's with VDDA held.
+
+| corner | VDDA rising (V) | VDDD falling (V) | VDDD rising (V) | idle (uA) |
+|---|---|---|---|---|
+| tt, 1.8 V | 1.374 | 1.324 | 1.343 | 0.147 |
+| ss_cold, 1.62 V | 1.554 | 1.192 | 1.205 | 0.100 |
+| ss_hot, 1.62 V | 1.304 | 1.190 | 1.220 | 0.075 |
+| ff_cold, 1.62 V | 1.476 | 1.189 | 1.198 | 0.153 |
+| ff_hot, 1.98 V | 1.195 | 1.460 | 1.484 | 0.187 |
+
+The release figures come from `signoff sim signoff/por.toml por --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20 -j 3`, 20 mismatch samples at each corner, run
+with the deck and rows of c0cbab6 on a netlist that still held an unused inverter (OK) of
+the monitor, removed before that commit. The delay is PORB's rise after the 1 us ramp.
+
+| corner | release, linear ramps (V) | RC, tau = 40 us (V) | brown-out (V) | delay (us) |
+|---|---|---|---|---|
+| tt | 1.800 | 1.768 | 1.772 | 87 to 114 |
+| ss_cold | 1.620 | 1.617 | 1.620 | 137 to 198 |
+| ss_hot | 1.620 | 1.618 | 1.620 | 176 to 239 |
+| ff_cold | 1.620 | 1.582 | 1.620 | 60 to 78 |
+| ff_hot | 1.980 | 1.896 | 1.613 | 64 to 78 |
+
+Every linear ramp in the 100 samples ends before PORB rises, so `por_release` reads the
+corner's supply. The RC rise at ff_cold (1.582 V at sample 20) and the brown-out at ff_hot
+(1.613 V) are the narrowest margins.
+
 ## 15. The blocks' own rows
 
 Each leaf has its configuration (`signoff/CELL.toml`) and a deck under `benches/cells/`
