@@ -506,9 +506,10 @@ release figures from `benches/por.sp`.
   fastest cold and fast (69 us), while VDDA needs about 110 us to climb from the threshold
   (1.48 V) to 1.58 V. Attempts at ff_cold without mismatch, on copies of the `por` run with
   tau changed: 60, 55 and 50 us gave 1.568, 1.572 and 1.577 V. The bench holds tau = 40 us,
-  the largest that met the row in every sample (table below), so the EN rule holds for an
-  RC rise that reaches 1.62 V within 92 us at 1.8 V. Meeting tau = 87 us would take a timer
-  about twice as long, which every power-up would wait for.
+  which meets the row in every sample (1.582 V at ff_cold sample 20, table below); values
+  between 40 and 50 us were not tried. The EN rule therefore holds for an RC rise that
+  reaches 1.62 V within 92 us at 1.8 V (2.3 tau). Meeting tau = 87 us would take a timer
+  about twice as long at ff_cold, which every power-up would wait for.
 - Symptom: the kit's ss model stops on a 0.42/20 nfet ("Pclm is not positive"). Fix: every
   long nfet is 0.5 um wide.
 
@@ -540,6 +541,18 @@ the monitor, removed before that commit. The delay is PORB's rise after the 1 us
 Every linear ramp in the 100 samples ends before PORB rises, so `por_release` reads the
 corner's supply. The RC rise at ff_cold (1.582 V at sample 20) and the brown-out at ff_hot
 (1.613 V) are the narrowest margins.
+
+The whole macro was rerun once on the new monitor, at 60cae0b's netlist without mismatch.
+The decks that hold the supplies keep their transient operating point of 300 us, which
+covers the longest delay seen (239 us, ss_hot with mismatch; 208 us without). `powerup`
+now runs to 140 us at 1.7 V and above and to 260 us below, since its fixed 75 and 115 us
+ended before the new delay.
+
+| run | figure |
+|---|---|
+| `signoff sim signoff/brisqm.toml supply --corner ff_hot` | pd_current 0.364 uA, active power 1.080 mW, RDY at 11.25 us |
+| `signoff sim signoff/brisqm.toml wakeup --corner ss_cold` | wake-up 11.41 us, so the deck starts with PORB high |
+| `signoff sim signoff/brisqm.toml powerup --corner tt` | code 64 for a null at 64 in both power-ups, RDY high 11.2 and 11.3 us after PORB (104.7 us), 0.149 uA with VDDD off |
 
 ## 15. The blocks' own rows
 
