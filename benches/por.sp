@@ -14,7 +14,7 @@ VA1    vdda1   0     PWL(0 0 1u {vdd})
 VA20   vdda20  0     PWL(0 0 20u {vdd})
 VA200  vdda200 0     PWL(0 0 200u {vdd})
 
-* RC rise with the same tau at every corner (1.62 V at 200 us at tt)
+* RC rise with the same tau at every corner (1.62 V at 92 us at tt)
 BRC    vddarc  0     V = {vdd} * (1 - exp(-time / {tau}))
 
 * brown-out: down to 0.9 V, held, then back up to the supply in 200 us
@@ -45,7 +45,7 @@ set num_threads=1
 save v(vddd) v(vdda1) v(vdda20) v(vdda200) v(vddarc) v(vddabo) v(porb1) v(porb20)
 +    v(porb200) v(porbrc) v(porbbo) v(pda1) i(va1)
 
-* The slowest part releases about 260 us after its ramp ends; 600 us covers it.
+* The slowest part releases about 240 us after its ramp ends; 600 us covers it.
 tran 20n 600u 0 100n
 let vh = v(vddd)[0] / 2
 let n = length(time)

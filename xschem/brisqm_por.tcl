@@ -141,7 +141,7 @@ mos MC2 nfet_01v8 CB1 Q CB2 VSSA 0.5 20
 mos MC3 nfet_01v8 CB2 Q VSSA VSSA 0.5 20
 
 section 3600 0 "Pull-up of C: bad unless the stack copy wins"
-mos MPS pfet_01v8_lvt C VBP VDDA VDDA 2 20 "I0/10, 40 um2 so that the share matches to a few percent cold"
+mos MPS pfet_01v8_lvt C VBP VDDA VDDA 2 20 "I0/10, 2/20 (40 um2) for matching in weak inversion"
 mos MPS2 pfet_01v8_lvt C VBP HP VDDA 2 20 "I0/10 more while bad: the rising trip is at I0/5, the falling one at I0/10"
 mos MPH pfet_01v8 HP AOK VDDA VDDA 0.42 0.5 "switch, open once VDDA is good"
 mim CC C VDDA 4 4 "C follows VDDA up on a fast ramp, so it starts bad"
@@ -161,7 +161,7 @@ section 2400 1900 "VDDD threshold: VDDD against X = 0.75 VDDA"
 mos MD1 pfet_01v8 X X VDDA VDDA 1 1 "four equal pfet diodes, each in its own well: X = 0.75 VDDA at any current"
 mos MD2 pfet_01v8 X2 X2 X X 1 1
 mos MD3 pfet_01v8 X3 X3 X2 X2 1 1
-mos MD4 pfet_01v8 VSSA VSSA X3 X3 1 1 "a few pA cold, 2 nA at ff_hot"
+mos MD4 pfet_01v8 VSSA VSSA X3 X3 1 1 "their current falls to pA when cold"
 mim CD1 VDDA X 10 10 "four equal MIMs hold the same ratio while the diodes, at pA when cold, take milliseconds to settle"
 mim CD2 X X2 10 10
 mim CD3 X2 X3 10 10
@@ -173,7 +173,7 @@ mos MDD nfet_01v8 YD VDDD SD VSSA 1 1 "input pair 1/1: small gates keep VDDD's s
 mos MDX nfet_01v8 O X SD VSSA 1 1
 mos MDY pfet_01v8_lvt YD YD VDDA VDDA 1 4 "lvt load leaves the pair its drain headroom at 1.62 V"
 mos MDO pfet_01v8_lvt O YD VDDA VDDA 1 4
-mos MDH pfet_01v8_lvt OH YD VDDA VDDA 0.42 8 "a fifth more pull-up while good: about 10 mV of hysteresis"
+mos MDH pfet_01v8_lvt OH YD VDDA VDDA 0.42 8 "a fifth more pull-up while good: 9 to 30 mV of hysteresis"
 mos MDHS pfet_01v8 O DBAD OH VDDA 0.42 0.5
 mos MDG pfet_01v8 DBAD O VDDA VDDA 0.42 1 "second stage: O only falls to the pair's source, near 0.8 V, so an inverter cannot read it"
 mos MDGN nfet_01v8 DBAD VBN VSSA VSSA 0.5 4 "I0/8 load"
@@ -192,7 +192,7 @@ mos MOKNB nfet_01v8 OKM DOK VSSA VSSA 0.42 0.5
 section 4600 1000 "Timer: CT to VSSA, charged by I0/8 while both supplies are good, emptied while one is bad"
 mos MPT pfet_01v8_lvt TS VBP VDDA VDDA 0.5 4 "I0/8: 5 to 10 nA into CT"
 mos MPTS pfet_01v8 T NOK TS VDDA 0.42 0.5 "on while both supplies are good"
-mos MRST nfet_01v8 T NOK VSSA VSSA 1 0.5 "empties CT in a few us even at 0.9 V, where a pfet reset was too weak to beat the hold"
+mos MRST nfet_01v8 T NOK VSSA VSSA 1 0.5 "an nfet, since at 0.9 V a pfet reset had too little gate drive to empty CT"
 mim CT T VSSA 21 21 "21 x 21 um (about 0.9 pF): 69 us at ff_cold after a 1 us ramp, 100 tt, 208 ss_hot;
 it stays empty on a ramp, so the monitor starts in reset"
 
