@@ -552,6 +552,7 @@ ended before the new delay.
 |---|---|
 | `signoff sim signoff/brisqm.toml supply --corner ff_hot` | pd_current 0.364 uA, active power 1.080 mW, RDY at 11.25 us |
 | `signoff sim signoff/brisqm.toml wakeup --corner ss_cold` | wake-up 11.41 us, so the deck starts with PORB high |
+| `signoff sim signoff/brisqm.toml doubler --corner ss_hot` | starts with PORB high at the corner of the longest delay, RDY at 11.25 us, k 3.14 /V |
 | `signoff sim signoff/brisqm.toml powerup --corner tt` | code 64 for a null at 64 in both power-ups, RDY high 11.2 and 11.3 us after PORB (104.7 us), 0.149 uA with VDDD off |
 
 ## 15. The blocks' own rows
