@@ -32,12 +32,12 @@ CVREF  vref   vssa   {cvref}
 
 .control
 set num_threads=1
-* the monitor's delay (86 us at ss_hot) plus the calibration and a margin, after the
-* last supply is up; one analysis only
+* the monitor's delay (208 us at ss_hot, 100 us at tt) plus the calibration and a
+* margin, after the last supply is up; one analysis only
 if vdd_v lt 1.7
-  let tstop = end_v + 110u
+  let tstop = end_v + 255u
 else
-  let tstop = end_v + 70u
+  let tstop = end_v + 135u
 end
 tran 5n $&tstop 0 10n
 let vhalf = vddd_v / 2
