@@ -303,13 +303,16 @@ bench takes 29 s a sample at tt, against 24 s before.
   106 fF that the TIA's own bench assumes. Cause: the drain and overlap of MNSC (60/0.5 lvt).
   Fix: none needed in the macro: `tia_stability` reads 60.8° at worst (ff_hot) and
   `bandwidth` 4.39 MHz (ss_hot), `signoff sim -j 2 signoff/brisqm.toml stability ac`. The
-  TIA bench's figure is the TIA block's to update. Run: a scratch AC deck of the DAC alone
-  (not kept).
+  TIA's own bench now loads SUM with 0.33 pF (190 + 143 fF): `tia_alone_pm` 58.8° at worst
+  (ff_hot), `signoff sim signoff/tia.toml tia` at 2a4045c. Run: a scratch AC deck of the
+  DAC alone (not kept).
 - Symptom: the bias block's bench still loads IB_DAC with a copy of the old DAC input
-  (three 2/8 nfets, 0.88 V, against 0.54 to 0.66 V at the new IBN). Cause: the deck is the
-  bias block's and was not changed with the DAC. Fix: none here; the cascoded output reads
-  the same at both loads: 9.49 µA in `dacop` (ss, −40 °C, 1.58 V, IBN at 0.65 V) and 9.49 µA
-  in the bias bench (1.62 V, 0.89 V). Run: the two benches above.
+  (three 2/8 nfets, 0.88 V, against 0.54 to 0.66 V at the new IBN). Cause: the deck was
+  not changed with the DAC. Fix: the bench's load is now a copy of the DAC's cascoded input
+  (three 60/0.5 lvt over 12/2 legs). The cascoded output reads about the same at both
+  loads: 9.49 µA in `dacop` (ss, −40 °C, 1.58 V, IBN at 0.65 V), and 9.49 µA in the bias
+  bench with IB_DAC at 0.66 V (ss_cold). Run: `signoff sim signoff/bias.toml bias` at
+  2a4045c, bias_current 5.46 % at worst (ff_hot).
 
 ## 6. brisqm_comp
 
@@ -565,7 +568,11 @@ beside a row end, whereas 1 2 2 1 would put MR1 at both ends.
   would need the squarers as four rows of two (A B, C D, D C, B A), the cascodes and the
   averager in two rows, and the mirror as 1 2 2 1 2 1 1 2. An edge residual on A and D
   alone gives a Vx term, because A feeds SUM and D feeds DN. Run: copies of the script
-  with `ends` in place of `dummies`, `make layout`.
+  with `ends` in place of `dummies`, `make layout`. The check now runs on every group: the
+  four groups above are printed as listed misses ("row-end check: squarers GA/SA1 2 GB/SA2
+  0 GC/SB1 0 GD/SB2 2 fingers at row ends (listed miss)") and stand in `signoff/pending`
+  as `core_row_ends`, while a miss in any other group stops the script. Run: `make layout`
+  at 1c8cfd2.
 - The planted slip `squarer_dummies_inside` (rows A B − − C D over D C − − B A) passes the
   centroid check, DRC, LVS and core_nonlinearity with the squarers' dummy check left out,
   and `make layout` stops with "dummy check: squarers row Q10 begins with GA/SA1". The review's averager case (dummy stripes 4 and 5, members on 0–3 and 6–9)
@@ -728,6 +735,34 @@ ended before the new delay.
 | `signoff sim signoff/brisqm.toml wakeup --corner ss_cold` | wake-up 11.41 us, so the deck starts with PORB high |
 | `signoff sim signoff/brisqm.toml doubler --corner ss_hot` | starts with PORB high at the corner of the longest delay, RDY at 11.25 us, k 3.14 /V |
 | `signoff sim signoff/brisqm.toml powerup --corner tt` | code 64 for a null at 64 in both power-ups, RDY high 11.2 and 11.3 us after PORB (104.7 us), 0.149 uA with VDDD off |
+
+### 14.2 A power-up on the slowest ramp that the EN rule admits (review K1)
+
+`powerup` runs a third power-up, `benches/powerup_c.sp`: both supplies from 0 V to the
+corner's supply in 200 µs with EN tied high. The three power-ups share one body,
+`benches/powerup.spice`, which takes the ramp time as a parameter, and each deck runs to the
+end of its last supply's ramp plus the monitor's delay, the calibration and a margin
+(255 µs below 1.7 V, 135 µs above). `powerup_code` and `powerup_ready` take the worst of the
+three.
+
+- Run: `signoff sim signoff/brisqm.toml powerup --corner ff_hot` at aa4e627, on the
+  previous monitor and DAC: PORB rose at 168.6 µs on the 200 µs ramp, with VDDA near
+  1.67 V, and the final code was 64 for a null at 64, RDY 11.3 µs after PORB. The bench took
+  8 min 51 s at that corner, most of it in the 200 µs case.
+
+### 14.3 The Y-path offset and the Vx feedthrough (review G9)
+
+`benches/core_oy.sp` reads the core alone (SUM held at VDDA/2, CM 0.9 V) at the four
+corners of (±250, ±250) mV and at (±250, 0) and (0, ±250) mV. The product's gain g comes
+from the four corners, and the input offsets from the slopes through zero: oy = (I(+a, 0) −
+I(−a, 0)) / (2a·g), ox likewise. The Vx feedthrough after calibration is k·oy·Vx, so
+−40 dBFS needs |oy| ≤ 2.5 mV, and all of 20 draws pass with 95 % only if σ(oy) ≤ 0.83 mV.
+
+- Run: `signoff sim signoff/records.toml core_oy --corner tt`, 200 samples on the drawn
+  core's extraction at 2491fd5: σ(oy) = 1.55 mV, σ(ox) = 1.45 mV, g from −110.1 to
+  −107.2 µA/V² (σ 0.49). The stretch row vx_feedthrough therefore passes or fails with the
+  draws, and stays pending until a Y-path trim (a planned mode) or about 3.5 times the
+  squarer area.
 
 ## 15. The blocks' own rows
 
