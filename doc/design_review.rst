@@ -296,3 +296,102 @@ Found in this revision's own runs; each with its test or run.
    * - B4 the stretch row vx_feedthrough is missed
      - Bench ``feedthrough``, 20 samples at tt, ss_cold and ff_hot.
      - Open, in ``signoff/pending``: −35.9 dBFS at worst in run D (samples 4, 11, 13 and 20 over −40 at every corner), −40.57 at 1fe3bc3; cause not investigated. A stretch row gates nothing.
+
+9. Review of the power-up revision (G1-G10)
+==============================================================================
+
+Held on the macro with the supply monitor, the checked code and the blocks' own rows (run
+D); each finding with its test or run. The work is on the branches merged at 2bc303f to
+5f8685f (DAC), 1d68cab to d001b31 (checks) and c0cbab6 to 483fb46 (monitor), and in the
+commits that follow them on main.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - finding
+     - test or run
+     - result
+   * - G1 the DAC's sink leaves saturation at the slow corners
+     - Each leg of the DAC's nfet mirror (MN0, MN1, MNS) is a 12/2 nfet under a 60/0.5 lvt cascode, so the three sit level and saturated; IBN comes from a cascoded 10 µA leg of the bias block of its own. Project rows ``supply_shift`` (≤ 2 mV, codes 32, 64, 96, both supplies 1.62 and 1.98 V, every corner, bench ``supply_shift``) and ``dac_headroom`` (VDS − vdsat ≥ 50 mV over the sink and reference path, ss_cold and ss_hot on 1.58 V, bench ``dacop``).
+     - RESULT_G1
+   * - G2 the monitor never releases on the lowest supply in a quarter of fast-cold parts
+     - New VDDA detector: two long nfet diodes (three 0.5/20 each) fed from the monitor's reference I0, against I0/5 from large lvt copies. Locked ``por_release`` with 20 samples at five corners (ss_hot and ff_cold on 1.62 V).
+     - RESULT_G2
+   * - G3 the monitor reads a good supply at 0.75 V when hot
+     - The decision node is pulled towards good only through the stack that I0 feeds, so it reads bad while I0 is absent, and a MIM to VDDA starts it bad on a fast ramp. Project row ``por_threshold`` (static rising threshold on a 2 ms ramp, 1.1 to 1.6 V, five corners, bench ``por_levels``).
+     - RESULT_G3
+   * - G4 a slow ramp with EN tied high calibrates at 1.2–1.4 V and sets RDY
+     - One EN rule in the datasheet's pins table and power-up section and in the README, in the form that ``por`` and ``powerup`` prove (K3); the 1 ms ramp is named as outside it.
+     - RESULT_G4
+   * - G5 a VDDD dip that can upset the logic goes unseen
+     - VDDD compared with 0.75·VDDA (four equal pfet diodes with four equal MIMs) in a two-stage comparator. Project rows ``por_vddd_fall`` (≥ 1.1 V) and ``por_vddd_rise`` (≤ 1.55 V), VDDA held at the corner's supply and VDDD ramped, five corners.
+     - RESULT_G5
+   * - G6 the logic bench does not see the guard band, nor RDY during a retry
+     - The Icarus bench follows each search, fails a case unless the check strobes find TRIM at c − 1 and c + 2, and checks at every clock that RDY high comes with ISO and STROBE low, TRIM still and a checked code. Planted slip ``upper_check_c1`` (upper check at c + 1) with ``fails = "spec:logic_bench"``.
+     - RESULT_G6
+   * - G7 nothing checks the dummies
+     - The core's layout script checks that every matched row begins and ends with a dummy, and that the members of a group have equal counts of fingers at the row ends; the OTA pair MR1/MR2 is redrawn as four 2.5/1 fingers a side, 1 2 2 1 2 1 1 2 between dummies, and joins the centroid check. Planted slip ``squarer_dummies_inside`` (the squarer rows' end dummies moved inside) in ``signoff/core.toml``.
+     - RESULT_G7
+   * - G8 the model's output offset is checked by nothing
+     - Bench ``model`` fits the model at the code that the doubler's calibration found and prints the two doublers' DC terms; project row ``model_offset`` (≤ 0.5 mV, every corner). Planted slip ``model_no_offset`` (the output offset term dropped).
+     - RESULT_G8
+   * - G9 the Vx feedthrough stretch row moved with the random draws
+     - Deck ``core_oy`` (the drawn core alone, SUM at VDDA/2) and the records' row ``core_oy_sigma``, 200 samples at tt; the pending row ``feedthrough_stretch`` states the cause.
+     - ``signoff sim signoff/records.toml core_oy --corner tt`` at 2491fd5: σ(oy) = 1.55 mV, σ(ox) = 1.45 mV, against about 0.83 mV that −40 dBFS in all 20 draws needs. Open: no design change; the remedy is the Y-path trim of a planned mode.
+   * - G10 the typical curves and the calibration records predate the design
+     - ``make curves`` and ``make cal-mc`` rerun once every leaf is drawn (the next issue).
+     - Open: Figure 4 and ``doc/records/cal_mc.md`` still predate the check phase and the DAC change; the datasheet says so under each.
+
+10. Review of the revision (K1-K5)
+==============================================================================
+
+The findings between the parts of the revised plan; each with its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - finding
+     - test or run
+     - result
+   * - K1 a calibration can run on a supply that is still rising
+     - ``powerup`` gains a third power-up, both supplies over 200 µs with EN tied high (``benches/powerup_c.sp``), judged by ``powerup_code`` and ``powerup_ready`` at every corner.
+     - RESULT_K1
+   * - K2 a VDDD threshold raised alone can hold parts in reset
+     - VDDD's thresholds as a ratio of VDDA (G5), read with VDDD ramped down and up and VDDA held: two rows, five corners.
+     - RESULT_K2
+   * - K3 the EN rule's wording admits ramps that the benches do not prove
+     - Bench ``por`` adds an RC rise (VDDA = supply·(1 − e^(−t/τ)), τ = 40 µs at every corner, 1.62 V at 92 µs on 1.8 V) and a brown-out (to 0.9 V, held 100 µs, back in 200 µs), each over 20 samples at five corners: project rows ``por_release_rc`` and ``por_release_brownout`` (≥ 1.58 V). The rule is stated in that form. τ = 87 µs (1.62 V at 200 µs on 1.8 V) was tried and missed (design notes, the monitor's revision).
+     - RESULT_K3
+   * - K4 the DAC's sink has little headroom for a cascode
+     - The cascode's lower Vgs holds each leg's drain at 0.14 to 0.18 V, so MN0, MN1 and MNS keep Vdsat near 0.06–0.09 V under PG (0.25 V at ss_cold on 1.58 V); row ``dac_headroom``; ``dac_dnl`` and the wake-up row rerun.
+     - RESULT_K4
+   * - K5 the budget closes on measured margins, not on the rows
+     - Project row ``offset_over_supply``: the offset bench's 60 samples, each calibrated at one end of the supply range (the search of brisqm_ctrl with the comparator's offset read at that end) and read at the other, both ways, ≤ 8 mV.
+     - RESULT_K5
+
+11. Findings while building the power-up revision
+==============================================================================
+
+Found in this revision's own runs; each with its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - finding
+     - test or run
+     - result
+   * - P1 the row-end rule fails every matched group of the core drawn before it
+     - The layout script's row-end check runs on every group; the squarers, averager, mirror and cascodes are printed as listed misses and stand in ``signoff/pending`` as ``core_row_ends``; a miss in any other group stops the script.
+     - Open: squarers A 2, B 0, C 0, D 2 fingers at the row ends; averager 1 of 8 at each end; mirror diode side 2, output 0; cascodes A1 2. Equal shares need the squarers as four rows of two (design notes, the dummies and the OTA pair).
+   * - P2 the model fitted at code 64 misses the calibrated doubler's offset by one DAC step
+     - The model bench runs the doubler first and fits the grid and the ac response at the code that its calibration found.
+     - RESULT_P2
+   * - P3 the old monitor's timer was not emptied by a brown-out to 0.9 V
+     - The timer capacitor hangs from VSSA and an nfet empties it while either supply is bad; PORB = NOR(either supply bad, timer not done) falls at once. The brown-out case of ``por`` fails the run if PORB is not pulled low.
+     - RESULT_P3
+   * - P4 the bias block's and the TIA's own benches lagged the DAC's change
+     - The bias bench loads IB_DAC with a copy of the DAC's cascoded input, and the TIA bench's SUM takes the DAC's 143 fF.
+     - ``signoff sim signoff/bias.toml bias`` and ``signoff sim signoff/tia.toml tia`` at 2a4045c: bias_current 5.46 % worst (ff_hot), tia_alone_pm 58.8° worst (ff_hot).

@@ -5,7 +5,10 @@ Vo = Vx·Vy / 0.25 V (k = 4 /V at typical), for ±250 mV differential inputs at 
 specification's 0.9 V common mode, on a 1.8 V supply (1.62 to 1.98 V, −40 to 85 °C). It
 calibrates its output offset with a 7-bit trim at every wake-up, checks the code before
 it sets RDY, and has a power-down. A supply monitor on VDDA, watching VDDA and VDDD,
-holds the logic in reset and the analog blocks off until both supplies are good. It
+holds the logic in reset and the analog blocks off until both supplies are good. EN may
+be tied high only where each supply reaches its final level within 200 µs from 0 V or
+from a brown-out below the monitor's threshold (a linear ramp, or an RC charge with
+τ ≤ 40 µs); otherwise EN rises once both supplies are in range (datasheet, section 7.4). It
 serves synchronous demodulation, mixing, frequency doubling and phase detection. The
 multiplier core is drawn (Magic) and extracted. The other leaves (TIA, DAC, comparator,
 bias and supply monitor) are still schematics, each with its own sign-off configuration
@@ -21,7 +24,8 @@ and row, pending their layouts. The datasheet is [doc/datasheet.md](doc/datashee
                                             [dac] 7-bit, ±3.33 µA into SUM ──────────────────────┘          [ctrl] SAR
  IREF 20 µA ──► [bias] gated mirror tree, 4 × 10 µA; gated mid-rail divider ──► VREF
  VDDA, VDDD, PD ──► [por] supply monitor on VDDA, always on ──► PORB to [ctrl]
-                    thresholds with hysteresis, then a timer ──► PDA = PD ∨ ¬PORB (on VDDA) to every analog PD pin
+                    VDDA against an nfet stack fed from its own reference, VDDD against 0.75·VDDA,
+                    then a timer ──► PDA = PD ∨ ¬PORB (on VDDA) to every analog PD pin
  EN, CLK 10 MHz, PORB ──► [ctrl] reset = ¬EN ∨ ¬PORB ──► buffers on VDDD ──► PD, ISO, STROBE, TRIM[6:0], RDY
 ```
 
@@ -206,7 +210,9 @@ the datasheet,
 picture's generator · `rtl/` calibration logic and its bench · `flow/` the logic's
 OpenROAD flow (configuration, constraints, driver script) · `model/` the Verilog-A model ·
 `benches/` sign-off decks and their input drivers (`inputs.spice`), with the supply
-monitor's `por.sp` and the power-up decks `powerup_*.sp` · `benches/cells/` each leaf's
+monitor's `por.sp` and `por_levels.sp`, the power-up decks `powerup_*.sp`, the DAC's
+operating-point deck `dacop.sp`, the supply decks `supply_shift.sp` and `offset_supply.sp`,
+and the core's offset deck `core_oy.sp` · `benches/cells/` each leaf's
 row deck (`tia.sp`, `dac.sp`, `comp.sp`, `bias.sp`) beside its `_tb` deck · `scripts/`
 measurements (Tcl), post scripts, command benches and record writers · `tests/` their
 tests and planted faults · `signoff/` configurations (`brisqm.toml`, `core.toml`,

@@ -11,8 +11,9 @@ over ±250 mV at a 0.9 V input common mode, on one 1.8 V supply (1.62 to 1.98 V,
 85 °C). It serves synchronous demodulation, mixing, frequency doubling and phase
 detection. At every wake-up it calibrates its output offset with a 7-bit trim, checks the
 code it found, then sets RDY; EN low powers it down. A supply monitor holds the logic in
-reset and the analog blocks powered down until VDDA and VDDD are both up, so EN may be
-high from power-up.
+reset and the analog blocks powered down until VDDA and VDDD are both up. EN may be tied
+high where both supplies reach their final level within 200 µs (section 7.4); otherwise EN
+rises once both supplies are in range.
 
 Features:
 
@@ -23,12 +24,14 @@ Features:
   approximation in synthesisable logic; output offset after calibration ≤ 8 mV.
 - A checked code: RDY rises only once strobes one code below and two codes above the
   found code confirm it, with up to three searches.
-- Trim DAC of long-channel units (two 0.5/20 pfets in series each), DNL 0.33 LSB worst
-  over mismatch on its own.
-- Supply monitor on VDDA, always on, watching VDDA and VDDD: reset and power-down until
-  both supplies are good, with no EN edge needed.
+- Trim DAC of long-channel units (two 0.5/20 pfets in series each), DNL DNL_WORST LSB
+  worst over mismatch on its own, with a cascoded sink and reference that hold the
+  calibrated offset when the supply moves.
+- Supply monitor on VDDA, always on, watching VDDA and VDDD (against 0.75·VDDA): reset
+  and power-down until both supplies are good, with no EN edge needed on the ramps of
+  section 7.4.
 - Power-down: every analog block off, gates at VSSA, under 1 µA with the monitor.
-- Drawn and extracted multiplier core (Magic), 33,460 µm². The other leaves are
+- Drawn and extracted multiplier core (Magic), 37,933 µm². The other leaves are
   schematics, each with its own row, pending their layouts.
 
 ## 2. Block diagram
@@ -68,7 +71,7 @@ The pins, with the conditions under which the benches measured them.
 | VO | out | VREF ± 0.42 V at the largest k (6.7 /V, ss_cold) | drives 2 pF ∥ ≥ 100 kΩ |
 | VREF | out | VDDA/2, 15 kΩ source, 3.6 pF inside | output zero and comparator reference; no DC load; 0 to 10 pF outside |
 | IREF | in | 20 µA into the pin | reference current, from its own source |
-| EN | in | digital | 1 = run; 0 = power-down and reset, asynchronous; may be high from power-up, since the supply monitor holds the logic in reset |
+| EN | in | digital | 1 = run; 0 = power-down and reset, asynchronous; may be tied high only where both supplies rise to their final level within 200 µs, from 0 V or from a brown-out below the monitor's threshold (section 7.4); otherwise EN rises once both supplies are in range |
 | CLK | in | 10 MHz | free-running |
 | RDY | out | digital | 1 only on a checked code (section 7.1); stays low after three failed searches |
 
@@ -86,11 +89,12 @@ section 5) unless a line names another run:
   Ω and 3.884 /V through 60 Ω on each pin at tt, −0.044 % of k per ohm (`signoff sim
   signoff/records.toml dc --corner tt --at rdrv=10,60` at commit 476927c).
 - Supply sensitivity of the output with Vx = Vy = 0 and the trim fixed, over ±50 mV about
-  the corner's supply (`cm`): −2.9 mV/V at tt, −1.2 mV/V at ff_hot, −30.1 mV/V at ss_cold
-  and −33.5 mV/V at ss_hot (−7.6 mV/V at most in the run at commit 1fe3bc3). At ss_hot the
-  slope is −45 mV/V from 1.57 to 1.62 V and −11 mV/V from 1.67 to 1.72 V (a copy of that
-  run's `cm` deck), so a macro calibrated at 1.62 V holds its offset less well when the
-  supply falls than when it rises.
+  the corner's supply (`cm`): CM_SENS. Over the whole supply range, with the code held
+  at 32, 64 and 96 and both supplies moved between 1.62 and 1.98 V, the output moves by
+  SUPPLY_SHIFT at most (project row supply_shift, ≤ 2 mV), and a part calibrated at one
+  end of the range and read at the other keeps its offset within OFFSET_OVER_SUPPLY
+  (project row offset_over_supply, 60 samples, ≤ 8 mV). Before the DAC's sink was
+  cascoded (section 7.2) the slow corners gave −30.1 and −33.5 mV/V.
 - Calibration ends 11.25 µs after EN rises at every corner (RDY); the output is within
   1 % of full scale 11.41 µs after EN at the worst corner, ss_cold (`wakeup`).
 
@@ -173,7 +177,7 @@ From `signoff run signoff/brisqm.toml` (a sign-off step of `make check`) at comm
 <!-- corners brisqm end -->
 
 logic_bench and the flow's three rows run once and are listed under tt (section 9);
-core_area is the drawn core's bounding box, 33,460 µm².
+core_area is the drawn core's bounding box, 37,933 µm².
 
 ### 5.2 The drawn core alone
 
@@ -321,9 +325,20 @@ signoff/records.toml dac_tb --corner tt`, same commit) its current at code 64 is
 0.5 LSB of its final value 2.60 µs after wake-up (2.10 µs before), and it draws 19.8 µA,
 10 µA more than before.
 
+The DAC's nfet mirror (the diode MN0, PG's sink MN1 and the offset sink MNS at SUM) runs
+each leg as a 12/2 nfet under a 60/0.5 lvt cascode, so the three sit level and
+saturated whatever PG and SUM do, and its 10 µA reference comes from a cascoded leg of
+the bias block of its own. Before this (commit 24c4634) MN1 fell into triode under PG at
+the slow corners on the lowest supply and the reference moved 4 % over the supply range,
+so a part calibrated at 1.62 V and run at 1.98 V was up to 9.7 mV off at code 127. The
+project row dac_headroom bounds VDS − vdsat of every device in the sink and reference
+path at ss_cold and ss_hot on 1.58 V (≥ 50 mV): DAC_HEADROOM. With the cascodes the DAC
+alone gave dac_dnl DNL_WORST LSB worst (section 5.3), and the wake-up row is unchanged
+(section 5).
+
 `make cal-mc` (a clean clone of commit 4c3d7a9, `doc/records/cal_mc.md`) ran one
 whole-macro calibration transient for each of the offset bench's 20 seeds at tt, ss_cold
-and ff_hot, before the DAC change above and before the check phase: RDY was high
+and ff_hot, before the DAC changes above and before the check phase: RDY was high
 in all 60; the final code equalled the nulling code in 38 and was one step off in 22;
 the output after release lay between −1.16 and +2.07 mV. The trim range is ±64 steps of
 about 1.8 mV at tt (the largest step 2.57 mV over the seeds); the offset before
@@ -336,46 +351,61 @@ and RDY low at once, with or without a clock. The bias mirror tree, the VREF div
 core's mirror and the output stage are gated off, and the squarer gates go to VSSA; the
 pins stay loaded by the averagers. The power-down current is in section 5 (`pd_current`,
 worst at ff_hot). It includes the supply monitor, which stays on and draws about
-0.18 µA at ff_hot (section 7.4).
+POR_IDLE_FFHOT µA at ff_hot (section 7.4).
 
-### 7.4 Supply monitor
+### 7.4 Supply monitor and power-up
 
 brisqm_por is always on (not gated by EN) and supplied from VDDA. PORB is low while VDDA
-or VDDD is under its rising threshold (with hysteresis), and for a timer's delay after both
-are above it. VDDA's threshold comes from device thresholds (a pfet and an nfet diode in
-series, about 1.29 V at tt, 1.56 V at ss_cold and 1.18 V at ff_hot in DC), so the delay
-carries the guarantee: over VDDA ramps from 0 V to the corner's supply in 1, 20 and 200 µs, PORB
-rises only with VDDA at 1.58 V or more, and it always rises. With a slower ramp, EN
-should be raised once VDDA is in range (1.62 V or more).
+or VDDD is under its threshold, and for a timer's delay after both are above it; it falls
+at once when either supply goes bad. The analog blocks take PDA = PD ∨ ¬PORB, formed on
+VDDA, so a VDDD that is off keeps them off. A brown-out powers the macro down, and a
+recovered supply recalibrates.
 
-The analog blocks take PDA = PD ∨ ¬PORB, formed on VDDA, so a VDDD that is off keeps them
-off. A brown-out powers the macro down, and a recovered supply recalibrates.
+VDDA's threshold is set by two long nfet diodes in series, fed from the monitor's own
+reference current I0, against a share of I0 (I0/5 rising, I0/10 falling). Its decision
+node is pulled towards "good" only through that stack, so it reads "not good" while I0 is
+absent at a low supply. VDDD is compared with 0.75·VDDA, a ratio, so its thresholds follow
+the analog supply. The timer charges a MIM capacitor with I0/8 while both supplies are good
+and is emptied while either is bad. The static thresholds and the idle current, from bench
+`por_levels` (no mismatch) in the run of section 5, are given below.
 
-The monitor alone gave the figures below (bench `por` on the schematic, in the run of
-section 5: `signoff run signoff/por.toml` in the clean-clone `.ci/run` at commit 6dca7fd). The lowest VDDA at release over
-the three ramps is the row por_release (≥ 1.58 V).
+POR_LEVELS_TABLE
 
-| corner | lowest VDDA at release | PORB rise, 1 µs ramp | 20 µs ramp | 200 µs ramp | monitor current from VDDA |
-|---|---|---|---|---|---|
-| tt | 1.719 V | 43.5 µs | 58.0 µs | 191.0 µs | 0.142 µA |
-| ss_cold | 1.620 V | 61.0 µs | 76.1 µs | 234.8 µs | 0.104 µA |
-| ff_hot | 1.668 V | 34.3 µs | 48.3 µs | 168.5 µs | 0.177 µA |
+The release over VDDA rises, each in 20 mismatch samples at each corner, is given below
+(bench `por` in the same run). Each figure is the lowest VDDA at which PORB is high; the
+delay is PORB's rise after a 1 µs ramp.
 
-PORB rise times are counted from t = 0, the start of the ramp.
+POR_RELEASE_TABLE
 
-The whole macro was powered up with EN high from t = 0 (bench `powerup`, in the same
-run). In run A, VDDA and VDDD rise
-together in 5 µs; in run B, VDDA rises in 5 µs and VDDD from 10 to 15 µs. RDY rose
-11.2 to 11.3 µs after PORB in every case, and the table gives the rest. The rows
-powerup_code (≤ 1 LSB) and powerup_ready are met at every corner, and powerup_vddd_off
-(≤ 1 µA, ff_hot) at 0.350 µA.
+**The rule for EN.** EN may be tied high only where each supply rises from 0 V, or
+recovers from a dip below the monitor's threshold, to its final level (1.62 to 1.98 V) in
+one of the forms that the benches prove:
 
-| corner | PORB rise | final code / nulling code | VDDA current, VDDD at 0 V, EN high |
-|---|---|---|---|
-| tt | 46.5 µs | 64 / 64 | 0.143 µA |
-| ss_cold | 64.2 µs (A), 65.4 µs (B) | 65 / 66 | 0.104 µA |
-| ss_hot | 84.8 µs (A), 86.0 µs (B) | 65 / 65 | 0.078 µA |
-| ff_hot | 37.1 µs | 64 / 64 | 0.350 µA |
+- a linear ramp of 200 µs or less (bench `por`: VDDA in 1, 20 and 200 µs; bench `powerup`:
+  both supplies together in 5 µs and in 200 µs, and VDDD 10 µs after VDDA);
+- an RC charge with a time constant of 40 µs or less, which reaches 1.62 V within 92 µs on
+  a 1.8 V supply (bench `por`);
+- after a brown-out below the threshold, a linear recovery to the final level within
+  200 µs (bench `por`: to 0.9 V, held 100 µs, back in 200 µs).
+
+Under these the monitor releases with VDDA at 1.58 V or more, and the whole macro
+calibrates on its final supply. For any other rise, EN must be held low until both
+supplies are at 1.62 V or more, and after a brown-out that recovers more slowly EN must be
+taken low for at least two clock periods and raised again once both supplies are in
+range. A 1 ms ramp with EN tied high is outside the rule: the monitor then releases while
+VDDA is still rising through about 1.3 V (the threshold of 1.20 V at ff_hot plus its
+shortest delay, estimated, not simulated), and on the previous monitor such a power-up
+ended 30 to 107 mV off at full supply with RDY high. An RC rise with τ = 87 µs (1.62 V at
+200 µs on 1.8 V) was tried and releases at 1.548 V at ff_cold, so it is outside the rule
+as well.
+
+The whole macro was powered up with EN high from t = 0 (bench `powerup`, in the same run):
+in run A, VDDA and VDDD rise together in 5 µs; in run B, VDDA rises in 5 µs and VDDD from
+10 to 15 µs; in run C, both rise together in 200 µs. The rows powerup_code (≤ 1 LSB) and
+powerup_ready hold over the three, and powerup_vddd_off (≤ 1 µA, ff_hot) gives VDDA's
+current with VDDD at 0 V and EN high.
+
+POWERUP_TABLE
 
 ## 8. Behavioural model
 
@@ -394,30 +424,26 @@ response from Vx to VO between 100 kHz and 10 MHz; the zero takes up the excess 
 the poles above that band. At tt it has tz = 5.75 ns, fn = 8.42 MHz and q = 0.529
 (`signoff sim signoff/brisqm.toml model --corner tt` at commit 2c9065c).
 
-`make model` runs bench `model` at the four corners: the transistors on a grid of 21 Vx
-points at five Vy steps over ±250 mV, their complex response for the output section, rin
-and rout from operating points; a least-squares fit gives k, ox, oy, c3 and vos. The
-compiled model and the transistors then run the same 100 kHz doubler as `make tt` at the
-bench's corner, and model_k_error compares the k of the two doublers' 2f terms. `make
+`make model` runs bench `model` at the four corners. The transistors first run the
+100 kHz doubler of `make tt`, whose calibration gives the code; at that code come a grid of
+21 Vx points at five Vy steps over ±250 mV, the complex response for the output section,
+and rin and rout from operating points, and a least-squares fit gives k, ox, oy, c3 and
+vos. The compiled model then runs the same doubler. model_k_error compares the k of the two
+doublers' 2f terms, and the project row model_offset (≤ 0.5 mV) their DC terms, so the
+model's output offset is that of the calibrated part. `make
 model` leaves `build/model/brisqm.osdi` and `build/model/brisqm_CORNER.mod`; a deck loads
 them with `pre_osdi build/model/brisqm.osdi` and instantiates
 `Nmul xp xn yp yn vo vref brisqm_CORNER`.
 
-The model's rows, from bench `model` in the run of section 5 (the clean-clone `.ci/run`
-at commit 6dca7fd), are given below. The phase error is the model's phase against the
-transistors' from Vx to VO at Vy = 250 mV and code 64, and model_phase is the project's
-row on it (|phase error at 1 MHz| ≤ 2°).
+The model's rows, from bench `model` in the run of section 5, are given below. The phase
+error is the model's phase against the transistors' from Vx to VO at Vy = 250 mV and the
+calibrated code, and model_phase is the project's row on it (|phase error at 1 MHz| ≤ 2°).
 
-| corner | model_k_error | phase error at 1 MHz | phase error at 3 MHz |
-|---|---|---|---|
-| tt | 0.0076 % | +0.0005° | −0.184° |
-| ss_cold | 0.0169 % | −0.100° | −0.010° |
-| ss_hot | 0.0183 % | −0.111° | −0.206° |
-| ff_hot | 0.0010 % | +0.058° | −0.197° |
+MODEL_TABLE
 
 The planted fault model_pole_low of `signoff/brisqm.toml` (the section's fn ten times
-low) fails model_k_error in the same run: 23.8 % at ss_hot, and at least 7.4 % at every
-corner.
+low) fails model_k_error, and model_no_offset (the output offset term dropped) fails
+model_offset (MODEL_NO_OFFSET).
 
 The parameters below are from `make model` on a clean clone of commit 4c3d7a9, when the
 output section was a single pole; fp is that run's pole, taken from bench `ac`. k_tran
@@ -458,12 +484,16 @@ search, RDY, the reset state with no clock (every output defined, no unknown), a
 and PORB falling in each phase. The plant's comparator gives an unknown CMP from
 STROBE's rise until its decision time, so a search that reads CMP early fails.
 
-`make logic-bench` at commit 37bdd4c passed all 128 directed cases. Its seeded noisy
-cases (1000 wake-ups, nulls spread over one step, 0.3 LSB rms of decision noise, seeds
-1000 to 1999) gave no repeated search and no lock-out (RDY low). Copies of the bench at
-0.6 and 1.0 LSB rms, not kept, gave 86 and 327 repeats and 1 and 18 lock-outs. The
-planted slip cmp_read_early (CMP read one clock early) fails the bench, in 48 of 129
-cases.
+The bench also follows each search from the strobes and the decisions read: a check
+strobe must find TRIM at c − 1, then at c + 2 (c the searched code), and at every clock
+RDY high must come with ISO and STROBE low, TRIM unchanged and a checked code. Bench
+`logic` in the run of section 5 passed all LOGIC_CASES cases with LOGIC_STROBES check
+strobes, none off their code. Its seeded noisy cases (1000 wake-ups, nulls spread over one
+step, 0.3 LSB rms of decision noise, seeds 1000 to 1999) gave no repeated search and no
+lock-out (RDY low). Copies of the bench at 0.6 and 1.0 LSB rms, not kept, gave 86 and 327
+repeats and 1 and 18 lock-outs. The planted slips cmp_read_early (CMP read one clock
+early), keep_bit_inverted and upper_check_c1 (the upper check at c + 1, which the earlier
+bench passed) fail the bench (LOGIC_FAULTS).
 
 `make logic` runs that bench and the stock OpenROAD flow on sky130_fd_sc_hd
 (`flow/config.mk`, constraint `flow/constraint.sdc` for the 10 MHz clock, driver
@@ -490,7 +520,7 @@ run of section 5 gave the same (6.483 ns, 0.109 ns, 0 violations).
 
 The multiplier core is drawn by `layout/brisqm_core.tcl` (Magic, the kit's device
 generators, every wire drawn by the script) and checked by `signoff/core.toml`: Magic and
-KLayout DRC, netgen LVS against the xschem netlist, and extraction. Its area is 33,460 µm².
+KLayout DRC, netgen LVS against the xschem netlist, and extraction. Its area is 37,933 µm².
 Every bench of the macro simulates the core's extraction (capacitance) with the other
 five blocks' schematics. The matched groups are placed as follows.
 
@@ -500,10 +530,16 @@ five blocks' schematics. The matched groups are placed as follows.
 | averagers | stripes A B C D A B C D between dummies, so every divider's X and Y halves sit four pitches apart |
 | cascodes | A1 B1 B2 A2 A2 B2 B1 A1 between dummies |
 | mirror | D A B B A D (D: dummy) |
+| OTA pair MR1, MR2 | four 2.5/1 fingers a side, 1 2 2 1 2 1 1 2 between dummies |
 
 The midpoint, gate and squarer-drain tracks run as opposite-phase pairs between VSSA
 shields. The layout script computes each group's centroid from the devices as placed and
-wired and stops on a mismatch larger than 0.05 µm. The Vx-to-VO transfer at 1 MHz with
+wired and stops on a mismatch larger than 0.05 µm. It also stops unless every matched row
+begins and ends with a dummy and, for the OTA pair, unless both members have the same
+count of fingers beside the row ends. The squarers, averagers, mirror and cascodes, drawn
+before that last rule, do not share their row ends alike (the squarers' A and D fingers
+take all four); the script reports them as listed misses, and they stand in
+`signoff/pending` (section 11). The Vx-to-VO transfer at 1 MHz with
 Vy = 0 (`vx_ft_1mhz` of bench `ac`, tt) is 4.35e-5 V/V, against 1.30e-3 before the revision.
 
 ![Figure 6. The drawn core](brisqm_core_layout.png)
@@ -511,7 +547,8 @@ Vy = 0 (`vx_ft_1mhz` of bench `ac`, tt) is 4.35e-5 V/V, against 1.30e-3 before t
 Figure 6. brisqm_core (`make layout-png`): averager and GCM resistor rows at the top, the
 squarer array with its dummy rows and tap ring below them, the control logic at the bottom
 left, and the mirror, OTA, cascodes and VCAS generator on the right with the Miller
-capacitor above.
+capacitor above. The OTA pair, redrawn as eight fingers between dummies, widened the
+nmos row by about 22 µm.
 
 The other leaves (TIA, DAC, comparator, bias and supply monitor) are still schematics.
 Each has its own configuration, `signoff/CELL.toml`, with its row on the schematic
@@ -521,11 +558,12 @@ yet.
 
 ## 11. Not met
 
-One row of the specification is not met; it is a stretch row, which gates nothing.
+Two rows of the specification are not met; both are stretch rows, which gate nothing.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| output_noise | ≤ 200 µV rms, 1 Hz–1 MHz, tt | 389 µV rms | out of reach at the specification's β and RF; three recorded attempts (`doc/attempts/output_noise.md`) |
+| output_noise | ≤ 200 µV rms, 1 Hz–1 MHz, tt | NOISE_FIG µV rms | out of reach at the specification's β and RF; three recorded attempts (`doc/attempts/output_noise.md`) |
+| vx_feedthrough | ≤ −40 dBFS, 100 kHz | FT_FIG | set by the draws of the Y-path offset; waits for a Y-path trim |
 
 The squarers' and mirror's channel noise and the averagers' thermal noise alone come to
 about 250 µV at the specification's β ≈ 440 µA/V² and RF ≈ 36 kΩ: at a fixed k they
@@ -533,6 +571,17 @@ fall only as 1/√β. The attempts gave 312 µV (squarers at four times the area
 (with the mirror at twice the length) and 252 µV (β ≈ 660 µA/V², RF ≈ 24 kΩ, outside the
 specification's values); none was kept. The row stays in `signoff/pending` with its
 figure.
+
+The Vx feedthrough after calibration is k·oy·Vx, where oy is the Y path's input offset,
+which the output trim cannot see. −40 dBFS needs |oy| ≤ 2.5 mV, so 20 draws all pass with
+95 % only if σ(oy) ≤ 0.83 mV. Over 200 draws of the drawn core alone at tt σ(oy) is
+1.55 mV (`signoff sim signoff/records.toml core_oy --corner tt` at commit 2491fd5), so the
+row passes or fails with the draws. About 3.5 times the squarer area and wider averagers,
+or a trim of the Y path, would close it.
+
+The core's layout check of equal row ends (section 10) is missed by the squarers,
+averagers, mirror and cascodes, which are reported as listed misses and stand in
+`signoff/pending` until they are redrawn.
 
 The five leaves' rows (section 5.3) are met on their schematics but stand in
 `signoff/pending` until the leaves are drawn, because signoff fails a row on a cell with
