@@ -52,40 +52,44 @@ not built yet.
 <!-- results begin -->
 | row | limit | worst | where | tt | netlist |
 |---|---|---|---|---|---|
-| offset_after_cal | ≤ 8 mV | 4.343 | ff_hot sample 19 | 4.217 | schematic |
-| cal_code_error | ≤ 1 LSB | 1 | ss_cold | 0 | schematic |
-| nonlinearity | ≤ 3 %FS | 0.4329 | ss_hot | 0.2665 | schematic |
-| bandwidth | ≥ 2 MHz | 4.361 | ss_hot | 6.041 | schematic |
+| offset_after_cal | ≤ 8 mV | 4.431 | ff_hot sample 19 | 4.288 | schematic |
+| cal_code_error | ≤ 1 LSB | 0 | tt | 0 | schematic |
+| nonlinearity | ≤ 3 %FS | 0.4336 | ss_hot | 0.2671 | schematic |
+| bandwidth | ≥ 2 MHz | 4.409 | ss_hot | 6.119 | schematic |
 | wakeup | ≤ 20 us | 11.41 | ss_cold | 11.36 | schematic |
-| pd_current | ≤ 1 uA | 0.3546 | ff_hot | — | schematic |
-| active_power | ≤ 1.8 mW | 0.9566 | tt | 0.9566 | schematic |
+| pd_current | ≤ 1 uA | 0.3675 | ff_hot | — | schematic |
+| active_power | ≤ 1.8 mW | 0.9764 | tt | 0.9764 | schematic |
 | function_tt | 3.8 … 4.2 1/V | 3.954 | all | 3.954 | schematic |
 | function_corners | 2 … 8 1/V | 2.544 … 6.678 | all | 3.954 | schematic |
-| tia_stability | ≥ 45 deg | 61.23 | ff_hot | 73.44 | schematic |
+| tia_stability | ≥ 45 deg | 60.74 | ff_hot | 72.9 | schematic |
 | logic_bench | ≤ 0 cases | 0 | tt | 0 | configured |
 | flow_setup_slack | ≥ 0 ns | 6.483 | tt | 6.483 | configured |
 | flow_hold_slack | ≥ 0 ns | 0.109 | tt | 0.109 | configured |
 | flow_violations | ≤ 0 count | 0 | tt | 0 | configured |
-| model_k_error | ≤ 3 % | 0.0183 | ss_hot | 0.007599 | schematic |
-| vx_feedthrough | ≤ -40 (stretch) dBFS | -35.93 | ff_hot sample 11 | -36.23 | schematic |
-| output_noise | ≤ 200 (stretch) uV | 388.6 | tt | 388.6 | schematic |
+| model_k_error | ≤ 3 % | 0.01702 | ss_hot | 0.006989 | schematic |
+| vx_feedthrough | ≤ -40 (stretch) dBFS | -35.24 | ff_hot sample 7 | -35.95 | schematic |
+| output_noise | ≤ 200 (stretch) uV | 395.8 | tt | 395.8 | schematic |
 | k | reported, 1/V | 2.553 … 6.713 | all | 3.97 | schematic |
-| offset_before_cal | reported, mV | -53.48 … 49.31 | all | -38.64 … 33.01 | schematic |
+| offset_before_cal | reported, mV | -41.86 … 54.78 | all | -29.85 … 39.67 | schematic |
 | doubler_h2 | reported, dB | -9.944 … -1.551 | all | -6.109 | schematic |
-| core_area | reported, um2 | 33460 | all | — | configured |
-| cm_shift | ≤ 4 mV | 1.314 | ss_cold | 0.5753 | schematic |
-| core_headroom | ≥ 50 mV | 71.28 | ss_hot | 105.6 | schematic |
-| core_headroom_low_supply | ≥ 50 mV | 60.42 | ff_hot vdd=1.62 | — | schematic |
-| mirror_stability | ≥ 45 deg | 54.81 | ff_hot | 63.39 | schematic |
-| offset_nominal | ≤ 8 mV | 2.001 | tt | 2.001 | schematic |
+| core_area | reported, um2 | 37933 | all | — | configured |
+| cm_shift | ≤ 4 mV | 1.396 | ss_cold | 0.6758 | schematic |
+| core_headroom | ≥ 50 mV | 71.27 | ss_hot | 105.5 | schematic |
+| core_headroom_low_supply | ≥ 50 mV | 59.98 | ff_hot vdd=1.62 | — | schematic |
+| mirror_stability | ≥ 45 deg | 53.81 | ff_hot | 62.37 | schematic |
+| offset_nominal | ≤ 8 mV | 2.059 | tt | 2.059 | schematic |
 | calibrated_ready | ≥ 1 flag | 1 | tt | 1 | schematic |
 | model_k_tt | 3.8 … 4.2 1/V | 4.012 | all | 4.012 | schematic |
-| model_phase | -2 … 2 deg | -0.1109 … 0.05802 | all | 0.0004818 | schematic |
-| powerup_code | ≤ 1 LSB | 1 | ss_cold | 0 | schematic |
+| model_phase | -2 … 2 deg | -0.1061 … 0.06943 | all | 0.01232 | schematic |
+| model_offset | ≤ 0.5 mV | 0.01029 | tt | 0.01029 | schematic |
+| powerup_code | ≤ 1 LSB | 1 | ss_hot | 0 | schematic |
 | powerup_ready | ≥ 1 flag | 1 | tt | 1 | schematic |
-| powerup_vddd_off | ≤ 1 uA | 0.3502 | ff_hot | — | schematic |
+| powerup_vddd_off | ≤ 1 uA | 0.3651 | ff_hot | — | schematic |
+| supply_shift | ≤ 2 mV | 0.9036 | ss_cold | 0.6745 | schematic |
+| dac_headroom | ≥ 50 mV | 69.21 | ss_hot vdd=1.58 | — | schematic |
+| offset_over_supply | ≤ 8 mV | 3.682 | ff_hot sample 12 | 3.128 | schematic |
 
-From `signoff run signoff/brisqm.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/brisqm.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results end -->
 
 The drawn core alone (`signoff/core.toml`: DRC, LVS, extraction and one row):
@@ -93,9 +97,9 @@ The drawn core alone (`signoff/core.toml`: DRC, LVS, extraction and one row):
 <!-- results core begin -->
 | row | limit | worst | where | tt | netlist |
 |---|---|---|---|---|---|
-| core_nonlinearity | ≤ 3 %FS | 0.2731 | ff_hot | 0.2649 | layout |
+| core_nonlinearity | ≤ 3 %FS | 0.2737 | ff_hot | 0.2655 | layout |
 
-From `signoff run signoff/core.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/core.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results core end -->
 
 Each leaf alone (`signoff/tia.toml`, `dac.toml`, `comp.toml`, `bias.toml`, `por.toml`,
@@ -105,17 +109,17 @@ one row each, on the schematic until the leaf is drawn) and the assembled analog
 <!-- results tia begin -->
 | row | limit | worst | where | tt | netlist |
 |---|---|---|---|---|---|
-| tia_alone_pm | ≥ 45 deg | 59.31 | ff_hot | 71.28 | schematic |
+| tia_alone_pm | ≥ 45 deg | 58.75 | ff_hot | 70.72 | schematic |
 
-From `signoff run signoff/tia.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/tia.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results tia end -->
 
 <!-- results dac begin -->
 | row | limit | worst | where | tt | netlist |
 |---|---|---|---|---|---|
-| dac_dnl | ≤ 0.5 LSB | 0.3275 | ss_cold sample 10 | 0.2978 | schematic |
+| dac_dnl | ≤ 0.5 LSB | 0.2889 | ss_cold sample 10 | 0.2654 | schematic |
 
-From `signoff run signoff/dac.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/dac.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results dac end -->
 
 <!-- results comp begin -->
@@ -123,15 +127,15 @@ From `signoff run signoff/dac.toml` (a sign-off step of `make check`) at commit 
 |---|---|---|---|---|---|
 | comp_offset | ≤ 4.8 mV | 2.054 | ff_hot sample 1 | 1.264 | schematic |
 
-From `signoff run signoff/comp.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/comp.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results comp end -->
 
 <!-- results bias begin -->
 | row | limit | worst | where | tt | netlist |
 |---|---|---|---|---|---|
-| bias_current | ≤ 10 % | 4.928 | ss_cold | 1.55 | schematic |
+| bias_current | ≤ 10 % | 5.458 | ff_hot | 1.032 | schematic |
 
-From `signoff run signoff/bias.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/bias.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results bias end -->
 
 <!-- results por begin -->
@@ -147,7 +151,7 @@ From `signoff run signoff/por.toml` (a sign-off step of `make check`) at commit 
 |---|---|---|---|---|---|
 | macro_nonlinearity | ≤ 3 %FS | not measured | | | |
 
-From `signoff run signoff/macro.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/macro.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results macro end -->
 
 The tables come from `.ci/run` (that is `make check`) on a clean clone at commit 6dca7fd

@@ -24,7 +24,7 @@ Features:
   approximation in synthesisable logic; output offset after calibration ≤ 8 mV.
 - A checked code: RDY rises only once strobes one code below and two codes above the
   found code confirm it, with up to three searches.
-- Trim DAC of long-channel units (two 0.5/20 pfets in series each), DNL DNL_WORST LSB
+- Trim DAC of long-channel units (two 0.5/20 pfets in series each), DNL 0.29 LSB
   worst over mismatch on its own, with a cascoded sink and reference that hold the
   calibrated offset when the supply moves.
 - Supply monitor on VDDA, always on, watching VDDA and VDDD (against 0.75·VDDA): reset
@@ -75,7 +75,7 @@ The pins, with the conditions under which the benches measured them.
 | CLK | in | 10 MHz | free-running |
 | RDY | out | digital | 1 only on a checked code (section 7.1); stays low after three failed searches |
 
-Figures for the pins, from the clean-clone `.ci/run` at commit 6dca7fd (the run of
+Figures for the pins, from the clean-clone `.ci/run` at commit 13be7f4 (the run of
 section 5) unless a line names another run:
 
 - Input common mode: k and nonlinearity are measured at 0.9 V and at VDDA/2 (`dc`); the
@@ -89,10 +89,11 @@ section 5) unless a line names another run:
   Ω and 3.884 /V through 60 Ω on each pin at tt, −0.044 % of k per ohm (`signoff sim
   signoff/records.toml dc --corner tt --at rdrv=10,60` at commit 476927c).
 - Supply sensitivity of the output with Vx = Vy = 0 and the trim fixed, over ±50 mV about
-  the corner's supply (`cm`): CM_SENS. Over the whole supply range, with the code held
+  the corner's supply (`cm`): −0.93 mV/V at tt, −2.05 mV/V at ss_cold, −1.88 mV/V at
+  ss_hot and −0.63 mV/V at ff_hot. Over the whole supply range, with the code held
   at 32, 64 and 96 and both supplies moved between 1.62 and 1.98 V, the output moves by
-  SUPPLY_SHIFT at most (project row supply_shift, ≤ 2 mV), and a part calibrated at one
-  end of the range and read at the other keeps its offset within OFFSET_OVER_SUPPLY
+  0.90 mV at most (ss_cold) (project row supply_shift, ≤ 2 mV), and a part calibrated at one
+  end of the range and read at the other keeps its offset within 3.68 mV (ff_hot sample 12)
   (project row offset_over_supply, 60 samples, ≤ 8 mV). Before the DAC's sink was
   cascoded (section 7.2) the slow corners gave −30.1 and −33.5 mV/V.
 - Calibration ends 11.25 µs after EN rises at every corner (RDY); the output is within
@@ -141,39 +142,43 @@ core's extraction with the other blocks' schematics.
 <!-- corners brisqm begin -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| offset_after_cal | ≤ 8 | mV | 4.217 | 3.696 | — | 4.343 |
-| cal_code_error | ≤ 1 | LSB | 0 | 1 | 0 | 0 |
-| nonlinearity | ≤ 3 | %FS | 0.2665 | 0.2717 | 0.4329 | 0.3521 |
-| bandwidth | ≥ 2 | MHz | 6.041 | 4.425 | 4.361 | 8.946 |
-| wakeup | ≤ 20 | us | 11.36 | 11.41 | 11.41 | 11.32 |
-| pd_current | ≤ 1 | uA | — | — | — | 0.3546 |
-| active_power | ≤ 1.8 | mW | 0.9566 | — | — | — |
+| offset_after_cal | ≤ 8 | mV | 4.288 | 3.771 | — | 4.431 |
+| cal_code_error | ≤ 1 | LSB | 0 | 0 | 0 | 0 |
+| nonlinearity | ≤ 3 | %FS | 0.2671 | 0.2723 | 0.4336 | 0.3531 |
+| bandwidth | ≥ 2 | MHz | 6.119 | 4.468 | 4.409 | 9.062 |
+| wakeup | ≤ 20 | us | 11.36 | 11.41 | 11.4 | 11.32 |
+| pd_current | ≤ 1 | uA | — | — | — | 0.3675 |
+| active_power | ≤ 1.8 | mW | 0.9764 | — | — | — |
 | function_tt | 3.8 … 4.2 | 1/V | 3.954 | — | — | — |
 | function_corners | 2 … 8 | 1/V | 3.954 | 6.678 | 3.143 | 2.544 |
-| tia_stability | ≥ 45 | deg | 73.44 | 88.12 | 79.63 | 61.23 |
+| tia_stability | ≥ 45 | deg | 72.9 | 87.47 | 79.05 | 60.74 |
 | logic_bench | ≤ 0 | cases | 0 | — | — | — |
 | flow_setup_slack | ≥ 0 | ns | 6.483 | — | — | — |
 | flow_hold_slack | ≥ 0 | ns | 0.109 | — | — | — |
 | flow_violations | ≤ 0 | count | 0 | — | — | — |
-| model_k_error | ≤ 3 | % | 0.007599 | 0.01692 | 0.0183 | 0.00101 |
-| vx_feedthrough | ≤ -40 (stretch) | dBFS | -36.23 | -36.52 | — | -35.93 |
-| output_noise | ≤ 200 (stretch) | uV | 388.6 | — | — | — |
+| model_k_error | ≤ 3 | % | 0.006989 | 0.01598 | 0.01702 | 0.0009234 |
+| vx_feedthrough | ≤ -40 (stretch) | dBFS | -35.95 | -36.7 | — | -35.24 |
+| output_noise | ≤ 200 (stretch) | uV | 395.8 | — | — | — |
 | k | reported | 1/V | 3.97 | 6.713 | 3.166 | 2.553 |
-| offset_before_cal | reported | mV | -38.64 … 33.01 | -53.48 … 49.31 | — | -29.34 … 24.49 |
+| offset_before_cal | reported | mV | -29.85 … 39.67 | -41.86 … 54.78 | — | -22.79 … 30.62 |
 | doubler_h2 | reported | dB | -6.109 | -1.551 | -8.094 | -9.944 |
-| cm_shift | ≤ 4 | mV | 0.5753 | 1.314 | 0.8302 | 1.052 |
-| core_headroom | ≥ 50 | mV | 105.6 | 102.6 | 71.28 | 108.7 |
-| core_headroom_low_supply | ≥ 50 | mV | — | — | — | 60.42 |
-| mirror_stability | ≥ 45 | deg | 63.39 | 73.81 | 64.15 | 54.81 |
-| offset_nominal | ≤ 8 | mV | 2.001 | — | — | — |
+| cm_shift | ≤ 4 | mV | 0.6758 | 1.396 | 0.9319 | 1.229 |
+| core_headroom | ≥ 50 | mV | 105.5 | 102.6 | 71.27 | 108.6 |
+| core_headroom_low_supply | ≥ 50 | mV | — | — | — | 59.98 |
+| mirror_stability | ≥ 45 | deg | 62.37 | 72.68 | 63.2 | 53.81 |
+| offset_nominal | ≤ 8 | mV | 2.059 | — | — | — |
 | calibrated_ready | ≥ 1 | flag | 1 | 1 | 1 | 1 |
 | model_k_tt | 3.8 … 4.2 | 1/V | 4.012 | — | — | — |
-| model_phase | -2 … 2 | deg | 0.0004818 | -0.1001 | -0.1109 | 0.05802 |
-| powerup_code | ≤ 1 | LSB | 0 | 1 | 0 | 0 |
+| model_phase | -2 … 2 | deg | 0.01232 | -0.08754 | -0.1061 | 0.06943 |
+| model_offset | ≤ 0.5 | mV | 0.01029 | 0.009912 | 0.00854 | 0.009891 |
+| powerup_code | ≤ 1 | LSB | 0 | 0 | 1 | 0 |
 | powerup_ready | ≥ 1 | flag | 1 | 1 | 1 | 1 |
-| powerup_vddd_off | ≤ 1 | uA | — | — | — | 0.3502 |
+| powerup_vddd_off | ≤ 1 | uA | — | — | — | 0.3651 |
+| supply_shift | ≤ 2 | mV | 0.6745 | 0.9036 | 0.9002 | 0.6048 |
+| dac_headroom | ≥ 50 | mV | — | 74.31 | 69.21 | — |
+| offset_over_supply | ≤ 8 | mV | 3.128 | 3.537 | — | 3.682 |
 
-From `signoff run signoff/brisqm.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/brisqm.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- corners brisqm end -->
 
 logic_bench and the flow's three rows run once and are listed under tt (section 9);
@@ -188,9 +193,9 @@ corners of its locked limits).
 <!-- corners core begin -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| core_nonlinearity | ≤ 3 | %FS | 0.2649 | 0.2728 | — | 0.2731 |
+| core_nonlinearity | ≤ 3 | %FS | 0.2655 | 0.2732 | — | 0.2737 |
 
-From `signoff run signoff/core.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/core.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- corners core end -->
 
 ### 5.3 The blocks alone
@@ -204,7 +209,7 @@ the block by itself, listed below.
 | brisqm_dac | `signoff/dac.toml` | dac_dnl | worst DNL over the 127 steps into SUM held at VDDA/2, 20 samples at tt, ss_cold and ff_hot |
 | brisqm_comp | `signoff/comp.toml` | comp_offset | input-referred offset at a reference of VDDA/2, strobed at 10 MHz, 20 samples at tt, ss_cold and ff_hot |
 | brisqm_bias | `signoff/bias.toml` | bias_current | worst deviation of the four outputs from 10 µA, each at its load's voltage |
-| brisqm_por | `signoff/por.toml` | por_release | lowest VDDA at which PORB is high over VDDA ramps of 1, 20 and 200 µs |
+| brisqm_por | `signoff/por.toml` | por_release | lowest VDDA at which PORB is high over VDDA ramps of 1, 20 and 200 µs; the project's rows add the same at every corner over 20 samples, the RC rise and the brown-out, the static thresholds and the idle current (section 7.4) |
 
 Until a leaf is drawn its row runs on the schematic (section 10); the tables below give
 each row at its corners.
@@ -212,17 +217,17 @@ each row at its corners.
 <!-- corners tia begin -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| tia_alone_pm | ≥ 45 | deg | 71.28 | 85.55 | — | 59.31 |
+| tia_alone_pm | ≥ 45 | deg | 70.72 | 84.94 | — | 58.75 |
 
-From `signoff run signoff/tia.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/tia.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- corners tia end -->
 
 <!-- corners dac begin -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| dac_dnl | ≤ 0.5 | LSB | 0.2978 | 0.3275 | — | 0.277 |
+| dac_dnl | ≤ 0.5 | LSB | 0.2654 | 0.2889 | — | 0.2476 |
 
-From `signoff run signoff/dac.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/dac.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- corners dac end -->
 
 <!-- corners comp begin -->
@@ -230,15 +235,15 @@ From `signoff run signoff/dac.toml` (a sign-off step of `make check`) at commit 
 |---|---|---|---|---|---|---|
 | comp_offset | ≤ 4.8 | mV | 1.264 | 0.884 | — | 2.054 |
 
-From `signoff run signoff/comp.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/comp.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- corners comp end -->
 
 <!-- corners bias begin -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| bias_current | ≤ 10 | % | 1.55 | 4.928 | — | 1.355 |
+| bias_current | ≤ 10 | % | 1.032 | 5.074 | — | 5.458 |
 
-From `signoff run signoff/bias.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/bias.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- corners bias end -->
 
 <!-- corners por begin -->
@@ -254,7 +259,8 @@ From `signoff run signoff/por.toml` (a sign-off step of `make check`) at commit 
 The curves below are one run each of `make curves` at commit d713adb (typical
 corner, 1.8 V, 27 °C), with the drawn core extracted and the other blocks schematic; each
 plot's generator is the `.gp` file beside it, and `doc/records/curves.md` lists the
-figures read off each waveform.
+figures read off each waveform. They predate the check phase, the revised DAC and the
+revised supply monitor (design review G10), and are rerun once every leaf is drawn.
 
 ![Figure 1. DC transfer: V(VO) − V(VREF) against Vx at five Vy steps](curves/dc_family.png)
 
@@ -332,8 +338,9 @@ the bias block of its own. Before this (commit 24c4634) MN1 fell into triode und
 the slow corners on the lowest supply and the reference moved 4 % over the supply range,
 so a part calibrated at 1.62 V and run at 1.98 V was up to 9.7 mV off at code 127. The
 project row dac_headroom bounds VDS − vdsat of every device in the sink and reference
-path at ss_cold and ss_hot on 1.58 V (≥ 50 mV): DAC_HEADROOM. With the cascodes the DAC
-alone gave dac_dnl DNL_WORST LSB worst (section 5.3), and the wake-up row is unchanged
+path at ss_cold and ss_hot on 1.58 V (≥ 50 mV): 74.3 mV at ss_cold and 69.2 mV at
+ss_hot, the least of them on MN1. With the cascodes the DAC
+alone gave dac_dnl 0.289 LSB worst (section 5.3), and the wake-up row is unchanged
 (section 5).
 
 `make cal-mc` (a clean clone of commit 4c3d7a9, `doc/records/cal_mc.md`) ran one
@@ -405,7 +412,19 @@ in run A, VDDA and VDDD rise together in 5 µs; in run B, VDDA rises in 5 µs an
 powerup_ready hold over the three, and powerup_vddd_off (≤ 1 µA, ff_hot) gives VDDA's
 current with VDDD at 0 V and EN high.
 
-POWERUP_TABLE
+RDY rose 11.2 to 11.3 µs after PORB in every case. The table gives PORB's rise (from the
+start of the ramp), the final codes against the nulling code of the same corner, and
+VDDA's current with VDDD at 0 V.
+
+| corner | PORB rise, A / B / C | final code A / B / C, nulling code | VDDA current, VDDD at 0 V, EN high |
+|---|---|---|---|
+| tt | 104.7 / 104.8 / 252.4 µs | 64 / 64 / 64, 64 | 0.149 µA |
+| ss_cold | 171.1 / 171.2 / 330.5 µs | 64 / 64 / 64, 64 | 0.101 µA |
+| ss_hot | 211.7 / 211.8 / 360.3 µs | 63 / 63 / 63, 64 | 0.079 µA |
+| ff_hot | 75.3 / 75.3 / 214.6 µs | 64 / 64 / 64, 64 | 0.365 µA |
+
+On the 200 µs ramp (C) PORB rises only after both supplies have reached their final
+level at every corner, so the search runs on a settled supply.
 
 ## 8. Behavioural model
 
@@ -439,7 +458,12 @@ The model's rows, from bench `model` in the run of section 5, are given below. T
 error is the model's phase against the transistors' from Vx to VO at Vy = 250 mV and the
 calibrated code, and model_phase is the project's row on it (|phase error at 1 MHz| ≤ 2°).
 
-MODEL_TABLE
+| corner | calibrated code | model_k_error | model_offset | phase error at 1 MHz | phase error at 3 MHz |
+|---|---|---|---|---|---|
+| tt | 64 | 0.0070 % | 0.010 mV | +0.012° | −0.205° |
+| ss_cold | 64 | 0.0160 % | 0.010 mV | −0.088° | −0.034° |
+| ss_hot | 64 | 0.0170 % | 0.009 mV | −0.106° | −0.238° |
+| ff_hot | 64 | 0.0009 % | 0.010 mV | +0.069° | −0.210° |
 
 The planted fault model_pole_low of `signoff/brisqm.toml` (the section's fn ten times
 low) fails model_k_error, and model_no_offset (the output offset term dropped) fails
@@ -487,7 +511,7 @@ STROBE's rise until its decision time, so a search that reads CMP early fails.
 The bench also follows each search from the strobes and the decisions read: a check
 strobe must find TRIM at c − 1, then at c + 2 (c the searched code), and at every clock
 RDY high must come with ISO and STROBE low, TRIM unchanged and a checked code. Bench
-`logic` in the run of section 5 passed all LOGIC_CASES cases with LOGIC_STROBES check
+`logic` in the run of section 5 passed all 144 cases with 2038 check
 strobes, none off their code. Its seeded noisy cases (1000 wake-ups, nulls spread over one
 step, 0.3 LSB rms of decision noise, seeds 1000 to 1999) gave no repeated search and no
 lock-out (RDY low). Copies of the bench at 0.6 and 1.0 LSB rms, not kept, gave 86 and 327
@@ -562,8 +586,8 @@ Two rows of the specification are not met; both are stretch rows, which gate not
 
 | row | limit | figure | status |
 |---|---|---|---|
-| output_noise | ≤ 200 µV rms, 1 Hz–1 MHz, tt | NOISE_FIG µV rms | out of reach at the specification's β and RF; three recorded attempts (`doc/attempts/output_noise.md`) |
-| vx_feedthrough | ≤ −40 dBFS, 100 kHz | FT_FIG | set by the draws of the Y-path offset; waits for a Y-path trim |
+| output_noise | ≤ 200 µV rms, 1 Hz–1 MHz, tt | 396 µV rms | out of reach at the specification's β and RF; three recorded attempts (`doc/attempts/output_noise.md`) |
+| vx_feedthrough | ≤ −40 dBFS, 100 kHz | −35.2 dBFS (ff_hot sample 7), 9 of 60 samples over | set by the draws of the Y-path offset; waits for a Y-path trim |
 
 The squarers' and mirror's channel noise and the averagers' thermal noise alone come to
 about 250 µV at the specification's β ≈ 440 µA/V² and RF ≈ 36 kΩ: at a fixed k they
