@@ -314,7 +314,7 @@ commits that follow them on main.
      - result
    * - G1 the DAC's sink leaves saturation at the slow corners
      - Each leg of the DAC's nfet mirror (MN0, MN1, MNS) is a 12/2 nfet under a 60/0.5 lvt cascode, so the three sit level and saturated; IBN comes from a cascoded 10 µA leg of the bias block of its own. Project rows ``supply_shift`` (≤ 2 mV, codes 32, 64, 96, both supplies 1.62 and 1.98 V, every corner, bench ``supply_shift``) and ``dac_headroom`` (VDS − vdsat ≥ 50 mV over the sink and reference path, ss_cold and ss_hot on 1.58 V, bench ``dacop``).
-     - RESULT_G1
+     - Run E: supply_shift 0.904 mV at worst (ss_cold; 0.675 tt), against 6.19 mV at ss_hot on the cells of 24c4634 (design notes, the DAC's sink); dac_headroom 74.3 mV (ss_cold) and 69.2 mV (ss_hot, MN1); the ``cm`` supply sensitivity −0.93, −2.05, −1.88 and −0.63 mV/V at tt, ss_cold, ss_hot and ff_hot, against −30.1 and −33.5 mV/V at the slow corners in run D.
    * - G2 the monitor never releases on the lowest supply in a quarter of fast-cold parts
      - New VDDA detector: two long nfet diodes (three 0.5/20 each) fed from the monitor's reference I0, against I0/5 from large lvt copies. Locked ``por_release`` with 20 samples at five corners (ss_hot and ff_cold on 1.62 V).
      - RESULT_G2
@@ -323,19 +323,19 @@ commits that follow them on main.
      - RESULT_G3
    * - G4 a slow ramp with EN tied high calibrates at 1.2–1.4 V and sets RDY
      - One EN rule in the datasheet's pins table and power-up section and in the README, in the form that ``por`` and ``powerup`` prove (K3); the 1 ms ramp is named as outside it.
-     - RESULT_G4
+     - The datasheet's pins table and its section on the monitor and power-up, and the README, state the rule: EN tied high only for a linear rise within 200 µs, an RC rise with τ ≤ 40 µs, or a linear recovery from a brown-out within 200 µs; otherwise EN rises once both supplies are in range. The 1 ms ramp and τ = 87 µs are named as outside it.
    * - G5 a VDDD dip that can upset the logic goes unseen
      - VDDD compared with 0.75·VDDA (four equal pfet diodes with four equal MIMs) in a two-stage comparator. Project rows ``por_vddd_fall`` (≥ 1.1 V) and ``por_vddd_rise`` (≤ 1.55 V), VDDA held at the corner's supply and VDDD ramped, five corners.
      - RESULT_G5
    * - G6 the logic bench does not see the guard band, nor RDY during a retry
      - The Icarus bench follows each search, fails a case unless the check strobes find TRIM at c − 1 and c + 2, and checks at every clock that RDY high comes with ISO and STROBE low, TRIM still and a checked code. Planted slip ``upper_check_c1`` (upper check at c + 1) with ``fails = "spec:logic_bench"``.
-     - RESULT_G6
+     - Run E: logic_bench 0 failed cases (144 passed, 2038 check strobes, none off, no clock with RDY out of line); ``upper_check_c1`` fails it in 11 cases, ``cmp_read_early`` in 64 and ``keep_bit_inverted`` in 55.
    * - G7 nothing checks the dummies
      - The core's layout script checks that every matched row begins and ends with a dummy, and that the members of a group have equal counts of fingers at the row ends; the OTA pair MR1/MR2 is redrawn as four 2.5/1 fingers a side, 1 2 2 1 2 1 1 2 between dummies, and joins the centroid check. Planted slip ``squarer_dummies_inside`` (the squarer rows' end dummies moved inside) in ``signoff/core.toml``.
-     - RESULT_G7
+     - Run E: core SIGNOFF PASS, ``squarer_dummies_inside`` stopped by "dummy check: squarers". The OTA pair meets the row-end rule; the squarers, averager, mirror and cascodes miss it (P1). The core is 37,933 µm² (33,460 before); mirror_stability 53.8° at worst (ff_hot).
    * - G8 the model's output offset is checked by nothing
      - Bench ``model`` fits the model at the code that the doubler's calibration found and prints the two doublers' DC terms; project row ``model_offset`` (≤ 0.5 mV, every corner). Planted slip ``model_no_offset`` (the output offset term dropped).
-     - RESULT_G8
+     - Run E: model_offset 0.010 mV at worst (tt), every corner calibrating at code 64; ``model_no_offset`` fails it at three corners (1.23 mV at ss_cold) but reads 0.41 mV at the fourth, where the transistors' own output offset is about 0.4 mV, so the 0.5 mV bound saw a dropped offset only where it is larger than that. The row's bound is now 0.1 mV (P5).
    * - G9 the Vx feedthrough stretch row moved with the random draws
      - Deck ``core_oy`` (the drawn core alone, SUM at VDDA/2) and the records' row ``core_oy_sigma``, 200 samples at tt; the pending row ``feedthrough_stretch`` states the cause.
      - ``signoff sim signoff/records.toml core_oy --corner tt`` at 2491fd5: σ(oy) = 1.55 mV, σ(ox) = 1.45 mV, against about 0.83 mV that −40 dBFS in all 20 draws needs. Open: no design change; the remedy is the Y-path trim of a planned mode.
@@ -357,7 +357,7 @@ The findings between the parts of the revised plan; each with its test or run.
      - result
    * - K1 a calibration can run on a supply that is still rising
      - ``powerup`` gains a third power-up, both supplies over 200 µs with EN tied high (``benches/powerup_c.sp``), judged by ``powerup_code`` and ``powerup_ready`` at every corner.
-     - RESULT_K1
+     - Run E: PORB on the 200 µs ramp at 252.4 µs (tt), 330.5 µs (ss_cold), 360.3 µs (ss_hot) and 214.6 µs (ff_hot), after both supplies are up at every corner; final codes at the null (63 for 64 at ss_hot, as in the 5 µs power-ups), RDY high; powerup_code 1 LSB at worst (ss_hot), powerup_ready met.
    * - K2 a VDDD threshold raised alone can hold parts in reset
      - VDDD's thresholds as a ratio of VDDA (G5), read with VDDD ramped down and up and VDDA held: two rows, five corners.
      - RESULT_K2
@@ -366,10 +366,10 @@ The findings between the parts of the revised plan; each with its test or run.
      - RESULT_K3
    * - K4 the DAC's sink has little headroom for a cascode
      - The cascode's lower Vgs holds each leg's drain at 0.14 to 0.18 V, so MN0, MN1 and MNS keep Vdsat near 0.06–0.09 V under PG (0.25 V at ss_cold on 1.58 V); row ``dac_headroom``; ``dac_dnl`` and the wake-up row rerun.
-     - RESULT_K4
+     - Run E: dac_headroom 69.2 mV at worst (MN1, ss_hot on 1.58 V); dac_dnl 0.289 LSB at worst (ss_cold sample 10; 0.327 in run D); wake-up 11.41 µs at ss_cold, as in run D.
    * - K5 the budget closes on measured margins, not on the rows
      - Project row ``offset_over_supply``: the offset bench's 60 samples, each calibrated at one end of the supply range (the search of brisqm_ctrl with the comparator's offset read at that end) and read at the other, both ways, ≤ 8 mV.
-     - RESULT_K5
+     - Run E: offset_over_supply 3.68 mV at worst (ff_hot sample 12), offset_after_cal 4.43 mV (ff_hot sample 19).
 
 11. Findings while building the power-up revision
 ==============================================================================
@@ -388,10 +388,13 @@ Found in this revision's own runs; each with its test or run.
      - Open: squarers A 2, B 0, C 0, D 2 fingers at the row ends; averager 1 of 8 at each end; mirror diode side 2, output 0; cascodes A1 2. Equal shares need the squarers as four rows of two (design notes, the dummies and the OTA pair).
    * - P2 the model fitted at code 64 misses the calibrated doubler's offset by one DAC step
      - The model bench runs the doubler first and fits the grid and the ac response at the code that its calibration found.
-     - RESULT_P2
+     - Run E: every corner now calibrates at code 64 with the revised DAC; model_offset 0.010 mV at worst, model_k_error 0.017 % (ss_hot), model_phase within 0.11°.
    * - P3 the old monitor's timer was not emptied by a brown-out to 0.9 V
      - The timer capacitor hangs from VSSA and an nfet empties it while either supply is bad; PORB = NOR(either supply bad, timer not done) falls at once. The brown-out case of ``por`` fails the run if PORB is not pulled low.
-     - RESULT_P3
+     - Run E and run F: PORB falls in every brown-out and rises again at 1.58 V or more (K3).
    * - P4 the bias block's and the TIA's own benches lagged the DAC's change
      - The bias bench loads IB_DAC with a copy of the DAC's cascoded input, and the TIA bench's SUM takes the DAC's 143 fF.
      - ``signoff sim signoff/bias.toml bias`` and ``signoff sim signoff/tia.toml tia`` at 2a4045c: bias_current 5.46 % worst (ff_hot), tia_alone_pm 58.8° worst (ff_hot).
+   * - P5 the model's offset row at 0.5 mV misses a dropped offset at ff_hot
+     - ``model_offset`` bounded at 0.1 mV in place of the review's 0.5 mV; the real model reads 0.010 mV at every corner in run E.
+     - From run E's figures, not rerun with the new bound: the slip ``model_no_offset`` gives 0.41 to 1.23 mV at the four corners, all over 0.1 mV. The next clean-clone run checks it.

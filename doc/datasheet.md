@@ -448,7 +448,7 @@ the poles above that band. At tt it has tz = 5.75 ns, fn = 8.42 MHz and q = 0.52
 21 Vx points at five Vy steps over ±250 mV, the complex response for the output section,
 and rin and rout from operating points, and a least-squares fit gives k, ox, oy, c3 and
 vos. The compiled model then runs the same doubler. model_k_error compares the k of the two
-doublers' 2f terms, and the project row model_offset (≤ 0.5 mV) their DC terms, so the
+doublers' 2f terms, and the project row model_offset (≤ 0.1 mV) their DC terms, so the
 model's output offset is that of the calibrated part. `make
 model` leaves `build/model/brisqm.osdi` and `build/model/brisqm_CORNER.mod`; a deck loads
 them with `pre_osdi build/model/brisqm.osdi` and instantiates
@@ -467,7 +467,8 @@ calibrated code, and model_phase is the project's row on it (|phase error at 1 M
 
 The planted fault model_pole_low of `signoff/brisqm.toml` (the section's fn ten times
 low) fails model_k_error, and model_no_offset (the output offset term dropped) fails
-model_offset (MODEL_NO_OFFSET).
+model_offset at every corner: 0.41 to 1.23 mV (run of section 5, judged there against
+0.5 mV, which passed it at ff_hot; the row's bound is now 0.1 mV).
 
 The parameters below are from `make model` on a clean clone of commit 4c3d7a9, when the
 output section was a single pole; fp is that run's pole, taken from bench `ac`. k_tran
@@ -517,7 +518,7 @@ step, 0.3 LSB rms of decision noise, seeds 1000 to 1999) gave no repeated search
 lock-out (RDY low). Copies of the bench at 0.6 and 1.0 LSB rms, not kept, gave 86 and 327
 repeats and 1 and 18 lock-outs. The planted slips cmp_read_early (CMP read one clock
 early), keep_bit_inverted and upper_check_c1 (the upper check at c + 1, which the earlier
-bench passed) fail the bench (LOGIC_FAULTS).
+bench passed) fail the bench in 64, 55 and 11 cases (run of section 5).
 
 `make logic` runs that bench and the stock OpenROAD flow on sky130_fd_sc_hd
 (`flow/config.mk`, constraint `flow/constraint.sdc` for the 10 MHz clock, driver
