@@ -23,6 +23,14 @@ result. Runs are named once here and by letter below.
   commit 69b8f47 (the logic bench's cases as tasks, and documents): the same verdicts and
   figures, 31 minutes 46 seconds; and at a8d1b77 (the Makefile's configurations named one
   by one), 29 minutes 48 seconds.
+- **Run E**: ``.ci/run`` on a clean clone at commit 13be7f4 with an empty HOME, with the
+  revised DAC and supply monitor, the third power-up and the checks of G6–G8: brisqm
+  SIGNOFF PASS (spec 30 of 30, faults 11 of 11), core SIGNOFF PASS (faults 3 of 3), tia,
+  dac, comp, bias, por and macro SIGNOFF OPEN (each only on its pending rows), closing line
+  201 passed, 0 failed, 62 minutes 59 seconds.
+- **Run F**: ``signoff run signoff/por.toml -j 3`` on a clean clone at commit fbdb1c5 (run
+  E's monitor, with the project row ``por_release_corners`` and the RC and brown-out rows
+  at every corner): 20 samples at each of the five corners.
 - **Run M**: ``make model`` and ``signoff sim signoff/brisqm.toml feedthrough --corner C
   --samples 20`` (C = tt, ss_cold, ff_hot) at commit 04a8658.
 - **Records**: ``make crossings`` and ``make ideal-switch`` at commit 476927c, written to

@@ -45,9 +45,11 @@ with the other blocks' schematics, which signoff reports as "schematic": it name
 "layout" only when every block of its netlist is drawn. Rows after `core_area` are the
 project's own. brisqm and core end SIGNOFF PASS. Two stretch rows, which gate nothing,
 are not met and stand in `signoff/pending` with their figures: output_noise, after three
-recorded attempts, and vx_feedthrough. Each leaf's configuration ends SIGNOFF OPEN only on
-its row, met on the schematic and pending its layout, and `signoff/macro.toml` on its row
-not built yet.
+recorded attempts, and vx_feedthrough, whose cause is the spread of the Y path's offset.
+Each leaf's configuration ends SIGNOFF OPEN only on its rows, met on the schematic and
+pending its layout, and `signoff/macro.toml` on its row not built yet. The core's layout
+script reports four matched groups, drawn before its row-end rule, as listed misses
+(`core_row_ends` in `signoff/pending`).
 
 <!-- results begin -->
 | row | limit | worst | where | tt | netlist |
@@ -154,21 +156,25 @@ From `signoff run signoff/por.toml` (a sign-off step of `make check`) at commit 
 From `signoff run signoff/macro.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results macro end -->
 
-The tables come from `.ci/run` (that is `make check`) on a clean clone at commit 6dca7fd
-with an empty HOME: brisqm SIGNOFF PASS (spec 26 of 26, faults 9 of 9), core SIGNOFF PASS
-(faults 2 of 2), tia, dac, comp, bias, por and macro SIGNOFF OPEN, closing line "185
-passed, 0 failed", 32 minutes 40 seconds. Each table was written by
-`scripts/results_table.tcl` from that run's `spec/values.csv`. The same run gave, at tt,
-the doubler of `make tt`: k_doubler = 3.954 /V and h2_ratio_db = -6.11 dB. `.ci/run` on a
-clean clone at commit 69b8f47 (the logic bench's cases as tasks, and documents) gave the
-same verdicts, every figure of these tables unchanged, and "185 passed, 0 failed" in 31
-minutes 46 seconds, and again at commit a8d1b77 (the configurations named one by one in
-the Makefile) in 29 minutes 48 seconds.
+The tables come from `.ci/run` (that is `make check`) on a clean clone at commit 13be7f4
+with an empty HOME (run E of the review table): brisqm SIGNOFF PASS (spec 30 of 30, faults
+11 of 11), core SIGNOFF PASS (faults 3 of 3), tia, dac, comp, bias, por and macro SIGNOFF
+OPEN, each only on its pending rows, closing line "201 passed, 0 failed", 62 minutes 59
+seconds. Each table was written by `scripts/results_table.tcl` from that run's
+`spec/values.csv`, except the supply monitor's, which comes from `signoff run
+signoff/por.toml` on a clean clone of commit fbdb1c5 (run F), where the project row
+por_release_corners takes the release over 20 samples at each of the five corners (the
+locked row's samples are drawn at tt alone). The same run E gave, at tt, the doubler of
+`make tt`: k_doubler = 3.954 /V and h2_ratio_db = -6.11 dB. In run E model_offset was
+bounded at 0.5 mV; it is 0.1 mV since (datasheet, section 8). The run took longer than
+the 50 minutes aimed at: the third power-up and the monitor's longer delay lengthen the
+`powerup` bench, and the monitor's 20 samples (100 from run F on) take about 80 s each.
 
-The drawn core (`make layout-png` from `layout/brisqm_core.tcl`, 33,460 µm²): the averager
+The drawn core (`make layout-png` from `layout/brisqm_core.tcl`, 37,933 µm²): the averager
 and GCM resistor rows at the top, the squarer array with its dummy rows and tap ring below
-them, the control logic at the bottom left, and the mirror, OTA, cascodes and VCAS
-generator on the right with the Miller capacitor above.
+them, the control logic at the bottom left, and the mirror, OTA (its input pair as eight
+fingers between dummies), cascodes and VCAS generator on the right with the Miller
+capacitor above.
 
 ![brisqm_core layout](doc/brisqm_core_layout.png)
 
