@@ -505,6 +505,12 @@ at every corner.
   patch. In `signoff run signoff/brisqm.toml --only faults -j 2` at 7130047 the slip
   fails model_offset at all four corners (0.613 to 1.676 mV), and model_pole_low still
   fails model_k_error (7.3 to 23.7 %).
+- Symptom: with the revised DAC every corner calibrates at code 64, and in run E the slip
+  read 0.407 mV at one corner, under the row's 0.5 mV (three corners caught it, 1.226 mV at
+  ss_cold). Cause: the part's own output offset there is about 0.4 mV, so dropping it moves
+  the doubler's DC term by no more than that. Fix: model_offset bounded at 0.1 mV; the real
+  model reads 0.0085 to 0.0103 mV. Run: `.ci/run` at 13be7f4 (run E), signoff's fault run;
+  the new bound is judged from those figures and was not rerun here.
 
 ## 13. brisqm_core layout revision (review H6, H7, H8)
 
