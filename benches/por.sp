@@ -60,14 +60,21 @@ if (v(porbrc)[n-1] lt vh) | (v(porbbo)[n-1] lt vh)
   quit 1
 end
 
-* the brown-out must reset the monitor
+* the brown-out must reset the monitor; a part that holds PORB high through the dip
+* reads the dip's bottom, so its row fails with a figure and the other shapes still count
 meas tran vbo_start find v(porbbo) at=15u
 meas tran vbo_dip find v(porbbo) at=125u
-if (vbo_start lt vh) | (vbo_dip gt 0.2)
-  echo "por: ERROR the brown-out did not reset the monitor"
+if vbo_start lt vh
+  echo "por: ERROR PORB low before the brown-out"
   quit 1
 end
-meas tran tbof when v(porbbo)=0.2 fall=1 td=20u
+let bo_reset = vbo_dip lt 0.2
+if bo_reset
+  meas tran tbof when v(porbbo)=0.2 fall=1 td=20u
+else
+  echo "por: the brown-out to 0.9 V left PORB high"
+  let tbof = 20u
+end
 
 * lowest VDDA with PORB above VDDD/2 (the brown-out from its dip on)
 let low1 = vecmin(v(vdda1) + 10 * (v(porb1) lt vh))
@@ -93,15 +100,17 @@ echo "vdda_release_200us_v = $&low200"
 meas tran t1 when v(porb1)=$&vh rise=1
 meas tran t200 when v(porb200)=$&vh rise=1
 meas tran trc when v(porbrc)=$&vh rise=1
-meas tran tbo when v(porbbo)=$&vh rise=1 td=tbof
 let delay_us = (t1 - 1u) * 1e6
 let release_200us_us = t200 * 1e6
 let release_rc_us = trc * 1e6
-let release_brownout_us = (tbo - 330u) * 1e6
 echo "delay_us = $&delay_us"
 echo "release_200us_us = $&release_200us_us"
 echo "release_rc_us = $&release_rc_us"
-echo "release_brownout_us = $&release_brownout_us"
+if bo_reset
+  meas tran tbo when v(porbbo)=$&vh rise=1 td=tbof
+  let release_brownout_us = (tbo - 330u) * 1e6
+  echo "release_brownout_us = $&release_brownout_us"
+end
 
 * PDA high with VDDA up and PORB low (PD at 0 V), low after the release
 meas tran pda_before find v(pda1) at=2u
