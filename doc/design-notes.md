@@ -699,6 +699,17 @@ release figures from `benches/por.sp`.
   about twice as long at ff_cold, which every power-up would wait for.
 - Symptom: the kit's ss model stops on a 0.42/20 nfet ("Pclm is not positive"). Fix: every
   long nfet is 0.5 um wide.
+- Symptom (not fixed, attempt 1): in the monitor configuration's own run with the release
+  rows at every corner, ss_hot sample 1 kept PORB high through the brown-out's dip to
+  0.9 V, and the deck stopped, which voided that sample's other figures. Cause: that draw's
+  falling VDDA threshold lies under 0.9 V; the hysteresis is wide (rising trip at I0/5,
+  falling at I0/10) and the stack conducts I0/10 at low voltage when hot. The runs before
+  drew other numbers for each sample (an unused inverter was still in the netlist), so they
+  did not meet it. Fix so far: the deck reads such a part as the dip's bottom (0.9 V), so the
+  row fails with a figure and the other shapes count. Next: narrow the hysteresis and give
+  the falling threshold a row of its own. Run: `signoff run signoff/por.toml -j 3` on a clean
+  clone of fbdb1c5, then `signoff sim signoff/por.toml por --corner ss_hot --samples 20` at
+  15204ab: 0.9 V at sample 1, 1.62 V in the other 19.
 
 The static figures below come from `signoff sim signoff/por.toml por_levels --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot` at c0cbab6 (no mismatch). The rising VDDA threshold is the
