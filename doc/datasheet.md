@@ -396,7 +396,10 @@ one of the forms that the benches prove:
   200 µs (bench `por`: to 0.9 V, held 100 µs, back in 200 µs).
 
 Under these the monitor releases with VDDA at 1.58 V or more, and the whole macro
-calibrates on its final supply. For any other rise, EN must be held low until both
+calibrates on its final supply. The monitor's falling VDDA threshold has no bound yet: in
+one of the 100 samples (ss_hot) PORB stayed high through the dip to 0.9 V, so a brown-out
+that stays above about 0.9 V may leave the macro running on the calibration it made
+before (section 11). For any other rise, EN must be held low until both
 supplies are at 1.62 V or more, and after a brown-out that recovers more slowly EN must be
 taken low for at least two clock periods and raised again once both supplies are in
 range. A 1 ms ramp with EN tied high is outside the rule: the monitor then releases while
@@ -603,6 +606,12 @@ which the output trim cannot see. −40 dBFS needs |oy| ≤ 2.5 mV, so 20 draws 
 1.55 mV (`signoff sim signoff/records.toml core_oy --corner tt` at commit 2491fd5), so the
 row passes or fails with the draws. About 3.5 times the squarer area and wider averagers,
 or a trim of the Y path, would close it.
+
+The supply monitor's project row por_release_brownout is missed in one of its 100
+samples: at ss_hot sample 1 PORB stays high through a brown-out to 0.9 V, because that
+part's falling VDDA threshold lies below 0.9 V. Every other sample resets on the dip and
+releases at 1.58 V or more after it. The hysteresis (trip at I0/5 rising, I0/10 falling)
+is to be narrowed and the falling threshold given a row of its own.
 
 The core's layout check of equal row ends (section 10) is missed by the squarers,
 averagers, mirror and cascodes, which are reported as listed misses and stand in
