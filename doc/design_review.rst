@@ -28,9 +28,11 @@ result. Runs are named once here and by letter below.
   SIGNOFF PASS (spec 30 of 30, faults 11 of 11), core SIGNOFF PASS (faults 3 of 3), tia,
   dac, comp, bias, por and macro SIGNOFF OPEN (each only on its pending rows), closing line
   201 passed, 0 failed, 62 minutes 59 seconds.
-- **Run F**: ``signoff run signoff/por.toml -j 3`` on a clean clone at commit fbdb1c5 (run
+- **Run F**: ``signoff run signoff/por.toml -j 8`` on a clean clone at commit 15204ab (run
   E's monitor, with the project row ``por_release_corners`` and the RC and brown-out rows
-  at every corner): 20 samples at each of the five corners.
+  at every corner, and the brown-out read as a figure where PORB stays high): 20 samples
+  at each of the five corners. A run at fbdb1c5 before it ended SIGNOFF FAIL: its
+  ss_hot sample 1 stopped on the brown-out and gave no figure (P6).
 - **Run M**: ``make model`` and ``signoff sim signoff/brisqm.toml feedthrough --corner C
   --samples 20`` (C = tt, ss_cold, ff_hot) at commit 04a8658.
 - **Records**: ``make crossings`` and ``make ideal-switch`` at commit 476927c, written to
