@@ -408,3 +408,7 @@ Found in this revision's own runs; each with its test or run.
    * - P5 the model's offset row at 0.5 mV misses a dropped offset at ff_hot
      - ``model_offset`` bounded at 0.1 mV in place of the review's 0.5 mV; the real model reads 0.010 mV at every corner in run E.
      - From run E's figures, not rerun with the new bound: the slip ``model_no_offset`` gives 0.41 to 1.23 mV at the four corners, all over 0.1 mV. The next clean-clone run checks it.
+   * - P6 a brown-out to 0.9 V leaves PORB high in one ss_hot sample
+     - Bench ``por``'s brown-out case at every corner over 20 samples (project row ``por_release_brownout``); a part that keeps PORB high through the dip now reads the dip's bottom as its figure instead of stopping the deck.
+     - Open: run F, ss_hot sample 1 reads 0.9 V against 1.58 V; its falling VDDA threshold lies under 0.9 V. In ``signoff/pending`` as attempt 1; the hysteresis (I0/5 rising, I0/10 falling) is to be narrowed and the falling threshold given a row.
+
