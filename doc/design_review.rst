@@ -330,13 +330,13 @@ commits that follow them on main.
      - RESULT_G2
    * - G3 the monitor reads a good supply at 0.75 V when hot
      - The decision node is pulled towards good only through the stack that I0 feeds, so it reads bad while I0 is absent, and a MIM to VDDA starts it bad on a fast ramp. Project row ``por_threshold`` (static rising threshold on a 2 ms ramp, 1.1 to 1.6 V, five corners, bench ``por_levels``).
-     - RESULT_G3
+     - Run E: por_threshold 1.374 V (tt), 1.554 (ss_cold), 1.304 (ss_hot), 1.476 (ff_cold), 1.195 (ff_hot), inside 1.1 to 1.6 V (0.81 V at ss_hot on the previous monitor, design notes).
    * - G4 a slow ramp with EN tied high calibrates at 1.2–1.4 V and sets RDY
      - One EN rule in the datasheet's pins table and power-up section and in the README, in the form that ``por`` and ``powerup`` prove (K3); the 1 ms ramp is named as outside it.
      - The datasheet's pins table and its section on the monitor and power-up, and the README, state the rule: EN tied high only for a linear rise within 200 µs, an RC rise with τ ≤ 40 µs, or a linear recovery from a brown-out within 200 µs; otherwise EN rises once both supplies are in range. The 1 ms ramp and τ = 87 µs are named as outside it.
    * - G5 a VDDD dip that can upset the logic goes unseen
      - VDDD compared with 0.75·VDDA (four equal pfet diodes with four equal MIMs) in a two-stage comparator. Project rows ``por_vddd_fall`` (≥ 1.1 V) and ``por_vddd_rise`` (≤ 1.55 V), VDDA held at the corner's supply and VDDD ramped, five corners.
-     - RESULT_G5
+     - Run E: por_vddd_fall 1.189 V at the lowest (ff_cold; 1.324 tt), por_vddd_rise 1.484 V at the highest (ff_hot; 1.343 tt); VDDD trips at 0.73–0.74 of VDDA at every corner. por_idle 0.187 µA (ff_hot) and 0.153 µA (ff_cold), pd_current 0.368 µA at ff_hot with the monitor.
    * - G6 the logic bench does not see the guard band, nor RDY during a retry
      - The Icarus bench follows each search, fails a case unless the check strobes find TRIM at c − 1 and c + 2, and checks at every clock that RDY high comes with ISO and STROBE low, TRIM still and a checked code. Planted slip ``upper_check_c1`` (upper check at c + 1) with ``fails = "spec:logic_bench"``.
      - Run E: logic_bench 0 failed cases (144 passed, 2038 check strobes, none off, no clock with RDY out of line); ``upper_check_c1`` fails it in 11 cases, ``cmp_read_early`` in 64 and ``keep_bit_inverted`` in 55.
@@ -370,7 +370,7 @@ The findings between the parts of the revised plan; each with its test or run.
      - Run E: PORB on the 200 µs ramp at 252.4 µs (tt), 330.5 µs (ss_cold), 360.3 µs (ss_hot) and 214.6 µs (ff_hot), after both supplies are up at every corner; final codes at the null (63 for 64 at ss_hot, as in the 5 µs power-ups), RDY high; powerup_code 1 LSB at worst (ss_hot), powerup_ready met.
    * - K2 a VDDD threshold raised alone can hold parts in reset
      - VDDD's thresholds as a ratio of VDDA (G5), read with VDDD ramped down and up and VDDA held: two rows, five corners.
-     - RESULT_K2
+     - Run E: both sides met at every corner (G5); the widest hysteresis is 30 mV (ss_hot).
    * - K3 the EN rule's wording admits ramps that the benches do not prove
      - Bench ``por`` adds an RC rise (VDDA = supply·(1 − e^(−t/τ)), τ = 40 µs at every corner, 1.62 V at 92 µs on 1.8 V) and a brown-out (to 0.9 V, held 100 µs, back in 200 µs), each over 20 samples at five corners: project rows ``por_release_rc`` and ``por_release_brownout`` (≥ 1.58 V). The rule is stated in that form. τ = 87 µs (1.62 V at 200 µs on 1.8 V) was tried and missed (design notes, the monitor's revision).
      - RESULT_K3

@@ -358,7 +358,7 @@ and RDY low at once, with or without a clock. The bias mirror tree, the VREF div
 core's mirror and the output stage are gated off, and the squarer gates go to VSSA; the
 pins stay loaded by the averagers. The power-down current is in section 5 (`pd_current`,
 worst at ff_hot). It includes the supply monitor, which stays on and draws about
-POR_IDLE_FFHOT µA at ff_hot (section 7.4).
+0.19 µA at ff_hot (section 7.4).
 
 ### 7.4 Supply monitor and power-up
 
@@ -376,7 +376,17 @@ the analog supply. The timer charges a MIM capacitor with I0/8 while both suppli
 and is emptied while either is bad. The static thresholds and the idle current, from bench
 `por_levels` (no mismatch) in the run of section 5, are given below.
 
-POR_LEVELS_TABLE
+| corner | VDDA rising threshold | VDDD falls at | VDDD rises at | idle current |
+|---|---|---|---|---|
+| tt, 1.8 V | 1.374 V | 1.324 V | 1.343 V | — |
+| ss_cold, 1.62 V | 1.554 V | 1.192 V | 1.205 V | — |
+| ss_hot, 1.62 V | 1.304 V | 1.190 V | 1.220 V | — |
+| ff_cold, 1.62 V | 1.476 V | 1.189 V | 1.198 V | 0.153 µA |
+| ff_hot, 1.98 V | 1.195 V | 1.460 V | 1.484 V | 0.187 µA |
+
+The rows are por_threshold (1.1 to 1.6 V, on a 2 ms ramp), por_vddd_fall (≥ 1.1 V),
+por_vddd_rise (≤ 1.55 V) and por_idle (≤ 0.3 µA, from a transient, at the two fast
+corners where it is largest).
 
 The release over VDDA rises, each in 20 mismatch samples at each corner, is given below
 (bench `por` in the same run). Each figure is the lowest VDDA at which PORB is high; the
