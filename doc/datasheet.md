@@ -392,7 +392,19 @@ The release over VDDA rises, each in 20 mismatch samples at each corner, is give
 (bench `por` in the same run). Each figure is the lowest VDDA at which PORB is high; the
 delay is PORB's rise after a 1 µs ramp.
 
-POR_RELEASE_TABLE
+| corner | linear ramps | RC rise, τ = 40 µs | brown-out | delay after a 1 µs ramp |
+|---|---|---|---|---|
+| tt, 1.8 V | 1.800 V | 1.753 V | 1.800 V | 80 to 114 µs |
+| ss_cold, 1.62 V | 1.620 V | 1.615 V | 1.620 V | 125 to 197 µs |
+| ss_hot, 1.62 V | 1.620 V | 1.615 V | 0.9 V (sample 1; 1.620 V in the other 19) | 160 to 239 µs |
+| ff_cold, 1.62 V | 1.620 V | 1.577 V (sample 18; 1.5799 V in sample 11) | 1.620 V | 56 to 78 µs |
+| ff_hot, 1.98 V | 1.980 V | 1.875 V | 1.644 V | 60 to 78 µs |
+
+Every linear ramp ends before PORB rises, so the release reads the corner's supply. The
+rows are por_release_corners and the locked por_release (≥ 1.58 V; signoff draws the
+locked row's samples at tt alone), por_release_rc and por_release_brownout (≥ 1.58 V).
+The RC rise misses in two samples at ff_cold by up to 3 mV, and the brown-out in one at
+ss_hot (section 11).
 
 **The rule for EN.** EN may be tied high only where each supply rises from 0 V, or
 recovers from a dip below the monitor's threshold, to its final level (1.62 to 1.98 V) in
@@ -401,7 +413,8 @@ one of the forms that the benches prove:
 - a linear ramp of 200 µs or less (bench `por`: VDDA in 1, 20 and 200 µs; bench `powerup`:
   both supplies together in 5 µs and in 200 µs, and VDDD 10 µs after VDDA);
 - an RC charge with a time constant of 40 µs or less, which reaches 1.62 V within 92 µs on
-  a 1.8 V supply (bench `por`);
+  a 1.8 V supply (bench `por`; 98 of 100 samples release at 1.58 V or more, two at ff_cold
+  at 1.577 and 1.5799 V);
 - after a brown-out below the threshold, a linear recovery to the final level within
   200 µs (bench `por`: to 0.9 V, held 100 µs, back in 200 µs).
 
@@ -616,6 +629,11 @@ which the output trim cannot see. −40 dBFS needs |oy| ≤ 2.5 mV, so 20 draws 
 1.55 mV (`signoff sim signoff/records.toml core_oy --corner tt` at commit 2491fd5), so the
 row passes or fails with the draws. About 3.5 times the squarer area and wider averagers,
 or a trim of the Y path, would close it.
+
+The supply monitor's project row por_release_rc is missed in two of its 100 samples, at
+ff_cold (1.577 and 1.5799 V against 1.58 V), where the timer is fastest while VDDA climbs
+slowly near the end of its rise. τ = 87, 60, 55 and 50 µs missed by more before τ = 40 µs
+was chosen.
 
 The supply monitor's project row por_release_brownout is missed in one of its 100
 samples: at ss_hot sample 1 PORB stays high through a brown-out to 0.9 V, because that
