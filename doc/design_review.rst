@@ -28,11 +28,13 @@ result. Runs are named once here and by letter below.
   SIGNOFF PASS (spec 30 of 30, faults 11 of 11), core SIGNOFF PASS (faults 3 of 3), tia,
   dac, comp, bias, por and macro SIGNOFF OPEN (each only on its pending rows), closing line
   201 passed, 0 failed, 62 minutes 59 seconds.
-- **Run F**: ``signoff run signoff/por.toml -j 8`` on a clean clone at commit 15204ab (run
+- **Run F**: ``signoff run signoff/por.toml -j 8`` on a clean clone at commit 5d1ac9d (run
   E's monitor, with the project row ``por_release_corners`` and the RC and brown-out rows
   at every corner, and the brown-out read as a figure where PORB stays high): 20 samples
-  at each of the five corners. A run at fbdb1c5 before it ended SIGNOFF FAIL: its
-  ss_hot sample 1 stopped on the brown-out and gave no figure (P6).
+  at each of the five corners. Two runs before it ended SIGNOFF FAIL: at fbdb1c5 ss_hot
+  sample 1 stopped on the brown-out and gave no figure (P6); at 15204ab, with the same
+  figures as run F, the RC rise's miss and signoff's schematic items were not yet on the
+  pending list.
 - **Run M**: ``make model`` and ``signoff sim signoff/brisqm.toml feedthrough --corner C
   --samples 20`` (C = tt, ss_cold, ff_hot) at commit 04a8658.
 - **Records**: ``make crossings`` and ``make ideal-switch`` at commit 476927c, written to
@@ -327,7 +329,7 @@ commits that follow them on main.
      - Run E: supply_shift 0.904 mV at worst (ss_cold; 0.675 tt), against 6.19 mV at ss_hot on the cells of 24c4634 (design notes, the DAC's sink); dac_headroom 74.3 mV (ss_cold) and 69.2 mV (ss_hot, MN1); the ``cm`` supply sensitivity −0.93, −2.05, −1.88 and −0.63 mV/V at tt, ss_cold, ss_hot and ff_hot, against −30.1 and −33.5 mV/V at the slow corners in run D.
    * - G2 the monitor never releases on the lowest supply in a quarter of fast-cold parts
      - New VDDA detector: two long nfet diodes (three 0.5/20 each) fed from the monitor's reference I0, against I0/5 from large lvt copies. Locked ``por_release`` with 20 samples at five corners (ss_hot and ff_cold on 1.62 V).
-     - RESULT_G2
+     - Run F: por_release_corners 1.62 V at every 1.62 V corner in all 100 samples (each part releases only after its ramp ends; 1.8 V at tt, 1.98 V at ff_hot); rising thresholds 1.195 to 1.554 V over the corners (G3), delays 56 to 239 µs. The locked row reads 1.8 V in its 20 tt samples (run E).
    * - G3 the monitor reads a good supply at 0.75 V when hot
      - The decision node is pulled towards good only through the stack that I0 feeds, so it reads bad while I0 is absent, and a MIM to VDDA starts it bad on a fast ramp. Project row ``por_threshold`` (static rising threshold on a 2 ms ramp, 1.1 to 1.6 V, five corners, bench ``por_levels``).
      - Run E: por_threshold 1.374 V (tt), 1.554 (ss_cold), 1.304 (ss_hot), 1.476 (ff_cold), 1.195 (ff_hot), inside 1.1 to 1.6 V (0.81 V at ss_hot on the previous monitor, design notes).
@@ -373,7 +375,7 @@ The findings between the parts of the revised plan; each with its test or run.
      - Run E: both sides met at every corner (G5); the widest hysteresis is 30 mV (ss_hot).
    * - K3 the EN rule's wording admits ramps that the benches do not prove
      - Bench ``por`` adds an RC rise (VDDA = supply·(1 − e^(−t/τ)), τ = 40 µs at every corner, 1.62 V at 92 µs on 1.8 V) and a brown-out (to 0.9 V, held 100 µs, back in 200 µs), each over 20 samples at five corners: project rows ``por_release_rc`` and ``por_release_brownout`` (≥ 1.58 V). The rule is stated in that form. τ = 87 µs (1.62 V at 200 µs on 1.8 V) was tried and missed (design notes, the monitor's revision).
-     - RESULT_K3
+     - Run F: the brown-out releases at 1.58 V or more in 99 of 100 samples (1.644 V at worst, ff_hot); ss_hot sample 1 keeps PORB high through the dip (P6). The RC rise releases at 1.58 V or more in 98 of 100 samples; two at ff_cold read 1.5772 and 1.5799 V, in ``signoff/pending``. The datasheet's rule states both.
    * - K4 the DAC's sink has little headroom for a cascode
      - The cascode's lower Vgs holds each leg's drain at 0.14 to 0.18 V, so MN0, MN1 and MNS keep Vdsat near 0.06–0.09 V under PG (0.25 V at ss_cold on 1.58 V); row ``dac_headroom``; ``dac_dnl`` and the wake-up row rerun.
      - Run E: dac_headroom 69.2 mV at worst (MN1, ss_hot on 1.58 V); dac_dnl 0.289 LSB at worst (ss_cold sample 10; 0.327 in run D); wake-up 11.41 µs at ss_cold, as in run D.
@@ -401,7 +403,7 @@ Found in this revision's own runs; each with its test or run.
      - Run E: every corner now calibrates at code 64 with the revised DAC; model_offset 0.010 mV at worst, model_k_error 0.017 % (ss_hot), model_phase within 0.11°.
    * - P3 the old monitor's timer was not emptied by a brown-out to 0.9 V
      - The timer capacitor hangs from VSSA and an nfet empties it while either supply is bad; PORB = NOR(either supply bad, timer not done) falls at once. The brown-out case of ``por`` fails the run if PORB is not pulled low.
-     - Run E and run F: PORB falls in every brown-out and rises again at 1.58 V or more (K3).
+     - Run F: PORB falls on the dip and rises again at 1.58 V or more in 99 of 100 samples; not in ss_hot sample 1 (P6).
    * - P4 the bias block's and the TIA's own benches lagged the DAC's change
      - The bias bench loads IB_DAC with a copy of the DAC's cascoded input, and the TIA bench's SUM takes the DAC's 143 fF.
      - ``signoff sim signoff/bias.toml bias`` and ``signoff sim signoff/tia.toml tia`` at 2a4045c: bias_current 5.46 % worst (ff_hot), tia_alone_pm 58.8° worst (ff_hot).

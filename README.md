@@ -162,10 +162,11 @@ with an empty HOME (run E of the review table): brisqm SIGNOFF PASS (spec 30 of 
 OPEN, each only on its pending rows, closing line "201 passed, 0 failed", 62 minutes 59
 seconds. Each table was written by `scripts/results_table.tcl` from that run's
 `spec/values.csv`, except the supply monitor's, which comes from `signoff run
-signoff/por.toml` on a clean clone of commit 15204ab (run F), where the project row
+signoff/por.toml` on a clean clone of commit 5d1ac9d (run F), where the project row
 por_release_corners takes the release over 20 samples at each of the five corners (the
-locked row's samples are drawn at tt alone) and the brown-out row is missed in one sample
-(ss_hot sample 1, datasheet section 11). The same run E gave, at tt, the doubler of
+locked row's samples are drawn at tt alone), the RC rise is missed in two samples
+(ff_cold, by up to 3 mV) and the brown-out in one (ss_hot sample 1), datasheet section 11.
+The same run E gave, at tt, the doubler of
 `make tt`: k_doubler = 3.954 /V and h2_ratio_db = -6.11 dB. In run E model_offset was
 bounded at 0.5 mV; it is 0.1 mV since (datasheet, section 8). The run took longer than
 the 50 minutes aimed at: the third power-up and the monitor's longer delay lengthen the
