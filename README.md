@@ -8,7 +8,8 @@ it sets RDY, and has a power-down. A supply monitor on VDDA, watching VDDA and V
 holds the logic in reset and the analog blocks off until both supplies are good. EN may
 be tied high only where each supply reaches its final level within 200 µs from 0 V or
 from a brown-out below the monitor's threshold (a linear ramp, or an RC charge with
-τ ≤ 40 µs); otherwise EN rises once both supplies are in range (datasheet, section 7.4). It
+τ ≤ 40 µs); otherwise EN rises once both supplies are in range (datasheet, section 7.4,
+which also gives the three mismatch samples in 100 that miss this rule). It
 serves synchronous demodulation, mixing, frequency doubling and phase detection. The
 multiplier core is drawn (Magic) and extracted. The other leaves (TIA, DAC, comparator,
 bias and supply monitor) are still schematics, each with its own sign-off configuration
