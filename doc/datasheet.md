@@ -374,7 +374,8 @@ node is pulled towards "good" only through that stack, so it reads "not good" wh
 absent at a low supply. VDDD is compared with 0.75·VDDA, a ratio, so its thresholds follow
 the analog supply. The timer charges a MIM capacitor with I0/8 while both supplies are good
 and is emptied while either is bad. The static thresholds and the idle current, from bench
-`por_levels` (no mismatch) in the run of section 5, are given below.
+`por_levels` (no mismatch) in `signoff run signoff/por.toml` on a clean clone of commit
+5d1ac9d (run F of the review table; run E gave the same figures), are given below.
 
 | corner | VDDA rising threshold | VDDD falls at | VDDD rises at | idle current |
 |---|---|---|---|---|
@@ -389,7 +390,7 @@ por_vddd_rise (≤ 1.55 V) and por_idle (≤ 0.3 µA, from a transient, at the t
 corners where it is largest).
 
 The release over VDDA rises, each in 20 mismatch samples at each corner, is given below
-(bench `por` in the same run). Each figure is the lowest VDDA at which PORB is high; the
+(bench `por` in the same run F). Each figure is the lowest VDDA at which PORB is high; the
 delay is PORB's rise after a 1 µs ramp.
 
 | corner | linear ramps | RC rise, τ = 40 µs | brown-out | delay after a 1 µs ramp |
@@ -432,7 +433,8 @@ ended 30 to 107 mV off at full supply with RDY high. An RC rise with τ = 87 µs
 200 µs on 1.8 V) was tried and releases at 1.548 V at ff_cold, so it is outside the rule
 as well.
 
-The whole macro was powered up with EN high from t = 0 (bench `powerup`, in the same run):
+The whole macro was powered up with EN high from t = 0 (bench `powerup`, in the run of
+section 5):
 in run A, VDDA and VDDD rise together in 5 µs; in run B, VDDA rises in 5 µs and VDDD from
 10 to 15 µs; in run C, both rise together in 200 µs. The rows powerup_code (≤ 1 LSB) and
 powerup_ready hold over the three, and powerup_vddd_off (≤ 1 µA, ff_hot) gives VDDA's
