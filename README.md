@@ -106,8 +106,9 @@ From `signoff run signoff/core.toml` (a sign-off step of `make check`) at commit
 <!-- results core end -->
 
 Each leaf alone (`signoff/tia.toml`, `dac.toml`, `comp.toml`, `bias.toml`, `por.toml`,
-one row each, on the schematic until the leaf is drawn) and the assembled analog macro
-(`signoff/macro.toml`, row macro_nonlinearity, not built yet):
+one locked row each, and the supply monitor's project rows, on the schematic until the
+leaf is drawn) and the assembled analog macro (`signoff/macro.toml`, row
+macro_nonlinearity, not built yet):
 
 <!-- results tia begin -->
 | row | limit | worst | where | tt | netlist |
@@ -144,9 +145,16 @@ From `signoff run signoff/bias.toml` (a sign-off step of `make check`) at commit
 <!-- results por begin -->
 | row | limit | worst | where | tt | netlist |
 |---|---|---|---|---|---|
-| por_release | ≥ 1.58 V | 1.62 | ss_cold | 1.719 | schematic |
+| por_release | ≥ 1.58 V | 1.8 | tt sample 1 | 1.8 | schematic |
+| por_threshold | 1.1 … 1.6 V | 1.195 … 1.554 | all | 1.374 … 1.374 | schematic |
+| por_vddd_fall | ≥ 1.1 V | 1.189 | ff_cold | 1.324 | schematic |
+| por_vddd_rise | ≤ 1.55 V | 1.484 | ff_hot | 1.343 | schematic |
+| por_idle | ≤ 0.3 uA | 0.1867 | ff_hot | — | schematic |
+| por_release_rc | ≥ 1.58 V | 1.577 | ff_cold sample 18 | 1.753 | schematic |
+| por_release_brownout | ≥ 1.58 V | 0.9 | ss_hot sample 1 | 1.8 | schematic |
+| por_release_corners | ≥ 1.58 V | 1.62 | ss_cold sample 1 | 1.8 | schematic |
 
-From `signoff run signoff/por.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/por.toml -j 8` on a clean clone at commit 5d1ac9d (run F, outside `make check`); written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results por end -->
 
 <!-- results macro begin -->

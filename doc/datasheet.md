@@ -249,9 +249,16 @@ From `signoff run signoff/bias.toml` (a sign-off step of `make check`) at commit
 <!-- corners por begin -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| por_release | ≥ 1.58 | V | 1.719 | 1.62 | — | 1.668 |
+| por_release | ≥ 1.58 | V | 1.8 | — | — | — |
+| por_threshold | 1.1 … 1.6 | V | 1.374 … 1.374 | 1.554 … 1.554 | 1.304 … 1.304 | 1.195 |
+| por_vddd_fall | ≥ 1.1 | V | 1.324 | 1.192 | 1.19 | 1.46 |
+| por_vddd_rise | ≤ 1.55 | V | 1.343 | 1.205 | 1.22 | 1.484 |
+| por_idle | ≤ 0.3 | uA | — | — | — | 0.1867 |
+| por_release_rc | ≥ 1.58 | V | 1.753 | 1.615 | 1.615 | 1.875 |
+| por_release_brownout | ≥ 1.58 | V | 1.8 | 1.62 | 0.9 | 1.644 |
+| por_release_corners | ≥ 1.58 | V | 1.8 | 1.62 | 1.62 | 1.98 |
 
-From `signoff run signoff/por.toml` (a sign-off step of `make check`) at commit 6dca7fd; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/por.toml -j 8` on a clean clone at commit 5d1ac9d (run F, outside `make check`); written by scripts/results_table.tcl from its spec/values.csv.
 <!-- corners por end -->
 
 ## 6. Typical curves
