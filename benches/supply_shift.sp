@@ -25,13 +25,8 @@ VPD    pd    0     0
 VISO   iso   0     0
 VSTB   strobe 0    0
 VCODE  code  0     64
-BD0    d0    0     V = v(vdda) * (floor(v(code) + 0.5) - 2 * floor((floor(v(code) + 0.5)) / 2))
-BD1    d1    0     V = v(vdda) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-BD2    d2    0     V = v(vdda) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-BD3    d3    0     V = v(vdda) * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-BD4    d4    0     V = v(vdda) * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-BD5    d5    0     V = v(vdda) * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
-BD6    d6    0     V = v(vdda) * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+.include benches/code.spice
+xcode  code  vdda  d0 d1 d2 d3 d4 d5 d6 brisqm_code
 xdut vdda vssa xp xn yp yn vo vref iref pd iso strobe cmp d0 d1 d2 d3 d4 d5 d6 brisqm_analog
 CL     vo    vssa  2p
 RL     vo    vssa  100k

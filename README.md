@@ -230,7 +230,7 @@ the datasheet,
 (`brisqm_analog.spice`, `brisqm.spice`) · `layout/` the core's Magic script and its
 picture's generator · `rtl/` calibration logic and its bench · `flow/` the logic's
 OpenROAD flow (configuration, constraints, driver script) · `model/` the Verilog-A model ·
-`benches/` sign-off decks and their input drivers (`inputs.spice`), with the supply
+`benches/` sign-off decks, their input drivers (`inputs.spice`) and code source (`code.spice`), with the supply
 monitor's `por.sp` and `por_levels.sp`, the power-up decks `powerup_*.sp`, the DAC's
 operating-point deck `dacop.sp`, the supply decks `supply_shift.sp` and `offset_supply.sp`,
 and the core's offset deck `core_oy.sp` · `benches/cells/` each leaf's
