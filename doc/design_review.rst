@@ -414,3 +414,18 @@ Found in this revision's own runs; each with its test or run.
      - Bench ``por``'s brown-out case at every corner over 20 samples (project row ``por_release_brownout``); a part that keeps PORB high through the dip now reads the dip's bottom as its figure instead of stopping the deck.
      - Open: run F, ss_hot sample 1 reads 0.9 V against 1.58 V; its falling VDDA threshold lies under 0.9 V. In ``signoff/pending`` as attempt 1; the hysteresis (I0/5 rising, I0/10 falling) is to be narrowed and the falling threshold given a row.
 
+12. Findings on the documents
+==============================================================================
+
+Found on reading the datasheet against the held code; its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - finding
+     - test or run
+     - result
+   * - D1 no temperature qualifier on the calibrated offset
+     - None; every bench calibrates and reads at one corner.
+     - Datasheet section 7.1 and the README: the offset holds at the wake-up's temperature; EN low then high recalibrates.

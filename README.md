@@ -4,7 +4,9 @@ brisqm is a SKY130 hard macro: a four-quadrant quarter-square voltage multiplier
 Vo = Vx·Vy / 0.25 V (k = 4 /V at typical), for ±250 mV differential inputs at the
 specification's 0.9 V common mode, on a 1.8 V supply (1.62 to 1.98 V, −40 to 85 °C). It
 calibrates its output offset with a 7-bit trim at every wake-up, checks the code before
-it sets RDY, and has a power-down. A supply monitor on VDDA, watching VDDA and VDDD,
+it sets RDY, and has a power-down. The code is held until the next wake-up and does not
+follow temperature, so after a change of temperature EN is taken low and high again to
+recalibrate (datasheet, section 7.1). A supply monitor on VDDA, watching VDDA and VDDD,
 holds the logic in reset and the analog blocks off until both supplies are good. EN may
 be tied high only where each supply reaches its final level within 200 µs from 0 V or
 from a brown-out below the monitor's threshold (a linear ramp, or an RC charge with

@@ -21,7 +21,8 @@ Features:
   subtracted by a regulated PMOS mirror, so the standing currents cancel.
 - Transimpedance output stage, two-stage Miller, RF ≈ 36 kΩ into 2 pF ∥ 100 kΩ.
 - Offset calibration at every wake-up: 7-bit current DAC, comparator, successive
-  approximation in synthesisable logic; output offset after calibration ≤ 8 mV.
+  approximation in synthesisable logic; output offset after calibration ≤ 8 mV at
+  the temperature of the wake-up (section 7.1).
 - A checked code: RDY rises only once strobes one code below and two codes above the
   found code confirm it, with up to three searches.
 - Trim DAC of long-channel units (two 0.5/20 pfets in series each), DNL 0.29 LSB
@@ -323,6 +324,11 @@ failed check starts a new search from the MSB, three searches at most; after the
 failure the gates are released at the last code and RDY stays low. On the normal path
 RDY rises 113 clocks after EN, 11.25 µs at tt (rdy_us 11.253, `signoff sim
 signoff/brisqm.toml cal --corner tt` at commit 37bdd4c).
+
+The code is held from RDY until the next wake-up. It keeps the offset within its limit
+over the supply range (section 3) but does not follow temperature, so the offset after
+calibration holds at the temperature of the wake-up. After a change of temperature, EN
+is taken low and high again to recalibrate.
 
 ### 7.2 Calibration over mismatch
 
