@@ -11,8 +11,8 @@ SIGNOFF    := signoff
 CONFIG     := signoff/brisqm.toml
 # every sign-off configuration that make check runs; each locked limits file must have
 # its own here (make check stops otherwise)
-CONFIGS    := signoff/brisqm.toml signoff/core.toml signoff/tia.toml signoff/dac.toml \
-              signoff/comp.toml signoff/bias.toml signoff/por.toml signoff/macro.toml
+CONFIGS    := signoff/brisqm.toml signoff/por.toml signoff/core.toml signoff/tia.toml \
+              signoff/dac.toml signoff/comp.toml signoff/bias.toml signoff/macro.toml
 MACRO_SCH  := build/macro/brisqm_analog.spice
 
 .PHONY: netlist
@@ -67,9 +67,14 @@ corners: netlist logic-sim layout
 # ---------------------------------------------------------------- tests and sign-off
 # make test: the measurements' own tests (synthetic products, bad waveforms).
 # make check: netlists, the layout, the Tcl tests, the Icarus bench, then the whole sign-off
-# of every configuration (run side by side, each into its own file), then the pending list;
-# the last line counts the tests. Fails on a failed test or on SIGNOFF FAIL or ERROR;
-# SIGNOFF OPEN (all that fails is pending) passes.
+# of every configuration, each into its own file, then the pending list; the last line
+# counts the tests. Fails on a failed test or on SIGNOFF FAIL or ERROR; SIGNOFF OPEN (all
+# that fails is pending) passes. The macro's configuration runs CHECK_JOBS of signoff's
+# runs at once; beside it, the others run one after another, CHECK_REST_JOBS at once. A
+# command bench may run two or three decks in each run, so the machine holds about 11
+# ngspice on 8 cores and no run is slowed far past its time on one core.
+CHECK_JOBS      ?= 5
+CHECK_REST_JOBS ?= 4
 .PHONY: test check
 test:
 	@mkdir -p build/tests
@@ -83,11 +88,12 @@ check: netlist logic-sim layout
 	done
 	-tclsh tests/test_measure.tcl >build/check/test.txt 2>&1; cat build/check/test.txt
 	-$(MAKE) --no-print-directory logic-bench >build/check/logic.txt 2>&1; cat build/check/logic.txt
-	@for c in $(CONFIGS); do \
-	    n=build/check/$$(basename $$c .toml).txt; \
-	    if test -f $$c; then $(SIGNOFF) run $$c >$$n 2>&1 & \
-	    else echo "check: no configuration $$c" >$$n; fi; \
-	done; wait
+	@run() { n=build/check/$$(basename $$1 .toml).txt; \
+	    if test -f $$1; then $(SIGNOFF) run $$1 -j $$2 >$$n 2>&1; \
+	    else echo "check: no configuration $$1" >$$n; fi; }; \
+	run $(CONFIG) $(CHECK_JOBS) & \
+	( for c in $(filter-out $(CONFIG),$(CONFIGS)); do run $$c $(CHECK_REST_JOBS); done ) & \
+	wait
 	@for c in $(CONFIGS); do cat build/check/$$(basename $$c .toml).txt; done
 	@echo "---- signoff/pending"; cat signoff/pending
 	tclsh scripts/check_summary.tcl build/check/test.txt build/check/logic.txt \

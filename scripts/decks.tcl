@@ -52,40 +52,43 @@ proc decks::figures {name log} {
     return $figs
 }
 
-# run: the decks benches/NAME.sp of names, all at once (one ngspice each, one thread
-# each), in dir; returns a dict name -> its figures.
-proc decks::run {names root dir} {
+# run: the decks benches/NAME.sp of names, one ngspice each (one thread each), in dir;
+# returns a dict name -> its figures. lanes: at most this many at once (0: all at once).
+proc decks::run {names root dir {lanes 0}} {
     set decks {}
     foreach name $names {
         lappend decks $name [write $name $root $dir]
     }
-    return [launch $decks $dir]
+    return [launch $decks $dir $lanes]
 }
 
-# launch: written decks, a list of name and path, all at once in dir; returns a dict
-# name -> its figures. ngspice starts in dir, so that wrdata writes there.
-proc decks::launch {decks dir} {
+# launch: written decks, a list of name and path, in dir, at most lanes at once (0: all at
+# once), started in the list's order; returns a dict name -> its figures. ngspice starts
+# in dir, so that wrdata writes there; its output goes to dir/NAME.log.
+proc decks::launch {decks dir {lanes 0}} {
+    variable running
+    variable ended
     set dir [file normalize $dir]
-    set here [pwd]
-    set paths {}
-    foreach {name deck} $decks { lappend paths $name [file normalize $deck] }
-    set chans {}
-    cd $dir
-    foreach {name deck} $paths {
-        set log [file join $dir $name.log]
-        if {[catch {open "|ngspice -b $deck >$log 2>@1" w} chan]} {
-            cd $here
-            error "$name: ngspice did not start: $chan"
+    set queue {}
+    foreach {name deck} $decks { lappend queue $name [file normalize $deck] }
+    set count [expr {[llength $queue] / 2}]
+    if {$lanes <= 0 || $lanes > $count} { set lanes $count }
+    set running 0
+    set ended [dict create]
+    while {[llength $queue] || $running} {
+        while {$running < $lanes && [llength $queue]} {
+            set queue [lassign $queue name deck]
+            start $name $deck $dir
+            incr running
         }
-        lappend chans $name $log $chan
+        vwait [namespace current]::running
     }
-    cd $here
     set out [dict create]
     set failed {}
-    foreach {name log chan} $chans {
-        # close waits for the process and raises its non-zero exit
-        if {[catch {close $chan} msg]} {
-            lappend failed "$name: ngspice failed ($msg); see $log"
+    foreach {name deck} $decks {
+        set log [file join $dir $name.log]
+        if {[dict get $ended $name] ne ""} {
+            lappend failed "$name: ngspice failed ([dict get $ended $name]); see $log"
             continue
         }
         dict set out $name [figures $name $log]
@@ -94,6 +97,39 @@ proc decks::launch {decks dir} {
         error [join $failed "\n"]
     }
     return $out
+}
+
+# start: one ngspice on deck, in dir, its output copied to dir/NAME.log as it comes
+proc decks::start {name deck dir} {
+    set log [file join $dir $name.log]
+    set fh [open $log w]
+    set here [pwd]
+    cd $dir
+    set failed [catch {open [list | ngspice -b $deck 2>@1] r} chan]
+    cd $here
+    if {$failed} {
+        close $fh
+        error "$name: ngspice did not start: $chan"
+    }
+    fconfigure $chan -translation binary
+    fconfigure $fh -translation binary
+    fcopy $chan $fh -command [list decks::finish $name $chan $fh]
+}
+
+# finish: a deck's output has ended; its exit status ("" for none) goes into ended
+proc decks::finish {name chan fh bytes {problem ""}} {
+    variable running
+    variable ended
+    close $fh
+    fconfigure $chan -blocking 1
+    # close waits for the process and raises its non-zero exit
+    if {[catch {close $chan} msg]} {
+        set problem $msg
+    } elseif {$problem ne ""} {
+        set problem "output not read: $problem"
+    }
+    dict set ended $name $problem
+    incr running -1
 }
 
 # need: a figure that a deck must have printed as a number.

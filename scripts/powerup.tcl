@@ -1,13 +1,13 @@
 #------------------------------------------------------------------------------
 # powerup.tcl               bench powerup: calibration from a supply ramp
 #------------------------------------------------------------------------------
-# five ngspice runs side by side
+# five ngspice runs, three at a time: the 200 us power-up first, the short decks last
 source [file join [file dirname [info script]] decks.tcl]
 
 measure::post_main {
     set root [pwd]
     set dir [measure::env SIGNOFF_DIR]
-    set figs [decks::run {powerup_a powerup_b powerup_c powerup_off cal_ref} $root $dir]
+    set figs [decks::run {powerup_c powerup_a powerup_b cal_ref powerup_off} $root $dir 3]
     set null [decks::need [dict get $figs cal_ref] code_null cal_ref]
     measure::figure code_null $null
 
