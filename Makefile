@@ -71,8 +71,8 @@ corners: netlist logic-sim layout
 # counts the tests. Fails on a failed test or on SIGNOFF FAIL or ERROR; SIGNOFF OPEN (all
 # that fails is pending) passes. The macro's configuration runs CHECK_JOBS of signoff's
 # runs at once; beside it, the others run one after another, CHECK_REST_JOBS at once. A
-# command bench may run two or three decks in each run, so the machine holds about 11
-# ngspice on 8 cores and no run is slowed far past its time on one core.
+# command bench may run two or three decks in each run: in run G the load was 9 to 16 on
+# 8 cores, and the slowest run, powerup at ss_hot, took 44 of its 60 minutes.
 CHECK_JOBS      ?= 5
 CHECK_REST_JOBS ?= 4
 .PHONY: test check

@@ -35,6 +35,12 @@ result. Runs are named once here and by letter below.
   sample 1 stopped on the brown-out and gave no figure (P6); at 15204ab, with the same
   figures as run F, the RC rise's miss and signoff's schematic items were not yet on the
   pending list.
+- **Run G**: ``.ci/run`` on a clean clone at commit fff1c23 with an empty HOME, with
+  ``make check`` running a bounded number of runs at once and ``powerup`` three decks at a
+  time: brisqm SIGNOFF PASS (spec 30 of 30, faults 11 of 11), core SIGNOFF PASS, tia, dac,
+  comp, bias, por and macro SIGNOFF OPEN (each only on its pending rows), closing line
+  201 passed, 0 failed, 111 minutes. Every figure of the README's tables is run E's, and
+  the supply monitor's run F's.
 - **Run M**: ``make model`` and ``signoff sim signoff/brisqm.toml feedthrough --corner C
   --samples 20`` (C = tt, ss_cold, ff_hot) at commit 04a8658.
 - **Records**: ``make crossings`` and ``make ideal-switch`` at commit 476927c, written to

@@ -179,9 +179,17 @@ locked row's samples are drawn at tt alone), the RC rise is missed in two sample
 (ff_cold, by up to 3 mV) and the brown-out in one (ss_hot sample 1), datasheet section 11.
 The same run E gave, at tt, the doubler of
 `make tt`: k_doubler = 3.954 /V and h2_ratio_db = -6.11 dB. In run E model_offset was
-bounded at 0.5 mV; it is 0.1 mV since (datasheet, section 8). The run took longer than
-the 50 minutes aimed at: the third power-up and the monitor's longer delay lengthen the
-`powerup` bench, and the monitor's 20 samples (100 from run F on) take about 80 s each.
+bounded at 0.5 mV; it is 0.1 mV since (datasheet, section 8).
+
+The last whole `.ci/run`, on a clean clone at commit fff1c23 with an empty HOME (run G),
+gave the same verdicts (brisqm SIGNOFF PASS, spec 30 of 30 and faults 11 of 11) and every
+figure of these tables again: each table was written anew from run G's `spec/values.csv`
+and compared line by line; apart from the line that names the run, only model_offset's
+bound differs. Run G took 111 minutes
+(785 CPU-minutes on 8 cores), against the 30 aimed at and the 120 allowed: the three
+power-ups at each of four corners (the 200 µs one 44 minutes at the slow corners) and the
+supply monitor's 100 samples (about 80 s each alone, up to 200 CPU-s on a loaded
+machine) are most of it (design notes, section 16).
 
 The drawn core (`make layout-png` from `layout/brisqm_core.tcl`, 37,933 µm²): the averager
 and GCM resistor rows at the top, the squarer array with its dummy rows and tap ring below

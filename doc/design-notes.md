@@ -804,3 +804,41 @@ for its row, run on the schematic until the leaf is drawn.
 - `por_release`: three monitors on VDDA ramps of 1, 20 and 200 µs with VDDD up. Run:
   `signoff sim signoff/por.toml por --corner tt,ss_cold,ff_hot`: 1.719, 1.620 and 1.668 V,
   0.142, 0.104 and 0.177 µA.
+
+## 16. The sign-off's run time (make check)
+
+- Symptom: `.ci/run` on a clean clone of 2fd1f17 took 122 min 43 s and brisqm ended
+  SIGNOFF FAIL: bench `powerup` had not finished after 30 minutes at any corner, nor `dc`
+  at ss_cold. Alone on the idle machine afterwards, `signoff sim signoff/brisqm.toml dc
+  --corner ss_cold` met its rows in 10 min 10 s and `... powerup --corner tt` in 14 min
+  24 s.
+- Cause: `make check` started all eight configurations at once, each with a run a core,
+  and `powerup` ran its five decks side by side inside one run, which signoff counts as
+  one core: the load stayed between 16 and 30 on 8 cores. Alone, `signoff run
+  signoff/brisqm.toml -j 8` on a clean clone of 2fd1f17 took 76 min (426 CPU-minutes) and
+  `powerup` still timed out at ss_cold and ss_hot, its four runs holding 12 to 20 decks.
+  The 200 µs power-up is the long pole: 455 µs of the whole macro under the 10 MHz clock,
+  at about 31 time points a clock period. On scratch copies of signoff's `powerup_a` deck
+  at tt (140 µs), the points were 43,393 as committed, 40,535 with a largest step of
+  50 ns and 42,210 with trtol 7 (`set xtrtol=7`): the clock's edges set the step, so
+  neither was kept.
+- Fix: `powerup` runs its decks three at a time, the 200 µs power-up first, with a
+  60-minute limit (`scripts/decks.tcl` takes a number of lanes); `make check` runs brisqm
+  with five of signoff's runs at once and the other configurations one after another
+  beside it, four at once.
+- Run: `signoff sim signoff/brisqm.toml powerup --corner ss_hot` with the scripts of
+  fff1c23: 1328 s, the 200 µs power-up last to end, codes 63 for a null of 64, RDY high,
+  0.079 µA with VDDD off. `.ci/run` on a clean clone at fff1c23 (run G): brisqm SIGNOFF
+  PASS (spec 30 of 30 in 5567 s, faults 11 of 11 in 1091 s), core SIGNOFF PASS, the
+  other six SIGNOFF OPEN on their pending rows only, "201 passed, 0 failed", 111 min
+  (785 CPU-minutes). The power-ups started 48 minutes in, after every other row's runs,
+  and the 200 µs one took 44 minutes at ss_cold and ss_hot with the machine's load near
+  15; the other configurations ended after 97 minutes, the monitor's samples taking up to
+  200 CPU-s each on the loaded machine.
+- Left: the CI is far from the 30 minutes aimed at. The supply monitor's deck holds its
+  five monitors in one matrix and costs about 80 s a sample on an idle machine and up to
+  200 CPU-s on a loaded one; one monitor alone on the same shape took 5 s (scratch copies
+  at ff_cold, sample 18). Mismatch is drawn in the order of the instances, so a deck for
+  each shape changes which part each shape sees; a deck that keeps the earlier monitors
+  unpowered keeps the draws (RC rise 1.57722 V against 1.57719 V) at about 7 s a monitor,
+  a third less in all. Not done yet.
