@@ -71,10 +71,11 @@ corners: netlist logic-sim layout
 # counts the tests. Fails on a failed test or on SIGNOFF FAIL or ERROR; SIGNOFF OPEN (all
 # that fails is pending) passes. The macro's configuration runs CHECK_JOBS of signoff's
 # runs at once; beside it, the others run one after another, CHECK_REST_JOBS at once. A
-# command bench may run two or three decks in each run: in run G the load was 9 to 16 on
-# 8 cores, and the slowest run, powerup at ss_hot, took 44 of its 60 minutes.
-CHECK_JOBS      ?= 5
-CHECK_REST_JOBS ?= 4
+# command bench may run two or three decks in each run. The macro's power-ups, its
+# longest runs, start only once the locked rows' runs have all started, so the macro
+# takes the larger share of the 8 cores (design notes, section 17).
+CHECK_JOBS      ?= 6
+CHECK_REST_JOBS ?= 3
 .PHONY: test check
 test:
 	@mkdir -p build/tests

@@ -30,6 +30,11 @@ xref vdda vssa xp xn yp yn vo2 vref2 iref2 pd2 iso2 stb2 cmp2 d0 d1 d2 d3 d4 d5 
 CL2    vo2    vssa   2p
 RL2    vo2    vssa   100k
 
+* each code of the sweep is solved as a new operating point (HSPICE mode, signoff's
+* start-up file), and each ends in gmin stepping; noopiter goes there at once (same
+* nulling code, 12% less time at ss_cold)
+.option noopiter
+
 .control
 set num_threads=1
 dc vcode 0 127 1

@@ -32,6 +32,11 @@ xdut vdda vssa xp xn yp yn vo vref iref pd iso strobe cmp d0 d1 d2 d3 d4 d5 d6 b
 CL     vo    vssa  2p
 RL     vo    vssa  100k
 
+* in ngspice's HSPICE mode (signoff's start-up file) every sweep point is solved as a
+* new operating point, and each ends in gmin stepping; noopiter goes there at once
+* (same figures, 18% fewer iterations)
+.option noopiter
+
 .control
 set num_threads=1
 op

@@ -29,6 +29,10 @@ xdut vdda vssa xp xn yp yn vo vref iref pd iso strobe cmp d0 d1 d2 d3 d4 d5 d6 b
 CL vo vssa 2p
 RL vo vssa 100k
 
+* each op starts afresh, and plain Newton fails on the macro from its junction guess;
+* noopiter goes straight to gmin stepping (same figures, 28% less time on one sample)
+.option noopiter
+
 .control
 set num_threads=1
 let vos_lo = VOS_LO_MV * 1e-3

@@ -40,6 +40,11 @@ CPORB200 porb200 vssa 5f
 CPORBRC  porbrc  vssa 5f
 CPORBBO  porbbo  vssa 5f
 
+* bypass: a device whose terminals have not moved keeps its last evaluation. The five
+* monitors sit still most of the run; 2.5 times faster, and the figures of all 100 samples
+* as without it (design notes, section 17)
+.option bypass=1
+
 .control
 set num_threads=1
 save v(vddd) v(vdda1) v(vdda20) v(vdda200) v(vddarc) v(vddabo) v(porb1) v(porb20)

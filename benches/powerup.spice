@@ -30,17 +30,31 @@ CVREF  vref   vssa   {cvref}
 .csparam vddd_v = {vddd}
 .csparam end_v = {vddd_on + ramp}
 
+* KLU for the whole macro's matrix (19% less time on the first 15 us of powerup_a at tt)
+.option klu
+
 .control
 set num_threads=1
 * the monitor's delay (208 us at ss_hot, 100 us at tt) plus the calibration and a
-* margin, after the last supply is up; one analysis only
+* margin, after the last supply is up: the longest the run may take
 if vdd_v lt 1.7
   let tstop = end_v + 255u
 else
   let tstop = end_v + 135u
 end
-tran 5n $&tstop 0 10n
 let vhalf = vddd_v / 2
+* The run pauses where RDY rises and goes on for 10 us (100 clocks, the code and RDY
+* held), or ends at tstop with RDY low. One analysis, resumed once.
+stop when v(rdy) > $&vhalf
+tran 5n $&tstop 0 10n
+let n = length(time)
+let tpause = time[n-1]
+if tpause lt (tstop - 1n)
+  let thold = tpause + 10u
+  delete all
+  stop when time > $&thold
+  resume
+end
 let n = length(time)
 if v(xdut.porb)[n-1] lt vhalf
   echo "powerup: ERROR PORB still low at the end"
@@ -49,7 +63,7 @@ end
 meas tran trel when v(xdut.porb)=$&vhalf rise=1
 let release_us = trel * 1e6
 echo "release_us = $&release_us"
-let tend = tstop - 0.1u
+let tend = time[length(time)-1] - 0.1u
 meas tran b0 find v(xdut.t0) at=$&tend
 meas tran b1 find v(xdut.t1) at=$&tend
 meas tran b2 find v(xdut.t2) at=$&tend

@@ -54,12 +54,28 @@ proc decks::figures {name log} {
 
 # run: the decks benches/NAME.sp of names, one ngspice each (one thread each), in dir;
 # returns a dict name -> its figures. lanes: at most this many at once (0: all at once).
-proc decks::run {names root dir {lanes 0}} {
+# shared: a dict NAME -> BENCH, another bench of this signoff run that runs deck NAME at
+# the same point; its log is read where decks::reuse finds it the same run.
+proc decks::run {names root dir {lanes 0} {shared {}}} {
     set decks {}
+    set reused {}
     foreach name $names {
-        lappend decks $name [write $name $root $dir]
+        set deck [write $name $root $dir]
+        if {[dict exists $shared $name]} {
+            set other [file join [file dirname [file dirname $dir]] [dict get $shared $name] \
+                           [file tail $dir]]
+            if {[reuse $name $dir $other]} {
+                lappend reused $name
+                continue
+            }
+        }
+        lappend decks $name $deck
     }
-    return [launch $decks $dir $lanes]
+    set out [launch $decks $dir $lanes]
+    foreach name $reused {
+        dict set out $name [figures $name [file join $dir $name.log]]
+    }
+    return $out
 }
 
 # launch: written decks, a list of name and path, in dir, at most lanes at once (0: all at
@@ -113,11 +129,12 @@ proc decks::start {name deck dir} {
     }
     fconfigure $chan -translation binary
     fconfigure $fh -translation binary
-    fcopy $chan $fh -command [list decks::finish $name $chan $fh]
+    fcopy $chan $fh -command [list decks::finish $name $chan $fh $dir]
 }
 
-# finish: a deck's output has ended; its exit status ("" for none) goes into ended
-proc decks::finish {name chan fh bytes {problem ""}} {
+# finish: a deck's output has ended; its exit status ("" for none) goes into ended, and
+# a clean end leaves dir/NAME.done beside the log
+proc decks::finish {name chan fh dir bytes {problem ""}} {
     variable running
     variable ended
     close $fh
@@ -128,8 +145,45 @@ proc decks::finish {name chan fh bytes {problem ""}} {
     } elseif {$problem ne ""} {
         set problem "output not read: $problem"
     }
+    if {$problem eq ""} {
+        close [open [file join $dir $name.done] w]
+    }
     dict set ended $name $problem
     incr running -1
+}
+
+# cards: a SPICE text without its comment lines (signoff titles each bench's netlist)
+proc decks::cards {text} {
+    return [lsearch -all -inline -not -regexp [split $text "\n"] {^\*}]
+}
+
+# reuse: where another bench's run folder of this signoff run (other) holds deck NAME
+# ended cleanly, with the same deck body, header and netlist as dir's, its log is
+# copied to dir/NAME.log and 1 returned; else 0, and nothing is written. The same
+# inputs give the same simulation; only a log made after the run's start counts.
+proc decks::reuse {name dir other} {
+    set start [file join [file dirname [file dirname [file dirname $dir]]] .signoff]
+    set done [file join $other $name.done]
+    if {![file exists $start] || ![file exists $done]
+        || [file mtime $done] < [file mtime $start]} {
+        return 0
+    }
+    foreach file [list $name.sp header.spice cells.spice] {
+        if {![file exists [file join $other $file]]} { return 0 }
+    }
+    # the written decks differ only in the paths of their header and netlist lines
+    set mine [lrange [split [measure::slurp [file join $dir $name.sp]] "\n"] 3 end]
+    set theirs [lrange [split [measure::slurp [file join $other $name.sp]] "\n"] 3 end]
+    if {$mine ne $theirs} { return 0 }
+    foreach {file mine} [list header.spice [measure::env SIGNOFF_HEADER] \
+                             cells.spice [measure::env SIGNOFF_NETLIST]] {
+        if {[cards [measure::slurp $mine]] ne [cards [measure::slurp [file join $other $file]]]} {
+            return 0
+        }
+    }
+    file copy -force [file join $other $name.log] [file join $dir $name.log]
+    puts "$name: the log of [file normalize $other], same deck, header and netlist"
+    return 1
 }
 
 # need: a figure that a deck must have printed as a number.

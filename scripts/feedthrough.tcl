@@ -13,8 +13,9 @@ measure::post_main {
     set root [file normalize [pwd]]
     set dir  [file normalize [measure::env SIGNOFF_DIR]]
 
-    # ---- transistors, one draw
-    set figs [decks::run {offset_main feedthrough_tran} $root $dir]
+    # ---- transistors, one draw. offset_main is the offset bench's deck: where that bench
+    # has run it on this corner and sample already, its log is read (decks::reuse).
+    set figs [decks::run {offset_main feedthrough_tran} $root $dir 0 {offset_main offset}]
     set main [dict get $figs offset_main]
     set tran [dict get $figs feedthrough_tran]
     foreach name {offset_before_cal_mv code_null fs_mv vx_ft_mv vx_ft_dbfs} {

@@ -1,13 +1,16 @@
 #------------------------------------------------------------------------------
 # powerup.tcl               bench powerup: calibration from a supply ramp
 #------------------------------------------------------------------------------
-# five ngspice runs, three at a time: the 200 us power-up first, the short decks last
+# five ngspice runs, three at a time: the 200 us power-up first, the short decks last.
+# cal_ref is the cal bench's deck: where that bench has run it at this corner already,
+# its log is read (decks::reuse).
 source [file join [file dirname [info script]] decks.tcl]
 
 measure::post_main {
     set root [pwd]
     set dir [measure::env SIGNOFF_DIR]
-    set figs [decks::run {powerup_c powerup_a powerup_b cal_ref powerup_off} $root $dir 3]
+    set figs [decks::run {powerup_c powerup_a powerup_b cal_ref powerup_off} $root $dir 3 \
+                  {cal_ref cal}]
     set null [decks::need [dict get $figs cal_ref] code_null cal_ref]
     measure::figure code_null $null
 

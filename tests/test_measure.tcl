@@ -306,5 +306,41 @@ set clines [split [string trimright $cplx "\n"] "\n"]
 write_file $tmp/acshort.txt "[join [lrange $clines 0 10] "\n"]\n"
 check "wrdata: a complex file cut at a line end fails" [catch {measure::read_wrdata $tmp/acshort.txt 1 1e8 1 3}]
 
+# ---------------------------------------------------------------- a deck's log reused
+# decks::reuse reads another bench's log of this run only where the deck, header and
+# netlist agree in every card and the deck ended cleanly after the run's start.
+source [file join [file dirname [info script]] .. scripts decks.tcl]
+set run $tmp/reuse/build
+file delete -force $tmp/reuse
+file mkdir $run/spec/offset/tt_sample_1 $run/spec/feedthrough/tt_sample_1
+set theirs $run/spec/offset/tt_sample_1
+set mine $run/spec/feedthrough/tt_sample_1
+write_file $run/.signoff ""
+file mtime $run/.signoff [expr {[clock seconds] - 60}]
+foreach d [list $theirs $mine] {
+    write_file $d/offset_main.sp "* offset_main\n.include $d/header.spice\n.include $d/cells.spice\nop\n"
+    write_file $d/header.spice "* tt sample 1\n.option seed=1\n.temp 27\n"
+}
+write_file $theirs/cells.spice "* The cells of bench offset\nR1 a 0 1k\n"
+write_file $mine/cells.spice "* The cells of bench feedthrough\nR1 a 0 1k\n"
+write_file $theirs/offset_main.log "code_null = 62\n"
+set env(SIGNOFF_HEADER) $mine/header.spice
+set env(SIGNOFF_NETLIST) $mine/cells.spice
+check "reuse: no .done, no reuse" [expr {![decks::reuse offset_main $mine $theirs]}]
+write_file $theirs/offset_main.done ""
+check "reuse: same cards, comments aside, reused" [expr {[decks::reuse offset_main $mine $theirs] \
+    && [dict get [decks::figures offset_main $mine/offset_main.log] code_null] == 62}]
+file delete $mine/offset_main.log
+write_file $theirs/header.spice "* tt sample 2\n.option seed=2\n.temp 27\n"
+check "reuse: another seed, no reuse" [expr {![decks::reuse offset_main $mine $theirs] \
+    && ![file exists $mine/offset_main.log]}]
+write_file $theirs/header.spice "* tt sample 1\n.option seed=1\n.temp 27\n"
+write_file $mine/offset_main.sp "* offset_main\n.include $mine/header.spice\n.include $mine/cells.spice\nop\ntran 1n 1u\n"
+check "reuse: another deck body, no reuse" [expr {![decks::reuse offset_main $mine $theirs]}]
+write_file $mine/offset_main.sp "* offset_main\n.include $mine/header.spice\n.include $mine/cells.spice\nop\n"
+file mtime $run/.signoff [expr {[clock seconds] + 60}]
+check "reuse: a log from before the run's start, no reuse" [expr {![decks::reuse offset_main $mine $theirs]}]
+unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+
 puts "$n_pass passed, $n_fail failed"
 exit [expr {$n_fail > 0}]

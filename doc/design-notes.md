@@ -842,3 +842,55 @@ for its row, run on the schematic until the leaf is drawn.
   each shape changes which part each shape sees; a deck that keeps the earlier monitors
   unpowered keeps the draws (RC rise 1.57722 V against 1.57719 V) at about 7 s a monitor,
   a third less in all. Not done yet.
+
+## 17. The sign-off's CPU time (make check)
+
+- Symptom: run G's `.ci/run` took 111 minutes here, and the same commit ran out of the
+  CI's 120 minutes. Run G used 785 CPU-minutes on 8 cores: the time is the work, not its
+  order.
+- Profile: `make check` on a clean clone of 09e7c88 with ngspice wrapped to log each
+  deck's CPU time, load 10 to 20, stopped once the macro's power-ups had run 30 minutes.
+  The supply monitor's deck took 150 CPU-s a sample (12,153 s for 81 samples); the
+  offset bench 4,861 s over its 60 samples (offset_main 2,595, offset_supply 1,720); the
+  feedthrough bench 3,382 s, of which 2,506 s were offset_main again, the same deck on
+  the same header and netlist; dc 2,181 s for four runs; cal 1,314 s (cal_ref 811); and
+  the twelve power-up decks had used 528 to 542 CPU-s each when stopped, none half done.
+- Cause 1, the monitor: its five monitors share one matrix, and a time point takes 8.6
+  Newton iterations (58,210 for 6,774 points, ss_cold sample 1) where one monitor alone
+  takes 2.7 to 4.6; 70% of the time is the devices' evaluation. Fix: `.option bypass=1`
+  in `benches/por.sp`, which keeps a device's last evaluation while its terminals do not
+  move. The same deck side by side: 130 s without, 52 s with; the figures of the samples
+  compared are listed under Run below.
+- Cause 2, the DC runs: signoff's start-up file sets ngspice's HSPICE mode
+  (`ngbehavior=hsa`), under which every point of a `dc` sweep is solved as a new
+  operating point. The bias block and the TIA alone, 11 points: 12 gmin steppings and
+  4,368 iterations with the start-up file, 2 and 853 without its hsa line. Each fresh
+  operating point of the macro first fails 100 plain Newton iterations. Fix:
+  `.option noopiter` in `dc.sp`, `cal_ref.sp`, `offset_main.sp` and `offset_supply.sp`:
+  the same figures, 18% fewer iterations on a sweep of `dc`, 12% less time for `cal_ref`
+  at ss_cold, 13% for offset_main and 28% for offset_supply on one sample.
+- Cause 3, decks run twice: the feedthrough bench runs the offset bench's offset_main at
+  the same 60 points, and the power-up bench the cal bench's cal_ref at the same four
+  corners. Fix: `decks::run` takes the decks that another bench of the same signoff run
+  also runs; `decks::reuse` reads that bench's log where the deck's body, the header and
+  the netlist agree card for card (comments aside) and the deck ended cleanly after the
+  run began, else it runs the deck. `make test` holds five cases of it. One tt sample:
+  the same figures, 12 s against 30 s.
+- Cause 4, the power-ups: each ran to a fixed window, 255 µs after the ramp at 1.62 V.
+  Fix: the run pauses where RDY rises and goes on for 10 µs (100 clocks), or ends at the
+  window with RDY low; and KLU (`.option klu`), 19% less time on the first 15 µs of
+  powerup_a at tt (57.3 against 46.4 s, the factor time 8.8 against 3.5 s). At tt the
+  5 µs power-up ends at 125.95 µs instead of 140 µs, with the same release (104.725 µs),
+  code 64 and RDY.
+- Order: signoff starts the runs in the order of the rows, the locked rows first. The
+  power-up rows now come first of the project's rows, and `make check` runs the macro six
+  runs at once and the other configurations three at once beside it.
+- Tried and not kept: bypass in the offset decks, where each `op` after an `alter`
+  starts from the devices' last evaluation, gave wrong answers (dac_max_step_mv 156.669
+  against 2.17042, codes 55 and 48 against 62 and 61), so it stands only in the
+  monitor's deck, a single transient; a largest step of 250 ns to 1 µs in the monitor's
+  deck (2,708 to 4,035 points but 81,587 to 91,301 iterations against 58,480); gear,
+  itl4 = 20, xmu = 0.4, trtol = 1, abstol = 1e-11 and vntol = 1e-5 there (53,666 to
+  59,187 iterations, no less time); itl2 = 100 and
+  300 in `dc` (no point converged without gmin stepping); KLU in offset_main (44 s
+  against 35 s) and in `wakeup` (4% less, kept out).
