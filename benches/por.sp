@@ -40,10 +40,12 @@ CPORB200 porb200 vssa 5f
 CPORBRC  porbrc  vssa 5f
 CPORBBO  porbbo  vssa 5f
 
-* bypass: a device whose terminals have not moved keeps its last evaluation. The five
-* monitors sit still most of the run; 2.5 times faster, and the figures of all 100 samples
-* as without it (design notes, section 17)
-.option bypass=1
+* bypass: a device whose terminals have not moved keeps its last evaluation; the five
+* monitors sit still most of the run. With bypass alone the release after the brown-out
+* came 2.4 us early at ff_hot; with reltol 1e-4 as well, the figures of ff_cold sample 18
+* and ff_hot sample 3 are the default's within 0.12 mV and 0.12 us, in about half the
+* time (design notes, section 17)
+.option bypass=1 reltol=1e-4
 
 .control
 set num_threads=1
