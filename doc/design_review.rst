@@ -41,6 +41,18 @@ result. Runs are named once here and by letter below.
   comp, bias, por and macro SIGNOFF OPEN (each only on its pending rows), closing line
   201 passed, 0 failed, 111 minutes. Every figure of the README's tables is run E's, and
   the supply monitor's run F's.
+- **Run H**: ``.ci/run`` on a clean clone at commit d117920 with an empty HOME, with the
+  cuts of design notes section 17 (bypass in the monitor's deck, noopiter in the
+  operating-point decks, two decks read once a run, power-ups that end 10 µs after RDY,
+  KLU in the power-ups): brisqm SIGNOFF PASS (spec 30 of 30, faults 11 of 11), core
+  SIGNOFF PASS, tia, dac, comp, bias, por and macro SIGNOFF OPEN (each only on its pending
+  rows), closing line 206 passed, 0 failed, 77 minutes 45 seconds (533 CPU-minutes
+  against run G's 785). Every figure of the macro's, the core's and the leaves' tables is
+  run E's; bypass alone moved the monitor's release after the brown-out up to 2.4 µs.
+- **Run I**: the same at commit 8cb4030, the monitor's deck with reltol 1e-4 beside bypass:
+  the same verdicts, closing line 206 passed, 0 failed, 74 minutes 29 seconds (511
+  CPU-minutes). The README's tables are written from this run; the monitor's figures
+  read as run F's, and as the profile's runs without bypass within 1.04 mV and 0.6 µs.
 - **Run M**: ``make model`` and ``signoff sim signoff/brisqm.toml feedthrough --corner C
   --samples 20`` (C = tt, ss_cold, ff_hot) at commit 04a8658.
 - **Records**: ``make crossings`` and ``make ideal-switch`` at commit 476927c, written to

@@ -78,6 +78,9 @@ script reports four matched groups, drawn before its row-end rule, as listed mis
 | offset_before_cal | reported, mV | -41.86 … 54.78 | all | -29.85 … 39.67 | schematic |
 | doubler_h2 | reported, dB | -9.944 … -1.551 | all | -6.109 | schematic |
 | core_area | reported, um2 | 37933 | all | — | configured |
+| powerup_code | ≤ 1 LSB | 1 | ss_hot | 0 | schematic |
+| powerup_ready | ≥ 1 flag | 1 | tt | 1 | schematic |
+| powerup_vddd_off | ≤ 1 uA | 0.3651 | ff_hot | — | schematic |
 | cm_shift | ≤ 4 mV | 1.396 | ss_cold | 0.6758 | schematic |
 | core_headroom | ≥ 50 mV | 71.27 | ss_hot | 105.5 | schematic |
 | core_headroom_low_supply | ≥ 50 mV | 59.98 | ff_hot vdd=1.62 | — | schematic |
@@ -86,15 +89,12 @@ script reports four matched groups, drawn before its row-end rule, as listed mis
 | calibrated_ready | ≥ 1 flag | 1 | tt | 1 | schematic |
 | model_k_tt | 3.8 … 4.2 1/V | 4.012 | all | 4.012 | schematic |
 | model_phase | -2 … 2 deg | -0.1061 … 0.06943 | all | 0.01232 | schematic |
-| model_offset | ≤ 0.5 mV | 0.01029 | tt | 0.01029 | schematic |
-| powerup_code | ≤ 1 LSB | 1 | ss_hot | 0 | schematic |
-| powerup_ready | ≥ 1 flag | 1 | tt | 1 | schematic |
-| powerup_vddd_off | ≤ 1 uA | 0.3651 | ff_hot | — | schematic |
+| model_offset | ≤ 0.1 mV | 0.01029 | tt | 0.01029 | schematic |
 | supply_shift | ≤ 2 mV | 0.9036 | ss_cold | 0.6745 | schematic |
 | dac_headroom | ≥ 50 mV | 69.21 | ss_hot vdd=1.58 | — | schematic |
 | offset_over_supply | ≤ 8 mV | 3.682 | ff_hot sample 12 | 3.128 | schematic |
 
-From `signoff run signoff/brisqm.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/brisqm.toml` (a sign-off step of `make check`) at commit 8cb4030; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results end -->
 
 The drawn core alone (`signoff/core.toml`: DRC, LVS, extraction and one row):
@@ -104,7 +104,7 @@ The drawn core alone (`signoff/core.toml`: DRC, LVS, extraction and one row):
 |---|---|---|---|---|---|
 | core_nonlinearity | ≤ 3 %FS | 0.2737 | ff_hot | 0.2655 | layout |
 
-From `signoff run signoff/core.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/core.toml` (a sign-off step of `make check`) at commit 8cb4030; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results core end -->
 
 Each leaf alone (`signoff/tia.toml`, `dac.toml`, `comp.toml`, `bias.toml`, `por.toml`,
@@ -117,7 +117,7 @@ macro_nonlinearity, not built yet):
 |---|---|---|---|---|---|
 | tia_alone_pm | ≥ 45 deg | 58.75 | ff_hot | 70.72 | schematic |
 
-From `signoff run signoff/tia.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/tia.toml` (a sign-off step of `make check`) at commit 8cb4030; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results tia end -->
 
 <!-- results dac begin -->
@@ -125,7 +125,7 @@ From `signoff run signoff/tia.toml` (a sign-off step of `make check`) at commit 
 |---|---|---|---|---|---|
 | dac_dnl | ≤ 0.5 LSB | 0.2889 | ss_cold sample 10 | 0.2654 | schematic |
 
-From `signoff run signoff/dac.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/dac.toml` (a sign-off step of `make check`) at commit 8cb4030; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results dac end -->
 
 <!-- results comp begin -->
@@ -133,7 +133,7 @@ From `signoff run signoff/dac.toml` (a sign-off step of `make check`) at commit 
 |---|---|---|---|---|---|
 | comp_offset | ≤ 4.8 mV | 2.054 | ff_hot sample 1 | 1.264 | schematic |
 
-From `signoff run signoff/comp.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/comp.toml` (a sign-off step of `make check`) at commit 8cb4030; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results comp end -->
 
 <!-- results bias begin -->
@@ -141,7 +141,7 @@ From `signoff run signoff/comp.toml` (a sign-off step of `make check`) at commit
 |---|---|---|---|---|---|
 | bias_current | ≤ 10 % | 5.458 | ff_hot | 1.032 | schematic |
 
-From `signoff run signoff/bias.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/bias.toml` (a sign-off step of `make check`) at commit 8cb4030; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results bias end -->
 
 <!-- results por begin -->
@@ -156,7 +156,7 @@ From `signoff run signoff/bias.toml` (a sign-off step of `make check`) at commit
 | por_release_brownout | ≥ 1.58 V | 0.9 | ss_hot sample 1 | 1.8 | schematic |
 | por_release_corners | ≥ 1.58 V | 1.62 | ss_cold sample 1 | 1.8 | schematic |
 
-From `signoff run signoff/por.toml -j 8` on a clean clone at commit 5d1ac9d (run F, outside `make check`); written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/por.toml` (a sign-off step of `make check`) at commit 8cb4030; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results por end -->
 
 <!-- results macro begin -->
@@ -164,32 +164,32 @@ From `signoff run signoff/por.toml -j 8` on a clean clone at commit 5d1ac9d (run
 |---|---|---|---|---|---|
 | macro_nonlinearity | ≤ 3 %FS | not measured | | | |
 
-From `signoff run signoff/macro.toml` (a sign-off step of `make check`) at commit 13be7f4; written by scripts/results_table.tcl from its spec/values.csv.
+From `signoff run signoff/macro.toml` (a sign-off step of `make check`) at commit 8cb4030; written by scripts/results_table.tcl from its spec/values.csv.
 <!-- results macro end -->
 
-The tables come from `.ci/run` (that is `make check`) on a clean clone at commit 13be7f4
-with an empty HOME (run E of the review table): brisqm SIGNOFF PASS (spec 30 of 30, faults
+The tables come from `.ci/run` (that is `make check`) on a clean clone at commit 8cb4030
+with an empty HOME (run I of the review table): brisqm SIGNOFF PASS (spec 30 of 30, faults
 11 of 11), core SIGNOFF PASS (faults 3 of 3), tia, dac, comp, bias, por and macro SIGNOFF
-OPEN, each only on its pending rows, closing line "201 passed, 0 failed", 62 minutes 59
-seconds. Each table was written by `scripts/results_table.tcl` from that run's
-`spec/values.csv`, except the supply monitor's, which comes from `signoff run
-signoff/por.toml` on a clean clone of commit 5d1ac9d (run F), where the project row
+OPEN, each only on its pending rows, closing line "206 passed, 0 failed". Each table was
+written by `scripts/results_table.tcl` from that run's `spec/values.csv`. Every figure of
+the macro's, the core's and the leaves' tables is run E's (commit 13be7f4), line for
+line; only the order of the rows (the power-up rows now first of the project's) and
+model_offset's bound (0.5 mV in run E, 0.1 mV since: datasheet, section 8) differ. The
+supply monitor's table now comes from `make check` as well: the project row
 por_release_corners takes the release over 20 samples at each of the five corners (the
-locked row's samples are drawn at tt alone), the RC rise is missed in two samples
-(ff_cold, by up to 3 mV) and the brown-out in one (ss_hot sample 1), datasheet section 11.
-The same run E gave, at tt, the doubler of
-`make tt`: k_doubler = 3.954 /V and h2_ratio_db = -6.11 dB. In run E model_offset was
-bounded at 0.5 mV; it is 0.1 mV since (datasheet, section 8).
+locked row's samples are drawn at tt alone); the RC rise is missed in two samples
+(ff_cold, by up to 3 mV) and the brown-out in one (ss_hot sample 1), as in run F
+(datasheet, section 11). Run E gave, at tt, the doubler of `make tt`: k_doubler =
+3.954 /V and h2_ratio_db = -6.11 dB.
 
-The last whole `.ci/run`, on a clean clone at commit fff1c23 with an empty HOME (run G),
-gave the same verdicts (brisqm SIGNOFF PASS, spec 30 of 30 and faults 11 of 11) and every
-figure of these tables again: each table was written anew from run G's `spec/values.csv`
-and compared line by line; apart from the line that names the run, only model_offset's
-bound differs. Run G took 111 minutes
-(785 CPU-minutes on 8 cores), against the 30 aimed at and the 120 allowed: the three
-power-ups at each of four corners (the 200 µs one 44 minutes at the slow corners) and the
-supply monitor's 100 samples (about 80 s each alone, up to 200 CPU-s on a loaded
-machine) are most of it (design notes, section 16).
+Run I took 74 minutes 29 seconds (511 CPU-minutes on 8 cores), against run G's 111 minutes
+(785) and the 30 aimed at. The work was cut, not spread: the supply monitor's deck runs
+with bypass, the operating-point decks skip a plain Newton pass that fails on the macro,
+two decks that two benches ran alike are read once a run, and the power-ups end 10 µs
+after RDY (design notes, section 17). What is left: the macro's power-ups start 34 minutes
+in, once the locked rows' runs have all started, and take 19 to 24 minutes; its planted
+faults take 17 minutes, the model's two faults rerunning the model bench at the four
+corners one after another; and the monitor's 100 samples take 63 minutes, three at once.
 
 The drawn core (`make layout-png` from `layout/brisqm_core.tcl`, 37,933 µm²): the averager
 and GCM resistor rows at the top, the squarer array with its dummy rows and tap ring below

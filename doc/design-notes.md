@@ -845,8 +845,8 @@ for its row, run on the schematic until the leaf is drawn.
 
 ## 17. The sign-off's CPU time (make check)
 
-- Symptom: run G's `.ci/run` took 111 minutes here, and the same commit ran out of the
-  CI's 120 minutes. Run G used 785 CPU-minutes on 8 cores: the time is the work, not its
+- Symptom: run G's `.ci/run` took 111 minutes here, and its submission (09e7c88,
+  documents on fff1c23) ran out of the CI's 120 minutes. Run G used 785 CPU-minutes on 8 cores: the time is the work, not its
   order.
 - Profile: `make check` on a clean clone of 09e7c88 with ngspice wrapped to log each
   deck's CPU time, load 10 to 20, stopped once the macro's power-ups had run 30 minutes.
@@ -857,10 +857,19 @@ for its row, run on the schematic until the leaf is drawn.
   the twelve power-up decks had used 528 to 542 CPU-s each when stopped, none half done.
 - Cause 1, the monitor: its five monitors share one matrix, and a time point takes 8.6
   Newton iterations (58,210 for 6,774 points, ss_cold sample 1) where one monitor alone
-  takes 2.7 to 4.6; 70% of the time is the devices' evaluation. Fix: `.option bypass=1`
-  in `benches/por.sp`, which keeps a device's last evaluation while its terminals do not
-  move. The same deck side by side: 130 s without, 52 s with; the figures of the samples
-  compared are listed under Run below.
+  takes 2.7 to 4.6; 70% of the time is the devices' evaluation. Fix: `.option bypass=1
+  reltol=1e-4` in `benches/por.sp`. Bypass keeps a device's last evaluation while its
+  terminals do not move: the same deck side by side took 130 s without it and 52 s with
+  it. Alone it moved the figures (run H against the profile's 90 samples without it): the
+  release after the brown-out up to 2.4 µs early at ff_hot (12.9 mV on the ramp back),
+  the RC rise's figure up to 2.7 mV (1.57649 against 1.57719 V at ff_cold sample 18), no
+  sample across the limit. With reltol 1e-4 as well, which also narrows what bypass may
+  skip, ff_cold sample 18 and ff_hot sample 3 read 1.57721 and 1.77913 V against 1.57719
+  and 1.77901 V without bypass, the delays within 0.12 µs, in 64 and 96 s against 124 and
+  156 s side by side; over run I's samples against the profile's 90 (20 at tt, ss_cold,
+  ss_hot and ff_cold, 10 at ff_hot), the linear ramps read the same, the RC rise within
+  0.29 mV, the brown-out within 1.04 mV and every time within 0.6 µs (ff_cold sample 18:
+  1.57721 V, sample 11: 1.57994 V, run F's 1.5772 and 1.5799).
 - Cause 2, the DC runs: signoff's start-up file sets ngspice's HSPICE mode
   (`ngbehavior=hsa`), under which every point of a `dc` sweep is solved as a new
   operating point. The bias block and the TIA alone, 11 points: 12 gmin steppings and
@@ -885,12 +894,28 @@ for its row, run on the schematic until the leaf is drawn.
 - Order: signoff starts the runs in the order of the rows, the locked rows first. The
   power-up rows now come first of the project's rows, and `make check` runs the macro six
   runs at once and the other configurations three at once beside it.
+- Run: `.ci/run` on a clean clone at d117920 (run H, bypass alone in the monitor's
+  deck): exit 0, 77 min 45 s, 533 CPU-minutes; brisqm SIGNOFF PASS (spec 30 of 30 in
+  3474 s, faults 11 of 11 in 1184 s). At 8cb4030 (run I, reltol 1e-4 beside bypass):
+  exit 0, 74 min 29 s, 511 CPU-minutes against run G's 785; brisqm SIGNOFF PASS (spec 30
+  of 30 in 3423 s, faults 11 of 11 in 1041 s), core SIGNOFF PASS, the other six SIGNOFF
+  OPEN on their pending rows only, "206 passed, 0 failed". Every figure of the macro's,
+  the core's and the leaves' README tables is run E's; the monitor's table reads as run
+  F's. The power-ups started 34 minutes in and took 19 to 24 minutes (44 in run G); they
+  ended 96.6 to 233.1 µs (5 µs ramps) and 235.9 to 381.6 µs (200 µs ramp) in, against
+  140 to 270 and 335 to 455 µs, with the same releases, codes and RDY. All four power-up
+  runs read cal_ref from the cal bench, and all 60 feedthrough runs offset_main from the
+  offset bench.
+- Left: 74 minutes is well inside the 120 allowed but far from the 30 aimed at. The
+  macro's faults (17 minutes) rerun the model bench at four corners one after another on
+  one core each; the monitor's 100 samples take 63 minutes three at once; the power-ups
+  cannot start before every locked row's run has.
 - Tried and not kept: bypass in the offset decks, where each `op` after an `alter`
   starts from the devices' last evaluation, gave wrong answers (dac_max_step_mv 156.669
   against 2.17042, codes 55 and 48 against 62 and 61), so it stands only in the
   monitor's deck, a single transient; a largest step of 250 ns to 1 µs in the monitor's
   deck (2,708 to 4,035 points but 81,587 to 91,301 iterations against 58,480); gear,
   itl4 = 20, xmu = 0.4, trtol = 1, abstol = 1e-11 and vntol = 1e-5 there (53,666 to
-  59,187 iterations, no less time); itl2 = 100 and
-  300 in `dc` (no point converged without gmin stepping); KLU in offset_main (44 s
-  against 35 s) and in `wakeup` (4% less, kept out).
+  59,187 iterations, no less time); itl2 = 100 and 300 in `dc` (no point converged
+  without gmin stepping); KLU in offset_main (44 s against 35 s) and in `wakeup` (4%
+  less, kept out).
